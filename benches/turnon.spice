@@ -1,0 +1,27 @@
+* Thorac turn-on voltage on the first rising half-cycle, 60 Hz and 1 kHz
+.include spice/thorac_por.spice
+
+* standard harvester: floating sine, 1 kOhm and 10 uF in series
+VH HP HN sin(0 {vdd} 1k)
+RS HP AC_P 1k
+CS HN AC_N 10u
+RDCP AC_P 0 1G
+RDCN AC_N 0 1G
+
+* storage, logic load and the outputs' loads
+CST VDD 0 10n
+RLD VDD 0 20k
+CRST RST 0 100f
+CEN EN 0 100f
+
+XDUT AC_P AC_N VDD 0 RST EN thorac_por
+
+.control
+save v(vdd) v(rst) v(en)
+tran 0.1u 0.35m 0 0.2u
+wrdata turnon_1k.txt v(vdd) v(rst) v(en)
+alter @vh[sin] = [ 0 {vdd} 60 ]
+tran 1u 5m 0 2u
+wrdata turnon_60.txt v(vdd) v(rst) v(en)
+.endc
+.end

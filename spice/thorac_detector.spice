@@ -1,0 +1,31 @@
+* Thorac NMOS-threshold supply detector
+.subckt thorac_detector VDD VGATE TRIG_N VSS
+
+* sensing rail, held at VSS while VGATE is high
+XMRP RAIL VGATE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN RAIL VGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sensing device: minimum size, its threshold sets the trip
+XMS MIRIN RAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* 2:1 mirror, two input units against one output unit
+* short and wide so the sensing device, not the mirror, limits the current
+XMM1 MIRIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMM2 MIRIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMM3 LOAD MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* diode load, 32 times the sensing area for matching
+* 2/1 puts the DC trip at 0.49 V tt, 0.60 V ss_cold and 0.43 V ff_hot
+XML LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output inverter
+* minimum on both sides: larger devices lose the trip at every corner
+XMIP TRIG_N LOAD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN TRIG_N LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* estimated wire loads
+CW1 RAIL VSS 1f
+CW2 MIRIN VSS 1f
+CW3 LOAD VSS 1f
+CW4 TRIG_N VSS 1f
+.ends thorac_detector

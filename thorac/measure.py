@@ -1,0 +1,329 @@
+"""Waveform figures of the Thorac benches, read from ngspice wrdata files."""
+
+import argparse
+import math
+import os
+import sys
+
+# CMOS has no logic levels below this supply, so no edge is judged there
+VALID_VDD = 0.2
+
+# the supply level at which enable must already be low in every gap
+BROWNOUT_VDD = 0.25
+
+
+class MeasureError(Exception):
+    pass
+
+
+class Trace:
+    def __init__(self, time, columns):
+        self.time = time
+        self.columns = columns
+
+    def __getitem__(self, name):
+        return self.columns[name]
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file whose vectors are `names`, in order."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    time = []
+    columns = {name: [] for name in names}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(names):
+                raise MeasureError(
+                    f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}")
+            if any(math.isnan(value) for value in values):
+                raise MeasureError(f"{path}:{number}: NaN in the data")
+            if time and values[0] < time[-1]:
+                raise MeasureError(f"{path}:{number}: time runs backwards")
+            time.append(values[0])
+            for index, name in enumerate(names):
+                columns[name].append(values[2 * index + 1])
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    return Trace(time, columns)
+
+
+def edges(trace, name, supply="vdd"):
+    """Rises and falls of a signal against half the supply.
+
+    Returns (time, direction, supply) tuples, direction +1 or -1. A sample
+    with the supply under VALID_VDD has no level, and the first sample
+    after such a stretch sets the level again without an edge.
+    """
+    time, signal, vdd = trace.time, trace[name], trace[supply]
+    found = []
+    level = None
+    for index in range(len(time)):
+        if vdd[index] < VALID_VDD:
+            level = None
+            continue
+        difference = signal[index] - vdd[index] / 2
+        now = difference > 0
+        if level is not None and now != level:
+            before = signal[index - 1] - vdd[index - 1] / 2
+            share = before / (before - difference) if before != difference else 1.0
+            at = time[index - 1] + share * (time[index] - time[index - 1])
+            supply_at = vdd[index - 1] + share * (vdd[index] - vdd[index - 1])
+            found.append((at, 1 if now else -1, supply_at))
+        level = now
+    return found
+
+
+def level_at(trace, name, at, supply="vdd"):
+    """Logic level (True, False) of a signal at a time, or None below VALID_VDD."""
+    time = trace.time
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"time {at:g} lies outside the trace")
+    index = max(1, next(i for i, t in enumerate(time) if t >= at))
+    share = (at - time[index - 1]) / (time[index] - time[index - 1]) if time[index] > time[index - 1] else 1.0
+
+    def value(vector):
+        return vector[index - 1] + share * (vector[index] - vector[index - 1])
+
+    vdd = value(trace[supply])
+    if vdd < VALID_VDD:
+        return None
+    return value(trace[name]) > vdd / 2
+
+
+def crossings(time, vector, threshold):
+    """Times at which a vector passes a fixed threshold: (time, direction)."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = vector[index - 1] - threshold, vector[index] - threshold
+        if (before < 0) != (after < 0):
+            share = before / (before - after)
+            found.append((time[index - 1] + share * (time[index] - time[index - 1]),
+                          1 if after >= 0 else -1))
+    return found
+
+
+def turn_on(trace):
+    """Supply at the first enable rise that follows a reset rise, or None."""
+    reset_seen = False
+    for at, kind, direction, vdd in _merged(trace):
+        if kind == "rst" and direction > 0:
+            reset_seen = True
+        if kind == "en" and direction > 0 and reset_seen:
+            return at, vdd
+    return None
+
+
+def _merged(trace):
+    merged = [(at, "rst", direction, vdd) for at, direction, vdd in edges(trace, "rst")]
+    merged += [(at, "en", direction, vdd) for at, direction, vdd in edges(trace, "en")]
+    return sorted(merged)
+
+
+def sequence_faults(trace, bursts=()):
+    """Breaches of the reset-then-enable sequence; an empty list means it held.
+
+    Every enable rise needs a reset rise since the previous enable fall. For
+    each (start, stop, gap_stop) burst, reset must be low and enable high at
+    the supply's peak in the burst, and both must be low when the supply
+    falls through BROWNOUT_VDD in the gap that follows.
+    """
+    faults = []
+    reset_seen = False
+    for at, kind, direction, vdd in _merged(trace):
+        if kind == "rst" and direction > 0:
+            reset_seen = True
+        elif kind == "en" and direction < 0:
+            reset_seen = False
+        elif kind == "en" and direction > 0:
+            if not reset_seen:
+                faults.append(f"enable rose at {at * 1e6:.2f} us with no reset before it")
+            reset_seen = False
+    for number, (start, stop, gap_stop) in enumerate(bursts, 1):
+        peak = burst_peak(trace, start, stop)
+        if level_at(trace, "rst", peak) is not False:
+            faults.append(f"burst {number}: reset is not low at the peak")
+        if level_at(trace, "en", peak) is not True:
+            faults.append(f"burst {number}: enable is not high at the peak")
+        fall = gap_crossing(trace, stop, gap_stop)
+        if level_at(trace, "en", fall) is not False:
+            faults.append(f"gap {number}: enable is not low at {BROWNOUT_VDD} V")
+        if level_at(trace, "rst", fall) is not False:
+            faults.append(f"gap {number}: reset is not low at {BROWNOUT_VDD} V")
+    return faults
+
+
+def burst_peak(trace, start, stop):
+    inside = [(v, t) for t, v in zip(trace.time, trace["vdd"]) if start <= t <= stop]
+    if not inside:
+        raise MeasureError(f"no samples between {start:g} s and {stop:g} s")
+    return max(inside)[1]
+
+
+def gap_crossing(trace, start, stop):
+    """Last time the supply falls through BROWNOUT_VDD between start and stop."""
+    falls = [t for t, direction in crossings(trace.time, trace["vdd"], BROWNOUT_VDD)
+             if direction < 0 and start <= t <= stop]
+    if not falls:
+        raise MeasureError(
+            f"the supply never falls through {BROWNOUT_VDD} V between {start:g} s and {stop:g} s")
+    return falls[-1]
+
+
+def brownout(trace, bursts):
+    """Lowest supply at an enable fall; 0 for a gap where enable is still high
+    when the supply falls through BROWNOUT_VDD."""
+    falls = [vdd for at, direction, vdd in edges(trace, "en") if direction < 0]
+    for start, stop, gap_stop in bursts:
+        if level_at(trace, "en", gap_crossing(trace, stop, gap_stop)) is not False:
+            falls.append(0.0)
+    if not falls:
+        raise MeasureError("enable never fell")
+    return min(falls)
+
+
+def rearms(trace, bursts):
+    """Bursts in which reset rises and then enable rises."""
+    count = 0
+    for start, stop, gap_stop in bursts:
+        reset_seen = False
+        for at, kind, direction, vdd in _merged(trace):
+            if not start <= at <= stop:
+                continue
+            if kind == "rst" and direction > 0:
+                reset_seen = True
+            if kind == "en" and direction > 0 and reset_seen:
+                count += 1
+                break
+    return count
+
+
+def step_figures(trace, vdd_final):
+    """Enable delay in us (supply at 50 % to enable at 50 %) and the width in
+    ns of the reset pulse before the first enable rise."""
+    merged = _merged(trace)
+    first_enable = next((at for at, kind, direction, _ in merged
+                         if kind == "en" and direction > 0), None)
+    if first_enable is None:
+        raise MeasureError("enable never rose")
+    rises = [at for at, kind, direction, _ in merged
+             if kind == "rst" and direction > 0 and at < first_enable]
+    if not rises:
+        raise MeasureError("reset did not rise before enable")
+    reset_rise = rises[-1]
+    reset_fall = next((at for at, kind, direction, _ in merged
+                       if kind == "rst" and direction < 0 and at > reset_rise), None)
+    if reset_fall is None:
+        raise MeasureError("reset never fell")
+    supply_half = next((t for t, direction in crossings(trace.time, trace["vdd"], vdd_final / 2)
+                        if direction > 0), None)
+    if supply_half is None:
+        raise MeasureError("the supply never reached half its final value")
+    return (first_enable - supply_half) * 1e6, (reset_fall - reset_rise) * 1e9
+
+
+def idle_current(trace, after=2e-3, until=3e-3):
+    """Mean supply current in uA over a window that starts `after` and ends
+    `until` seconds after the first enable rise."""
+    rises = [at for at, direction, _ in edges(trace, "en") if direction > 0]
+    if not rises:
+        raise MeasureError("enable never rose")
+    start, stop = rises[0] + after, rises[0] + until
+    if stop > trace.time[-1]:
+        raise MeasureError(f"the trace ends {(stop - trace.time[-1]) * 1e6:.0f} us short of the window")
+    time, current = trace.time, trace["isupply"]
+    area = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right <= left:
+            continue
+        span = time[index] - time[index - 1]
+
+        def at(t):
+            return current[index - 1] + (current[index] - current[index - 1]) * (t - time[index - 1]) / span
+
+        area += (at(left) + at(right)) / 2 * (right - left)
+    return area / (stop - start) * 1e6
+
+
+def burst_windows(count, burst, gap):
+    return [(k * (burst + gap), k * (burst + gap) + burst, (k + 1) * (burst + gap))
+            for k in range(count)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["turnon", "yield", "step", "bursts", "valley", "idle"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    options = parser.parse_args(argv)
+    folder = options.dir
+    logic = ["vdd", "rst", "en"]
+
+    def path(name):
+        return os.path.join(folder, name)
+
+    try:
+        if options.bench == "turnon":
+            found = {}
+            for label, name in (("1k", "turnon_1k.txt"), ("60", "turnon_60.txt")):
+                result = turn_on(read_wrdata(path(name), logic))
+                if result is None:
+                    raise MeasureError(f"{name}: no enable rise after a reset rise")
+                found[label] = result[1]
+                print(f"von = {result[1]:.4f}")
+            print(f"shift_v = {abs(found['1k'] - found['60']):.4f}")
+        elif options.bench == "yield":
+            trace = read_wrdata(path("yield.txt"), logic)
+            result = turn_on(trace)
+            reset = [vdd for at, direction, vdd in edges(trace, "rst") if direction > 0]
+            ok = result is not None and result[1] < 1.05
+            print(f"ok = {1 if ok else 0}")
+            print(f"von = {result[1] if result else max(trace['vdd']):.4f}")
+            if reset:
+                print(f"vdd_rst = {reset[0]:.4f}")
+        elif options.bench == "step":
+            if math.isnan(options.vdd):
+                raise MeasureError("no supply given (--vdd or SIGNOFF_VDD)")
+            for name in ("step.txt", "step_forced.txt"):
+                suffix = "" if name == "step.txt" else "_forced"
+                enable_us, reset_ns = step_figures(read_wrdata(path(name), logic), options.vdd)
+                print(f"enable_us{suffix} = {enable_us:.4f}")
+                print(f"reset_ns{suffix} = {reset_ns:.2f}")
+        elif options.bench == "bursts":
+            trace = read_wrdata(path("bursts.txt"), logic)
+            windows = burst_windows(3, 2e-3, 2e-3)
+            faults = sequence_faults(trace, windows)
+            for fault in faults:
+                print(f"note: {fault}", file=sys.stderr)
+            print(f"sequence_ok = {0 if faults else 1}")
+            print(f"en_fall_vdd = {brownout(trace, windows):.4f}")
+            print(f"rearms = {rearms(trace, windows)}")
+        elif options.bench == "valley":
+            trace = read_wrdata(path("valley.txt"), logic)
+            faults = sequence_faults(trace)
+            for fault in faults:
+                print(f"note: {fault}", file=sys.stderr)
+            rises = [at for at, direction, _ in edges(trace, "en") if direction > 0]
+            if not rises:
+                raise MeasureError("enable never rose")
+            print(f"sequence_ok = {0 if faults else 1}")
+            print(f"vdd_min = {min(trace['vdd'][len(trace.time) // 2:]):.4f}")
+        elif options.bench == "idle":
+            trace = read_wrdata(path("idle.txt"), logic + ["isupply"])
+            print(f"current_ua = {idle_current(trace):.4f}")
+    except MeasureError as error:
+        print(f"measure {options.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
