@@ -2,7 +2,8 @@
 .include spice/thorac_por.spice
 
 * standard harvester: floating sine, 1 kOhm and 10 uF in series
-VH HP HN sin(0 {vdd} 1k)
+VH HP HN sin(0 {vdd} {frequency})
+.param frequency=1k
 RS HP AC_P 1k
 CS HN AC_N 10u
 RDCP AC_P 0 1G
@@ -20,8 +21,9 @@ XDUT AC_P AC_N VDD 0 RST EN thorac_por
 save v(vdd) v(rst) v(en)
 tran 0.1u 0.35m 0 0.2u
 wrdata turnon_1k.txt v(vdd) v(rst) v(en)
-alter @vh[sin] = [ 0 {vdd} 60 ]
-tran 1u 5m 0 2u
+alterparam frequency=60
+reset
+tran 0.5u 5m 0 1u
 wrdata turnon_60.txt v(vdd) v(rst) v(en)
 .endc
 .end
