@@ -8,14 +8,32 @@ XR1 VDD SENSE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1100
 * lvt 0.42/0.5 puts V_sd at 0.41 V tt, 0.47 V ss_cold and 0.33 V ff_hot
 XMS SENSE VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* two inverters square up the slow sense node
-XMP1 SENSE_B SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* sense inverter
+XMP1 SENSE_B SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN1 SENSE_B SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 SHDN SENSE_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN2 SHDN SENSE_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Step kick. The pull-up above is far too slow to raise SENSE on a fast supply
+* step, so a coupling capacitor raises KICK instead and SHDN stays high for a
+* few hundred ns. A 1 kHz half-cycle lifts KICK by only a few mV.
+* 50 fF against about 4 MOhm, 200 ns
+* bottom plate on VDD, away from the high-impedance node
+XCK KICK VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XRK KICK VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=590
+XMP2 KICK_B KICK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN2 KICK_B KICK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SHDN while the supply is low or just stepped
+* two nfets in series, twice the width
+XMP3 SHDN SENSE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP4 SHDN KICK_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN3 SHDN SENSE_B SHDN_N1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN4 SHDN_N1 KICK_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * estimated wire loads
 CW1 SENSE VSS 2f
 CW2 SENSE_B VSS 1f
-CW3 SHDN VSS 1f
+CW3 KICK VSS 1f
+CW4 KICK_B VSS 1f
+CW5 SHDN_N1 VSS 0.5f
+CW6 SHDN VSS 1f
 .ends thorac_shutdown

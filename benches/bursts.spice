@@ -1,0 +1,25 @@
+* Thorac brown-out and re-arm on three 1 kHz bursts
+.include spice/thorac_por.spice
+
+* standard harvester, two cycles on and 2 ms off, three times
+.param frequency=1k
+BH HP HN V = {vdd} * sin(2 * pi * frequency * time) * (u(2m - time) + u(time - 4m) * u(6m - time) + u(time - 8m) * u(10m - time))
+RS HP AC_P 1k
+CS HN AC_N 10u
+RDCP AC_P 0 1G
+RDCN AC_N 0 1G
+
+* storage and logic load; the load takes the supply under 0.1 V in each gap
+CST VDD 0 10n
+RLD VDD 0 20k
+CRST RST 0 100f
+CEN EN 0 100f
+
+XDUT AC_P AC_N VDD 0 RST EN thorac_por
+
+.control
+save v(vdd) v(rst) v(en)
+tran 0.5u 12m 0 1u
+wrdata bursts.txt v(vdd) v(rst) v(en)
+.endc
+.end
