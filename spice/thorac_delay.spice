@@ -3,12 +3,13 @@
 
 * switch drive
 XMIP START_B START VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIN START_B START VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nfet sized for the switch's 60 fF gate
+XMIN START_B START VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * charging switch
-* lvt and wide so its on-resistance stays well under R at 0.5 V; it leaks
-* about 3 nA into the held capacitor in NORMAL
-XMSW TOP START_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt so it still passes 1 uA at 0.5 V; the long channel keeps its leakage
+* near 0.1 nA, under what the clear device sinks at 0.3 V
+XMSW TOP START_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * timing resistor, about 300 kOhm
 XR1 TOP RAMP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=44
@@ -17,12 +18,12 @@ XR1 TOP RAMP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=44
 XC1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * discharge
-XMCL RAMP CLEAR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCL RAMP CLEAR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sense inverters
 XMP1 RAMP_B RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN1 RAMP_B RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 DONE RAMP_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 DONE RAMP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 DONE RAMP_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-up bias: RAMP_B leans high and DONE low on a fast supply step

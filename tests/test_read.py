@@ -20,6 +20,8 @@ def copy_case(tmp_path, line=None, text=None):
     return path
 
 
+# Good files
+
 def test_columns_in_order():
     trace = read_wrdata(os.path.join(CASES, "turnon", "turnon_1k.txt"), LOGIC)
 
@@ -37,6 +39,8 @@ def test_blank_lines_skipped(tmp_path):
     assert len(read_wrdata(path, LOGIC).time) == 10
 
 
+# Bad files
+
 def test_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         read_wrdata(tmp_path / "absent.txt", LOGIC)
@@ -46,7 +50,7 @@ def test_missing_file(tmp_path):
     ("2.0e-04 0.20 2.0e-04 zero 2.0e-04 0.00", r":3: not a number: '2.0e-04 0.20 2.0e-04 zero"),
     ("2.0e-04 0.20 2.0e-04 0.00 2.0e-04", r":3: 5 fields, expected 6"),
     ("2.0e-04 0.20 2.0e-04 0.00 2.0e-04 0.00 0.00", r":3: 7 fields, expected 6"),
-    ("2.0e-04 0.20 2.0e-04 nan 2.0e-04 0.00", r":3: NaN in the data"),
+    ("2.0e-04 0.20 2.0e-04 nan 2.0e-04 0.00", r":3: NaN or infinite value in the data"),
     ("0.5e-04 0.20 0.5e-04 0.00 0.5e-04 0.00", r":3: time runs backwards"),
 ])
 def test_garbled_line(tmp_path, text, message):
@@ -56,7 +60,6 @@ def test_garbled_line(tmp_path, text, message):
         read_wrdata(path, LOGIC)
 
 
-@pytest.mark.xfail(strict=True, reason="read_wrdata rejects NaN but lets an infinite value through as data")
 def test_infinite_value(tmp_path):
     path = copy_case(tmp_path, 6, "5.0e-04 0.50 5.0e-04 0.50 5.0e-04 inf")
 

@@ -30,7 +30,8 @@ def rows(supply, rst=(), en=(), current=None):
     """Samples (time, vdd, rst, en[, isupply]) at every breakpoint.
 
     rst and en are lists of (start, stop) stretches at the supply's level,
-    stop None for a signal that stays high. Sampling every breakpoint keeps
+    stop None for a signal that stays high, start before the supply's first
+    point for one that is high from the start. Sampling every breakpoint keeps
     each column linear between samples, so crossings come out exact.
     """
     times = {t for t, _ in supply}

@@ -43,8 +43,8 @@ def read_wrdata(path, names):
                 values = [float(field) for field in fields]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}")
-            if any(math.isnan(value) for value in values):
-                raise MeasureError(f"{path}:{number}: NaN in the data")
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: NaN or infinite value in the data")
             if time and values[0] < time[-1]:
                 raise MeasureError(f"{path}:{number}: time runs backwards")
             time.append(values[0])

@@ -1,0 +1,226 @@
+import os
+import shutil
+
+import pytest
+
+import waves
+from thorac.measure import main
+from waves import MS, US
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def run(capsys, *argv):
+    status = main(list(argv))
+    out, err = capsys.readouterr()
+    return status, [tuple(line.split(" = ")) for line in out.splitlines()], err
+
+
+def case(bench):
+    return os.path.join(CASES, bench)
+
+
+def copy(tmp_path, bench, name, target=None):
+    shutil.copy(os.path.join(case(bench), name), tmp_path / (target or name))
+
+
+# Turn-on
+
+def test_turnon(capsys):
+    status, figures, err = run(capsys, "turnon", "--dir", case("turnon"))
+
+    assert status == 0
+    assert figures == [("von", "0.5600"), ("von", "0.5200"), ("shift_v", "0.0400")]
+    assert err == ""
+
+
+def test_turnon_shift_other_order(tmp_path, capsys):
+    copy(tmp_path, "turnon", "turnon_1k.txt", "turnon_60.txt")
+    copy(tmp_path, "turnon", "turnon_60.txt", "turnon_1k.txt")
+
+    status, figures, _ = run(capsys, "turnon", "--dir", str(tmp_path))
+
+    assert status == 0
+    assert figures == [("von", "0.5200"), ("von", "0.5600"), ("shift_v", "0.0400")]
+
+
+def test_turnon_swapped_columns(tmp_path, capsys):
+    copy(tmp_path, "turnon", "turnon_60.txt")
+    lines = open(os.path.join(case("turnon"), "turnon_1k.txt")).read().splitlines()
+    swapped = []
+    for line in lines:
+        fields = line.split()
+        swapped.append(" ".join(fields[:2] + fields[4:] + fields[2:4]))
+    (tmp_path / "turnon_1k.txt").write_text("\n".join(swapped) + "\n")
+
+    status, _, err = run(capsys, "turnon", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert err == "measure turnon: turnon_1k.txt: no enable rise after a reset rise\n"
+
+
+def test_turnon_missing_file(tmp_path, capsys):
+    copy(tmp_path, "turnon", "turnon_1k.txt")
+
+    status, _, err = run(capsys, "turnon", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert err.startswith("measure turnon: ")
+    assert "turnon_60.txt: no such file" in err
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1.5e-03 0.30 1.5e-03 0.30 1.5e-03 x", "turnon_60.txt:4: not a number"),
+    ("1.5e-03 0.30 1.5e-03 0.30", "turnon_60.txt:4: 4 fields, expected 6"),
+    ("1.5e-03 NaN 1.5e-03 0.30 1.5e-03 0.00", "turnon_60.txt:4: NaN or infinite value in the data"),
+    ("0.5e-03 0.30 0.5e-03 0.30 0.5e-03 0.00", "turnon_60.txt:4: time runs backwards"),
+])
+def test_turnon_garbled(tmp_path, capsys, text, message):
+    copy(tmp_path, "turnon", "turnon_1k.txt")
+    lines = open(os.path.join(case("turnon"), "turnon_60.txt")).read().splitlines()
+    lines[3] = text
+    (tmp_path / "turnon_60.txt").write_text("\n".join(lines) + "\n")
+
+    status, _, err = run(capsys, "turnon", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert message in err
+
+
+# Defaults
+
+def test_folder_from_environment(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", case("turnon"))
+
+    status, figures, _ = run(capsys, "turnon")
+
+    assert status == 0
+    assert figures[-1] == ("shift_v", "0.0400")
+
+
+# Mismatch yield
+
+@pytest.mark.parametrize("enable, figures", [
+    ([(0.9 * MS, None)], [("ok", "1"), ("von", "0.9000"), ("vdd_rst", "0.3000")]),
+    ([(1.1 * MS, None)], [("ok", "0"), ("von", "1.1000"), ("vdd_rst", "0.3000")]),
+    ([], [("ok", "0"), ("von", "1.5000"), ("vdd_rst", "0.3000")]),
+])
+def test_yield(tmp_path, capsys, enable, figures):
+    waves.write(tmp_path / "yield.txt", [(0, 0.0), (1.5 * MS, 1.5)], rst=[(0.3 * MS, 0.5 * MS)], en=enable)
+
+    status, found, _ = run(capsys, "yield", "--dir", str(tmp_path))
+
+    assert status == 0
+    assert found == figures
+
+
+# Step
+
+def test_step(capsys):
+    status, figures, _ = run(capsys, "step", "--dir", case("step"), "--vdd", "1.8")
+
+    assert status == 0
+    assert figures == [("enable_us", "0.4505"), ("reset_ns", "50.00"),
+                       ("enable_us_forced", "0.8505"), ("reset_ns_forced", "30.00")]
+
+
+def test_step_supply_from_environment(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+    status, figures, _ = run(capsys, "step", "--dir", case("step"))
+
+    assert status == 0
+    assert figures[0] == ("enable_us", "0.4505")
+
+
+def test_step_without_supply(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+
+    status, figures, err = run(capsys, "step", "--dir", case("step"))
+
+    assert status == 1
+    assert figures == []
+    assert err == "measure step: no supply given (--vdd or SIGNOFF_VDD)\n"
+
+
+def test_step_reset_after_enable(tmp_path, capsys):
+    copy(tmp_path, "step", "step.txt")
+    supply = [(0, 0.0), (1.0 * US, 0.0), (1.1 * US, 1.8), (3.0 * US, 1.8)]
+    waves.write(tmp_path / "step_forced.txt", supply, rst=[(1.6 * US, 1.7 * US)], en=[(1.5 * US, None)])
+
+    status, figures, err = run(capsys, "step", "--dir", str(tmp_path), "--vdd", "1.8")
+
+    assert status == 1
+    assert figures == [("enable_us", "0.4505"), ("reset_ns", "50.00")]
+    assert err == "measure step: reset did not rise before enable\n"
+
+
+# Bursts
+
+def test_bursts(capsys):
+    status, figures, err = run(capsys, "bursts", "--dir", case("bursts"))
+
+    assert status == 0
+    assert figures == [("sequence_ok", "1"), ("en_fall_vdd", "0.3000"), ("rearms", "3")]
+    assert err == ""
+
+
+def test_bursts_late_fall(tmp_path, capsys):
+    waves.write(tmp_path / "bursts.txt", *waves.bursts((0.30, 0.15, 0.45)))
+
+    status, figures, err = run(capsys, "bursts", "--dir", str(tmp_path))
+
+    assert status == 0
+    assert figures == [("sequence_ok", "0"), ("en_fall_vdd", "0.0000"), ("rearms", "3")]
+    assert err == "note: gap 2: enable is not low at 0.25 V\n"
+
+
+def test_bursts_missing_reset(tmp_path, capsys):
+    waves.write(tmp_path / "bursts.txt", *waves.bursts(resets={0, 1}))
+
+    status, figures, err = run(capsys, "bursts", "--dir", str(tmp_path))
+
+    assert status == 0
+    assert figures == [("sequence_ok", "0"), ("en_fall_vdd", "0.3000"), ("rearms", "2")]
+    assert err == "note: enable rose at 8500.00 us with no reset before it\n"
+
+
+# Valley
+
+VALLEY = [(0, 0.0), (0.9 * MS, 1.8), (2 * MS, 1.2), (3 * MS, 0.9), (4 * MS, 1.5)]
+
+
+def test_valley(tmp_path, capsys):
+    waves.write(tmp_path / "valley.txt", VALLEY, rst=[(0.2 * MS, 0.4 * MS)], en=[(0.5 * MS, None)])
+
+    status, figures, _ = run(capsys, "valley", "--dir", str(tmp_path))
+
+    assert status == 0
+    assert figures == [("sequence_ok", "1"), ("vdd_min", "0.9000")]
+
+
+def test_valley_without_enable(tmp_path, capsys):
+    waves.write(tmp_path / "valley.txt", VALLEY, rst=[(0.2 * MS, 0.4 * MS)])
+
+    status, _, err = run(capsys, "valley", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert err == "measure valley: enable never rose\n"
+
+
+# Idle current
+
+def test_idle(capsys):
+    status, figures, _ = run(capsys, "idle", "--dir", case("idle"))
+
+    assert status == 0
+    assert figures == [("current_ua", "0.7000")]
+
+
+def test_idle_without_current_column(tmp_path, capsys):
+    copy(tmp_path, "turnon", "turnon_1k.txt", "idle.txt")
+
+    status, _, err = run(capsys, "idle", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert "idle.txt:1: 6 fields, expected 8" in err

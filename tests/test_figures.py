@@ -1,0 +1,287 @@
+import os
+
+import pytest
+
+import waves
+from thorac.measure import (MeasureError, brownout, burst_windows, idle_current, read_wrdata,
+                            rearms, sequence_faults, step_figures, turn_on)
+from waves import MS, US
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+WINDOWS = burst_windows(3, 2 * MS, 2 * MS)
+
+
+def bursts(*args, **options):
+    return waves.trace(*waves.bursts(*args, **options))
+
+
+# Turn-on
+
+def test_turn_on_known():
+    path = os.path.join(CASES, "turnon", "turnon_1k.txt")
+
+    at, vdd = turn_on(read_wrdata(path, ["vdd", "rst", "en"]))
+    assert at == pytest.approx(0.56 * MS)
+    assert vdd == pytest.approx(0.56)
+
+    # columns swapped
+    assert turn_on(read_wrdata(path, ["vdd", "en", "rst"])) is None
+
+
+# supply climbs at 1 V/ms to 1 V, sinks at 0.7 V/ms to 0.3 V, climbs again
+TWO_HUMPS = [(0, 0.0), (1 * MS, 1.0), (2 * MS, 0.3), (3 * MS, 1.0)]
+
+
+def climb(volts):
+    return volts * MS
+
+
+def sink(volts):
+    return (1 + (1 - volts) / 0.7) * MS
+
+
+def climb_again(volts):
+    return (2 + (volts - 0.3) / 0.7) * MS
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.5), (0.5, 0.7)])
+def test_turn_on_takes_first_rise(first, second):
+    trace = waves.trace(TWO_HUMPS, rst=[(climb(0.3), climb(0.4))],
+                        en=[(climb(first), sink(0.4)), (climb_again(second), None)])
+
+    assert turn_on(trace)[1] == pytest.approx(first, abs=1e-5)
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.5), (0.5, 0.7)])
+def test_turn_on_needs_reset_first(first, second):
+    trace = waves.trace(TWO_HUMPS, rst=[(climb_again(0.32), climb_again(0.4))],
+                        en=[(climb(first), sink(0.4)), (climb_again(second), None)])
+
+    assert turn_on(trace)[1] == pytest.approx(second, abs=1e-5)
+
+
+def test_turn_on_ignores_rise_below_valid_supply():
+    supply = [(0, 0.0), (0.8 * MS, 0.8), (1.6 * MS, 0.0), (2.6 * MS, 1.0)]
+
+    # enable follows the supply from 0.1 V on the second climb, drops at 0.6 V, rises at 0.9 V
+    trace = waves.trace(supply, rst=[(0.3 * MS, 0.5 * MS)],
+                        en=[(1.7 * MS, 2.2 * MS), (2.5 * MS, None)])
+
+    at, vdd = turn_on(trace)
+    assert at == pytest.approx(2.5 * MS, abs=1e-8)
+    assert vdd == pytest.approx(0.9, abs=1e-5)
+
+
+def test_turn_on_without_enable():
+    trace = waves.trace([(0, 0.0), (1 * MS, 1.0)], rst=[(0.3 * MS, 0.4 * MS)])
+
+    assert turn_on(trace) is None
+
+
+# Sequence
+
+def test_sequence_held():
+    assert sequence_faults(bursts(), WINDOWS) == []
+
+
+@pytest.mark.parametrize("burst, when", [(0, "500.00"), (2, "8500.00")])
+def test_sequence_enable_without_reset(burst, when):
+    trace = bursts(resets={0, 1, 2} - {burst})
+
+    assert sequence_faults(trace, WINDOWS) == [f"enable rose at {when} us with no reset before it"]
+
+
+def test_sequence_reset_while_enabled_does_not_count():
+    en = [(0.5 * MS, 0.6 * MS), (0.8 * MS, 2.6 * MS), (4.5 * MS, 6.6 * MS), (8.5 * MS, 10.6 * MS)]
+    trace = bursts(extra_rst=[(0.55 * MS, 0.58 * MS)], en=en)
+
+    assert sequence_faults(trace, WINDOWS) == ["enable rose at 800.00 us with no reset before it"]
+
+
+@pytest.mark.parametrize("falls, gap", [((0.15, 0.30, 0.45), 1), ((0.40, 0.30, 0.15), 3)])
+def test_sequence_enable_high_in_gap(falls, gap):
+    assert sequence_faults(bursts(falls), WINDOWS) == [f"gap {gap}: enable is not low at 0.25 V"]
+
+
+def test_sequence_reset_high_in_gap():
+    trace = bursts(extra_rst=[(2.6 * MS, 2.9 * MS)])
+
+    assert sequence_faults(trace, WINDOWS) == ["gap 1: reset is not low at 0.25 V"]
+
+
+def test_sequence_reset_high_at_peak():
+    supply, rst, en = waves.bursts()
+    rst[0] = (0.2 * MS, 1.0 * MS)
+
+    assert sequence_faults(waves.trace(supply, rst, en), WINDOWS) == ["burst 1: reset is not low at the peak"]
+
+
+def test_sequence_enable_low_at_peak():
+    supply, rst, en = waves.bursts()
+    en[2] = (9.0 * MS, en[2][1])
+
+    assert sequence_faults(waves.trace(supply, rst, en), WINDOWS) == ["burst 3: enable is not high at the peak"]
+
+
+def test_sequence_gap_without_fall():
+    trace = waves.trace([(0, 0.0), (1 * MS, 1.8), (12 * MS, 1.0)],
+                        rst=[(0.1 * MS, 0.2 * MS)], en=[(0.5 * MS, None)])
+
+    with pytest.raises(MeasureError, match="never falls through 0.25 V"):
+        sequence_faults(trace, WINDOWS)
+
+
+# Brown-out
+
+@pytest.mark.parametrize("falls", [(0.30, 0.45, 0.40), (0.40, 0.30, 0.45), (0.45, 0.40, 0.30)])
+def test_brownout_lowest_fall(falls):
+    assert brownout(bursts(falls), WINDOWS) == pytest.approx(0.30, abs=1e-5)
+
+
+@pytest.mark.parametrize("falls", [(0.15, 0.30, 0.45), (0.45, 0.30, 0.15)])
+def test_brownout_late_fall_gives_zero(falls):
+    assert brownout(bursts(falls), WINDOWS) == 0.0
+
+
+def test_brownout_fall_under_limit_gives_zero():
+    # a real edge at 0.22 V, yet enable is still high at 0.25 V
+    assert brownout(bursts((0.30, 0.22, 0.45)), WINDOWS) == 0.0
+
+
+def rippled_gap():
+    """Gap 1 sinks to 0.2 V, climbs back to 0.5 V and sinks again. Enable falls
+    at 0.30 V, comes back at 0.45 V and falls for good at 0.15 V."""
+    supply, rst, en = waves.bursts()
+    supply[3:3] = [(2.5 * MS, 0.2), (2.6 * MS, 0.5)]
+    en[0:1] = [(0.5 * MS, (2 + 0.7 / 1.6) * MS), ((2.5 + 0.25 / 3) * MS, (2.6 + 0.35 / 1.25) * MS)]
+    return waves.trace(supply, rst, en)
+
+
+def test_brownout_last_fall_in_gap():
+    assert brownout(rippled_gap(), WINDOWS) == 0.0
+    assert sequence_faults(rippled_gap(), WINDOWS) == [
+        "enable rose at 2583.33 us with no reset before it", "gap 1: enable is not low at 0.25 V"]
+
+
+def test_brownout_without_fall():
+    trace = waves.trace([(0, 0.0), (1 * MS, 1.0)], rst=[(0.3 * MS, 0.4 * MS)], en=[(0.5 * MS, None)])
+
+    with pytest.raises(MeasureError, match="enable never fell"):
+        brownout(trace, ())
+
+
+# Re-arm
+
+def test_rearms_all():
+    assert rearms(bursts(), WINDOWS) == 3
+
+
+@pytest.mark.parametrize("burst", [0, 1, 2])
+def test_rearms_missing_reset(burst):
+    assert rearms(bursts(resets={0, 1, 2} - {burst}), WINDOWS) == 2
+
+
+@pytest.mark.parametrize("burst", [0, 2])
+def test_rearms_reset_after_enable(burst):
+    base = 4 * burst * MS
+    trace = bursts(resets={0, 1, 2} - {burst}, extra_rst=[(base + 0.6 * MS, base + 0.7 * MS)])
+
+    assert rearms(trace, WINDOWS) == 2
+
+
+def test_rearms_counts_burst_once():
+    en = [(0.5 * MS, 0.6 * MS), (0.8 * MS, 2.6 * MS), (4.5 * MS, 6.6 * MS), (8.5 * MS, 10.6 * MS)]
+
+    assert rearms(bursts(en=en), WINDOWS) == 3
+
+
+def test_rearms_none():
+    assert rearms(bursts(resets=()), WINDOWS) == 0
+
+
+# Step
+
+# the supply steps to 1.8 V between 1.0 us and 1.1 us, so it is at half at 1.05 us
+STEP = [(0, 0.0), (1.0 * US, 0.0), (1.1 * US, 1.8), (3.0 * US, 1.8)]
+
+
+def test_step_known():
+    trace = waves.trace(STEP, rst=[(1.2 * US, 1.25 * US)], en=[(1.5 * US, None)])
+
+    enable_us, reset_ns = step_figures(trace, 1.8)
+    assert enable_us == pytest.approx(0.4505, abs=1e-4)
+    assert reset_ns == pytest.approx(50.0, abs=0.01)
+
+
+@pytest.mark.parametrize("pulses, width", [
+    ([(1.2, 1.23), (1.3, 1.36)], 60.0),
+    ([(1.2, 1.26), (1.3, 1.33)], 30.0),
+    ([(1.2, 1.25), (1.6, 1.7)], 50.0),
+])
+def test_step_reset_pulse_before_enable(pulses, width):
+    trace = waves.trace(STEP, rst=[(a * US, b * US) for a, b in pulses], en=[(1.5 * US, None)])
+
+    assert step_figures(trace, 1.8)[1] == pytest.approx(width, abs=0.01)
+
+
+@pytest.mark.parametrize("rst", [[], [(1.6 * US, 1.7 * US)], [(-US, 1.25 * US)]])
+def test_step_needs_reset_before_enable(rst):
+    trace = waves.trace(STEP, rst=rst, en=[(1.5 * US, None)])
+
+    with pytest.raises(MeasureError, match="reset did not rise before enable"):
+        step_figures(trace, 1.8)
+
+
+def test_step_swapped_columns():
+    trace = waves.trace(STEP, rst=[(1.2 * US, 1.25 * US)], en=[(1.5 * US, None)])
+    trace.columns["rst"], trace.columns["en"] = trace["en"], trace["rst"]
+
+    with pytest.raises(MeasureError, match="reset did not rise before enable"):
+        step_figures(trace, 1.8)
+
+
+@pytest.mark.parametrize("rst, en, vdd, message", [
+    ([(1.2 * US, 1.25 * US)], [], 1.8, "enable never rose"),
+    ([(1.2 * US, None)], [(1.5 * US, None)], 1.8, "reset never fell"),
+    ([(1.2 * US, 1.25 * US)], [(1.5 * US, None)], 4.0, "never reached half"),
+])
+def test_step_errors(rst, en, vdd, message):
+    with pytest.raises(MeasureError, match=message):
+        step_figures(waves.trace(STEP, rst=rst, en=en), vdd)
+
+
+# Idle current
+
+IDLE_SUPPLY = [(0, 0.0), (0.1 * MS, 1.8), (3.5 * MS, 1.8)]
+
+# 10 uA outside the window, inside a climb from 0.4 uA to 0.8 uA and a flat 0.8 uA, mean 0.7 uA
+IDLE_CURRENT = [(0, 10 * US), (2.19 * MS, 10 * US), (2.2 * MS, 0.4 * US), (2.7 * MS, 0.8 * US),
+                (3.2 * MS, 0.8 * US), (3.21 * MS, 10 * US), (3.5 * MS, 10 * US)]
+
+
+def test_idle_known():
+    path = os.path.join(CASES, "idle", "idle.txt")
+
+    assert idle_current(read_wrdata(path, ["vdd", "rst", "en", "isupply"])) == pytest.approx(0.7, abs=1e-4)
+
+
+def test_idle_window_from_first_rise():
+    trace = waves.trace(IDLE_SUPPLY, rst=[(0.15 * MS, 0.18 * MS)],
+                        en=[(0.2 * MS, 0.4 * MS), (0.5 * MS, None)], current=IDLE_CURRENT)
+
+    assert idle_current(trace) == pytest.approx(0.7, abs=1e-4)
+
+
+def test_idle_trace_too_short():
+    supply = [(0, 0.0), (0.1 * MS, 1.8), (3.0 * MS, 1.8)]
+    trace = waves.trace(supply, en=[(0.2 * MS, None)], current=IDLE_CURRENT)
+
+    with pytest.raises(MeasureError, match="the trace ends 200 us short of the window"):
+        idle_current(trace)
+
+
+def test_idle_without_enable():
+    trace = waves.trace(IDLE_SUPPLY, current=IDLE_CURRENT)
+
+    with pytest.raises(MeasureError, match="enable never rose"):
+        idle_current(trace)
