@@ -68,8 +68,11 @@ XB2P RST RST_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XB2N RST RST_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB3P EN_O_B EN_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB3N EN_O_B EN_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB4P EN EN_O_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB4N EN EN_O_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SHDN also pulls EN low directly, because the latch is slow to clear near 0.3 V
+XB4P1 EN_N1 SHDN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB4P2 EN EN_O_B EN_N1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB4N1 EN EN_O_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB4N2 EN SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads
 CW1 RST_N1 VSS 0.5f
@@ -91,4 +94,5 @@ CW16 RST_B VSS 1f
 CW17 EN_O_B VSS 1f
 CW18 RST VSS 2f
 CW19 EN VSS 2f
+CW20 EN_N1 VSS 1f
 .ends thorac_logic

@@ -8,9 +8,10 @@ XR1 VDD SENSE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1100
 * lvt 0.42/0.5 puts V_sd at 0.41 V tt, 0.47 V ss_cold and 0.33 V ff_hot
 XMS SENSE VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sense inverter
-XMP1 SENSE_B SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1 SENSE_B SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sense inverter, skewed low
+* SENSE rises only part way while the comparison device is in weak inversion
+XMP1 SENSE_B SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN1 SENSE_B SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Step kick. The pull-up above is far too slow to raise SENSE on a fast supply
 * step, so a coupling capacitor raises KICK instead and SHDN stays high for a
