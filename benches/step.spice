@@ -1,0 +1,33 @@
+* Thorac reset and enable after a supply step
+.include spice/thorac_por.spice
+
+* supply step, 10 ns edge through 10 Ohm
+VSTEP SUPPLY 0 PWL(0 0 100n 0 110n {vdd})
+RSTEP SUPPLY VDD 10
+
+* harvester pins at rest
+RAP AC_P 0 1k
+RAN AC_N 0 1k
+
+CRST RST 0 100f
+CEN EN 0 100f
+
+XDUT AC_P AC_N VDD 0 RST EN thorac_por
+
+* Second case: 0.5 mA pushed into the latch's EN_I during the edge drives it
+* above the supply, so the latch is held set, the wrong way, against the clear.
+.param force=0
+IFORCE 0 xdut.xlog.en_i PULSE(0 {force} 100n 1n 1n 20n)
+
+.control
+save v(vdd) v(rst) v(en) v(xdut.xlog.en_i)
+tran 0.1n 3u 0 0.1n
+wrdata step.txt v(vdd) v(rst) v(en)
+meas tran en_i_normal find v(xdut.xlog.en_i) at=118n
+alterparam force=500u
+reset
+tran 0.1n 3u 0 0.1n
+wrdata step_forced.txt v(vdd) v(rst) v(en)
+meas tran en_i_forced find v(xdut.xlog.en_i) at=118n
+.endc
+.end
