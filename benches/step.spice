@@ -21,12 +21,12 @@ IFORCE 0 xdut.xlog.en_i PULSE(0 {force} 100n 1n 1n 20n)
 
 .control
 save v(vdd) v(rst) v(en) v(xdut.xlog.en_i)
-tran 0.1n 3u 0 0.1n
+tran 0.1n 3u 0 0.1n uic
 wrdata step.txt v(vdd) v(rst) v(en)
 meas tran en_i_normal find v(xdut.xlog.en_i) at=118n
 alterparam force=500u
 reset
-tran 0.1n 3u 0 0.1n
+tran 0.1n 3u 0 0.1n uic
 wrdata step_forced.txt v(vdd) v(rst) v(en)
 meas tran en_i_forced find v(xdut.xlog.en_i) at=118n
 .endc

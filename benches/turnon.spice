@@ -19,11 +19,11 @@ XDUT AC_P AC_N VDD 0 RST EN thorac_por
 
 .control
 save v(vdd) v(rst) v(en)
-tran 0.1u 0.35m 0 0.1u
+tran 10n 0.35m 0 20n uic
 wrdata turnon_1k.txt v(vdd) v(rst) v(en)
 alterparam frequency=60
 reset
-tran 0.1u 5m 0 0.1u
+tran 0.1u 5m 0 0.1u uic
 wrdata turnon_60.txt v(vdd) v(rst) v(en)
 .endc
 .end

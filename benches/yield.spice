@@ -1,0 +1,23 @@
+* Thorac reset then enable on a 1 kHz rising half-cycle, for the mismatch run
+.include spice/thorac_por.spice
+
+* standard harvester
+VH HP HN sin(0 {vdd} 1k)
+RS HP AC_P 1k
+CS HN AC_N 10u
+RDCP AC_P 0 1G
+RDCN AC_N 0 1G
+
+CST VDD 0 10n
+RLD VDD 0 20k
+CRST RST 0 100f
+CEN EN 0 100f
+
+XDUT AC_P AC_N VDD 0 RST EN thorac_por
+
+.control
+save v(vdd) v(rst) v(en)
+tran 10n 0.35m 0 20n uic
+wrdata yield.txt v(vdd) v(rst) v(en)
+.endc
+.end
