@@ -14,7 +14,7 @@ CEN EN 0 100f
 
 XDUT AC_P AC_N VDD 0 RST EN thorac_por
 
-* Second case: 0.5 mA pushed into the latch's EN_I during the edge drives it
+* Second case: 1 mA pushed into the latch's EN_I during the edge drives it
 * above the supply, so the latch is held set, the wrong way, against the clear.
 .param force=0
 IFORCE 0 xdut.xlog.en_i PULSE(0 {force} 100n 1n 1n 20n)
@@ -24,7 +24,7 @@ save v(vdd) v(rst) v(en) v(xdut.xlog.en_i)
 tran 0.1n 3u 0 0.1n uic
 wrdata step.txt v(vdd) v(rst) v(en)
 meas tran en_i_normal find v(xdut.xlog.en_i) at=118n
-alterparam force=500u
+alterparam force=1m
 reset
 tran 0.1n 3u 0 0.1n uic
 wrdata step_forced.txt v(vdd) v(rst) v(en)

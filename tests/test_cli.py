@@ -196,7 +196,17 @@ def test_valley(tmp_path, capsys):
     status, figures, _ = run(capsys, "valley", "--dir", str(tmp_path))
 
     assert status == 0
-    assert figures == [("sequence_ok", "1"), ("vdd_min", "0.9000")]
+    assert figures == [("sequence_ok", "1"), ("enables", "1"), ("vdd_min", "0.9000")]
+
+
+def test_valley_short_trace(tmp_path, capsys):
+    short = [(0, 0.0), (0.5 * MS, 1.8), (0.9 * MS, 1.2)]
+    waves.write(tmp_path / "valley.txt", short, rst=[(0.2 * MS, 0.4 * MS)], en=[(0.5 * MS, None)])
+
+    status, _, err = run(capsys, "valley", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert "shorter than 0.001 s" in err
 
 
 def test_valley_without_enable(tmp_path, capsys):

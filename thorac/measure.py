@@ -229,6 +229,28 @@ def step_figures(trace, vdd_final):
     return (first_enable - supply_half) * 1e6, (reset_fall - reset_rise) * 1e9
 
 
+def aborted_resets(trace, vdd_final):
+    """Reset pulses that end with no enable before the supply first reaches
+    half of vdd_final."""
+    step = next((t for t, direction in crossings(trace.time, trace["vdd"], vdd_final / 2)
+                 if direction > 0), None)
+    if step is None:
+        raise MeasureError("the supply never reached half its final value")
+    count = 0
+    pending = False
+    for at, kind, direction, vdd in _merged(trace):
+        if at >= step:
+            break
+        if kind == "rst" and direction > 0:
+            pending = True
+        elif kind == "en" and direction > 0:
+            pending = False
+        elif kind == "rst" and direction < 0 and pending:
+            count += 1
+            pending = False
+    return count
+
+
 def idle_current(trace, after=2e-3, until=3e-3):
     """Mean supply current in uA over a window that starts `after` and ends
     `until` seconds after the first enable rise."""
@@ -253,6 +275,16 @@ def idle_current(trace, after=2e-3, until=3e-3):
     return area / (stop - start) * 1e6
 
 
+def valley_floor(trace, settle=1e-3):
+    """Lowest supply after its first peak, which falls within `settle` seconds."""
+    time, vdd = trace.time, trace["vdd"]
+    early = [index for index, t in enumerate(time) if t <= settle]
+    if not early or time[-1] <= settle:
+        raise MeasureError(f"the trace is shorter than {settle:g} s")
+    peak = max(early, key=lambda index: vdd[index])
+    return min(vdd[peak:])
+
+
 def burst_windows(count, burst, gap):
     return [(k * (burst + gap), k * (burst + gap) + burst, (k + 1) * (burst + gap))
             for k in range(count)]
@@ -260,7 +292,7 @@ def burst_windows(count, burst, gap):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["turnon", "yield", "step", "bursts", "valley", "idle"])
+    parser.add_argument("bench", choices=["turnon", "yield", "step", "abort", "bursts", "valley", "idle"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     options = parser.parse_args(argv)
@@ -297,6 +329,14 @@ def main(argv=None):
                 enable_us, reset_ns = step_figures(read_wrdata(path(name), logic), options.vdd)
                 print(f"enable_us{suffix} = {enable_us:.4f}")
                 print(f"reset_ns{suffix} = {reset_ns:.2f}")
+        elif options.bench == "abort":
+            if math.isnan(options.vdd):
+                raise MeasureError("no supply given (--vdd or SIGNOFF_VDD)")
+            trace = read_wrdata(path("abort.txt"), logic)
+            enable_us, reset_ns = step_figures(trace, options.vdd)
+            print(f"aborted = {aborted_resets(trace, options.vdd)}")
+            print(f"enable_us = {enable_us:.4f}")
+            print(f"reset_ns = {reset_ns:.2f}")
         elif options.bench == "bursts":
             trace = read_wrdata(path("bursts.txt"), logic)
             windows = burst_windows(3, 2e-3, 2e-3)
@@ -315,7 +355,8 @@ def main(argv=None):
             if not rises:
                 raise MeasureError("enable never rose")
             print(f"sequence_ok = {0 if faults else 1}")
-            print(f"vdd_min = {min(trace['vdd'][len(trace.time) // 2:]):.4f}")
+            print(f"enables = {len(rises)}")
+            print(f"vdd_min = {valley_floor(trace):.4f}")
         elif options.bench == "idle":
             trace = read_wrdata(path("idle.txt"), logic + ["isupply"])
             print(f"current_ua = {idle_current(trace):.4f}")
