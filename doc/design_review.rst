@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand, and fixed. A second review of the plan and the specification later added three cases (rows 7 to 9), also by reading. Each row gives the failing case, how bad it was, what we changed and which run now covers it. The runs are rows of ``signoff run signoff/thorac.toml`` on the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An enable delay set by a PMOS current, sized for 30 ns after a 1.98 V step at ff_hot, lasts 0.1 to 1 ms at 0.5 V at tt. On a 1 kHz rise the turn-on then reaches 0.82 to 0.88 V at ss_cold.
+     - breaks turn_on at ss_cold
+     - The delay is a res_xhigh_po resistor and a MIM capacitor behind a wide switch. The logic on the enable path uses lvt NMOS.
+     - delay bench at every corner (enable_delay_ratio, 27 at worst, ss_cold); turn_on at ss_cold (0.793 V)
+   * - 2
+     - With the sensing switch open, the sensing rail floats and leakage pulls it towards VDD, so the sensing branch draws microamps in NORMAL.
+     - breaks idle_current
+     - The rail is driven by an inverter on VGATE and held at VSS while enabled. Idle current is averaged over the last 1 ms of 3 ms after EN.
+     - idle at tt (0.247 uA); the planted fault rail_pulldown_missing (158 uA with the fault)
+   * - 3
+     - On a 10 ns step at ff_hot the shutdown resistor cannot raise SHDN, so a latch that wakes set is never cleared and RST never pulses.
+     - breaks step_reset and the function
+     - The latch has a designed power-up state (capacitance from EN_I to VSS and from EN_B to VDD). We added a step kick, a MIM capacitor from VDD with a resistor to VSS, which holds SHDN high for a few hundred ns after a fast step. The step bench prints nothing unless RST rises before EN.
+     - step at every corner; step_forced_reset, with the latch forced set through the edge (154 ns at ff_hot)
+   * - 4
+     - At 1 kHz the valleys between half-cycles dip just under V_sd. SHDN clears the latch but a charged delay capacitor keeps DONE high, so EN sets again with no reset.
+     - breaks the function
+     - The capacitor is emptied whenever SHDN or VGATE is high, and the latch is clear-dominant and set only on DONE and RST together.
+     - valley bench at tt (valley_sequence, 12 enables in 6 ms, each after a reset); bursts sequence_ok at every corner
+   * - 5
+     - RST falls a few gate delays after EN rises, so "RST before EN" was ambiguous, and below about 0.1 V a VDD/2 crossing of EN gave a false turn-on or a false fall.
+     - benches measure the wrong thing
+     - Signals are judged against VDD/2 only while VDD is at least 0.2 V. The turn-on is VDD at the first EN rise after an RST rise.
+     - pytest tests of thorac/measure.py with known waveforms
+   * - 6
+     - The minimum sensing nfet's mismatch (sigma Vt about 55 mV) moves the trip by about twice as much, so the 98th percentile of turn-on at ss_cold is near 1.0 V.
+     - degrades margin; breaks mismatch_yield with a small diode load
+     - The diode load is 32 times the sensing device's area. The output inverter stays minimum, below the plan's 4 times, because larger inverters lost the trip. With V_sd above the trip, RST comes first and EN waits for SHDN.
+     - yield at ss_cold, 100 samples (100 of 100, highest turn-on 1.016 V)
+   * - 7
+     - At ff_hot the supply creeps past the trip and starts a reset, then dips back above V_sd before the latch sets. With CLEAR = SHDN or VGATE the capacitor keeps its charge, so the next reset after a step is cut to gate delays.
+     - breaks step_reset in that sequence
+     - CLEAR is the complement of START, so the capacitor is emptied as soon as a reset ends for any reason.
+     - abort bench at ff_hot (abort_exercised, one reset cut short; abort_reset, 130 ns)
+   * - 8
+     - The cross-coupled PMOS conducts from a charged VDD back into the harvester whenever the harvester's voltage is below VDD, so the storage capacitor drains into the 10 uF series capacitor when vibration stops.
+     - drains the storage in ms instead of about a second
+     - Not fixed yet. A reverse-blocking device is needed between the bridge and VDD.
+     - reverse bench at tt (reverse_current, 1361 uA against 1 uA), in signoff/pending
+   * - 9
+     - The brown-out figure took the lowest VDD among EN falls seen above 0.2 V, so an EN that stayed high until 0.15 V in one gap was ignored.
+     - hides a brown-out miss
+     - In every gap EN must be low when VDD falls through 0.25 V, or that gap's en_fall_vdd is 0.
+     - pytest tests of the brown-out rule; bursts at every corner (0.331 V at worst)

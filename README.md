@@ -1,0 +1,89 @@
+# Thorac
+
+Thorac is a power-on reset and brown-out macro for SKY130. It sits on the rectified output of a vibration harvester that powers self-timed logic with no regulator. Each time the supply rises through about 0.5 V it asserts RST and then EN, at nearly the same voltage from 60 Hz to 1 kHz, and it drops EN and re-arms when the supply collapses. The trip is set by an NMOS threshold rather than an RC time constant, so it does not move with the ramp rate. The design carries the 180 nm power-on reset of Wenck et al., "Scaling Self-Timed Systems Powered by Mechanical Vibration Energy Harvesting" (ACM JETC, 2010), Section 2.2, to SKY130.
+
+```
+           +------------------+  VDD (storage capacitor and load are the user's)
+ AC_P ---->| thorac_rectifier |----+-----------+--------------+----------------+
+ AC_N ---->| cross-coupled MOS|    |           |              |                |
+           +------------------+    v           v              v                v
+                          +-----------------+  +--------------+  +---------------+
+                 VGATE -->| thorac_detector |  | thorac_delay |  |thorac_shutdown|
+                          | Vt,n trip, gated|  | R, MIM, START|  | NMOS against  |
+                          +--------+--------+  +---+------+---+  | res_xhigh_po, |
+                                   | TRIG_N  START ^      | DONE  | step kick     |
+                                   v               |      v       +-------+-------+
+                          +------------------------+------+---------------+---+
+                          |                 thorac_logic                       |--> RST
+                          |  RST = trip and not VGATE; EN latch set by DONE    |--> EN
+                          |  and RST, cleared by SHDN; VGATE = EN + 2 inverters|
+                          +----------------------------------------------------+
+```
+
+When VDD crosses the detector's trip, TRIG_N falls and RST rises. RST starts the enable delay, a res_xhigh_po resistor charging a MIM capacitor. When the capacitor crosses its threshold, DONE sets the EN latch, and VGATE follows EN two inverters later. VGATE switches off the detector's sensing rail, holds the delay capacitor empty and ends RST. After that only the shutdown detector watches the supply. When VDD falls below its threshold V_sd (0.42 V at tt), SHDN clears the latch and pulls EN low.
+
+## Results
+
+Every figure below comes from the schematic (transistors with estimated wire loads, no layout yet). The run is `make test`, which calls `signoff run signoff/thorac.toml`, unless the table names a `signoff sim` run.
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| Reset then enable on every burst | 1 | 1 | tt, ss_cold, ff_hot |
+| Turn-on voltage, 60 Hz and 1 kHz | 0.30 to 0.80 V | 0.521 V and 0.605 V at tt; 0.416 to 0.793 V over the corners | all |
+| Turn-on shift, 60 Hz to 1 kHz | at most 150 mV (stretch 60 mV) | 83 mV | tt |
+| Mismatch yield, reset then enable below 1.05 V at 1 kHz | at least 98 of 100 | 100 of 100, highest turn-on 1.016 V | ss_cold |
+| Enable delay after a supply step | at most 1 us | 0.30 us | ss_cold |
+| Reset width after a supply step | at least 20 ns | 170 ns | ff_hot |
+| Supply at which EN falls, three bursts | at least 0.25 V | 0.331 V | ss_cold (worst) |
+| Bursts that re-arm | 3 of 3 | 3 | all |
+| Current after enable, 1.8 V DC | at most 1 uA (stretch 0.5 uA) | 0.247 uA | tt |
+| Model turn-on against the transistors | at most 40 mV | not built yet | |
+| Current from a charged 1.8 V supply, harvester at rest | at most 1 uA (our own row) | 1361 uA, open | tt |
+
+The chain delay from the trip to EN, 30 mV over the DC trip at tt, is 12.1 us (`signoff sim signoff/thorac.toml chain --corner tt`). The enable delay block alone takes 256 ns at 0.55 V and 38 ns at 1.98 V at tt, and 28 ns at 1.98 V at ff_hot (`signoff sim signoff/thorac.toml delay --corner CORNER`).
+
+The rectifier still conducts backwards. When the harvester stops, its cross-coupled PMOS pair drains the storage capacitor back into the harvester's series capacitor, so the supply does not hold between vibrations. A reverse-blocking device is needed between the bridge and VDD. The item stands in signoff/pending with the other open work.
+
+## Use
+
+```
+make          # whole circuit at tt on the standard harvester; prints the turn-on voltage at 1 kHz and 60 Hz
+make test     # what CI runs: the pytest tests, then signoff run signoff/thorac.toml, then the pending list
+```
+
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints.
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file: the five blocks and the top, thorac_por |
+| benches/ | the ngspice testbenches |
+| thorac/ | the waveform measurements that ngspice's meas can't make |
+| tests/ | pytest tests of the measurements, their waveforms in tests/cases/, and the planted faults |
+| signoff/ | the configuration, the locked specification rows and the pending list |
+| doc/ | design notes and the design review table |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| AC_P, AC_N | input | harvester terminals |
+| VDD | output | rectified supply; the storage capacitor and the load connect here |
+| VSS | supply | ground |
+| RST | output | reset, high from the trip until EN is set |
+| EN | output | enable, high in NORMAL; each drives 100 fF |
+
+## Changes from the 180 nm original
+
+| Change | Reason |
+|---|---|
+| The trip device is SKY130's minimum nfet_01v8 (threshold about 0.74 V at tt) instead of a 0.44 V device | it is the kit's regular NMOS; the 2:1 mirror and the diode load bring the trip down to 0.49 V at tt |
+| Temperature range 0 to 70 C instead of 0 to 85 C | the specification's range |
+| The shutdown detector compares VDD against an lvt NMOS with a res_xhigh_po pull-up | its current is set by the resistor (0.22 uA at 1.8 V) instead of by an inverter fed from a capacitor |
+| The enable delay is a resistor and a MIM capacitor behind a switch | subthreshold currents at 0.5 V are thousands of times smaller than after a 1.98 V step, so a transistor-current delay cannot be both short at the trip and 20 ns long after a step |
+| EN is held by a clear-dominant latch that wakes cleared, and SHDN also pulls EN low directly | a 60 Hz half-cycle lasts 8.3 ms, too long for charge on a capacitor; near 0.3 V the latch alone clears too slowly at ss_cold |
+| A step kick in the shutdown detector holds SHDN high for a few hundred ns after a fast supply step | the shutdown resistor is too slow to raise SHDN on a 10 ns step, so nothing else could clear a latch that woke set |
+| The delay capacitor is emptied whenever START is low | a reset cut short must not leave charge that shortens the next reset |
+| The sensing rail is driven by an inverter and sits at VSS while enabled | a floating rail leaks up and turns the sensing branch back on |
+| The logic pairs nfet_01v8_lvt with the standard pfet_01v8 | the lvt PMOS leaks as much at zero gate drive as the lvt NMOS conducts at 0.3 V, which loses the logic levels near the brown-out point |
+
+The resistor's temperature drift is not simulated, because ngspice drops res_xhigh_po's temperature coefficient.

@@ -1,0 +1,39 @@
+# Design notes
+
+## Main trade: chain delay against the step delay
+
+The turn-on on a rising half-cycle is the DC trip plus the rise of the supply while the chain from the detector to EN responds. The enable delay after a fast step must still give a reset of at least 20 ns. We measured both on the schematic.
+
+| Quantity | Figure | Run |
+|---|---|---|
+| Trip of the detector, 0.1 mV/us rise | 0.490 V tt, 0.620 V ss_cold, 0.426 V ff_hot | `signoff sim signoff/thorac.toml trip --corner CORNER` |
+| V_sd, 0.1 mV/us fall | 0.423 V tt, 0.459 V ss_cold, 0.375 V ff_hot | `signoff sim signoff/thorac.toml shutdown --corner CORNER` |
+| Supply step to 30 mV over the DC trip, to RST | 11.0 us | `signoff sim signoff/thorac.toml chain --corner tt` |
+| Same step, to EN (the chain delay) | 12.1 us | same run |
+| Enable delay block at 0.55 V, tt | 256 ns | `signoff sim signoff/thorac.toml delay --corner tt` |
+| Enable delay block at 1.98 V, ff_hot | 28 ns | `signoff sim signoff/thorac.toml delay --corner ff_hot` |
+| Enable after a 1.98 V step, whole macro, ff_hot | 0.171 us, with a reset of 170 ns | `signoff sim signoff/thorac.toml step --corner ff_hot` |
+
+Almost all of the chain delay is the detector answering a supply only 30 mV over its trip. The plan allowed 5 us at tt. The turn-on shift from 60 Hz to 1 kHz is 83 mV at tt, within the 150 mV limit but not the 60 mV stretch. A faster detector is the way to the stretch.
+
+The ratio of the delay at 0.55 V (tt) to the delay after a 1.98 V step (ff_hot) is 256 / 28 = 9, within the plan's 30. A signoff row compares only figures of one corner, so the gated row enable_delay_ratio holds the same-corner ratio at every corner (27 at worst, at ss_cold). The delay block alone gives 28 ns at ff_hot, under the plan's 30 ns. The reset width after a step is now set by the step kick in the shutdown detector, not by the delay, and is 170 ns at ff_hot.
+
+## Failures and fixes
+
+**60 Hz run was a 1 kHz run.** `alter @vh[sin] = [ 0 {vdd} 60 ]` in the control block was ignored without a message, so the second transient of the turn-on bench ran at 1 kHz again. The bench now uses a `frequency` parameter with `alterparam` and `reset`.
+
+**Logic lost its levels near 0.3 V.** With pfet_01v8_lvt pull-ups, a NOR gate whose input was at VDD (0.33 V) still gave 0.26 V. The lvt PMOS leaks 0.9 nA/um at zero gate drive, as much as the lvt NMOS conducts at 0.3 V, and RST and EN sat near mid-rail while VDD rose through 0.2 to 0.3 V. Every gate now pairs nfet_01v8_lvt with the standard pfet_01v8, whose currents match within a factor of 2 at 0.3 V.
+
+**Turn-on rose to 0.69 V at tt after that change.** The standard PMOS is four times weaker than the lvt NMOS at 0.5 V, and the latch's long-channel pull-up on EN_I took 35 us to rise. Pull-ups on the rising path from the trip to EN are now 1 um or wider, the latch pull-ups are minimum length, and the power-up capacitors are about 8 fF instead of 30 fF.
+
+**The delay capacitor charged in the gaps.** The 4/0.35 lvt switch leaked about 3.5 nA into the held capacitor, more than the 1 um clear device sinks at 0.3 V, so RAMP and DONE rose while VDD fell through 0.3 V. The switch is now 8/1 (leakage near 0.1 nA), and the clear device is 2 um wide.
+
+**EN stayed high to 0.07 V at ss_cold.** SHDN rose at 0.37 V, but the latch took 40 us to clear at 0 C and the EN buffer never followed. SHDN now also pulls EN low through the output gate, and the sense inverter is skewed low so that SHDN rises sooner. EN now falls at 0.331 V at ss_cold.
+
+**A fast supply step could leave the latch set.** The shutdown resistor of about 8 MOhm cannot raise SHDN on a 10 ns step. A step kick (50 fF MIM capacitor from VDD, about 4 MOhm to VSS, inverter into the SHDN gate) holds SHDN high after a step, long enough that EN follows 0.17 us (ff_hot) to 0.30 us (ss_cold) after the supply (step runs), and a 1 kHz half-cycle lifts it by only a few mV. The kick also fires on a fast step while enabled, which gives a fresh reset.
+
+**Short reset pulses were stepped over.** At a mismatch trip near 0.9 V the RST pulse is about 100 ns wide, and with a 0.1 us maximum step 13 of 100 samples read as failures. The 1 kHz rising half-cycle benches now step at most 20 ns.
+
+**A false operating point.** One mismatch sample started at VDD = -1.74 V, the res_xhigh_po trap. Every bench now starts with `uic` from all nodes at zero, with its sources at zero at time zero.
+
+**The rectifier conducts backwards (open).** With VDD held at 1.8 V and the harvester at rest, 1.36 mA flows from VDD into the harvester's series capacitor. The cross-coupled PMOS is fully on whenever the opposite terminal is low, whatever its drain voltage. A reverse-blocking device between the bridge and VDD is needed and not yet designed.
