@@ -20,7 +20,7 @@ Thorac is a power-on reset and brown-out macro for SKY130. It sits on the rectif
                           +----------------------------------------------------+
 ```
 
-When VDD crosses the detector's trip, TRIG_N falls and RST rises. RST starts the enable delay, a res_xhigh_po resistor charging a MIM capacitor. When the capacitor crosses its threshold, DONE sets the EN latch, and VGATE follows EN two inverters later. VGATE switches off the detector's sensing rail, holds the delay capacitor empty and ends RST. After that only the shutdown detector watches the supply. When VDD falls below its threshold V_sd (0.42 V at tt), SHDN clears the latch and pulls EN low.
+When VDD crosses the detector's trip, TRIG_N falls and RST rises. RST starts the enable delay, a res_xhigh_po resistor charging a MIM capacitor. When the capacitor crosses its threshold, DONE sets the EN latch, and VGATE follows EN two inverters later. VGATE switches off the detector's sensing rail, holds the delay capacitor empty and ends RST. After that only the shutdown detector watches the supply. When VDD falls below its threshold V_sd (0.42 V at tt on the schematic, from the shutdown bench), SHDN clears the latch and pulls EN low.
 
 ## Results
 
