@@ -9,8 +9,8 @@ RDCP AC_P 0 1G
 RDCN AC_N 0 1G
 
 * The load is a little heavier than standard, so that at tt the valleys
-* between half-cycles reach about 0.385 V, under V_sd (0.42 V).
-.param load=19k
+* between half-cycles reach about 0.405 V, under V_sd (0.42 V).
+.param load=16.5k
 CST VDD 0 10n
 RLD VDD 0 {load}
 CRST RST 0 100f
