@@ -50,8 +50,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - 8
      - The cross-coupled PMOS conducts from a charged VDD back into the harvester whenever the harvester's voltage is below VDD, so the storage capacitor drains into the 10 uF series capacitor when vibration stops.
      - drains the storage in ms instead of about a second
-     - Not fixed yet. A reverse-blocking device is needed between the bridge and VDD.
-     - reverse bench at tt (reverse_current, 1361 uA against 1 uA), in signoff/pending
+     - A switch between the bridge and VDD, driven by a common-gate comparator of the bridge output against VDD, opens once the harvester falls below VDD. Its gate rests low, so the bridge still conducts at start-up.
+     - reverse bench at every corner (reverse_current, 1361 uA before the fix; now 0.33 uA at tt and 0.73 uA at worst, ff_hot, the macro's own current included)
    * - 9
      - The brown-out figure took the lowest VDD among EN falls seen above 0.2 V, so an EN that stayed high until 0.15 V in one gap was ignored.
      - hides a brown-out miss

@@ -5,7 +5,7 @@ Thorac is a power-on reset and brown-out macro for SKY130. It sits on the rectif
 ```
            +------------------+  VDD (storage capacitor and load are the user's)
  AC_P ---->| thorac_rectifier |----+-----------+--------------+----------------+
- AC_N ---->| cross-coupled MOS|    |           |              |                |
+ AC_N ---->| bridge, blocking |    |           |              |                |
            +------------------+    v           v              v                v
                           +-----------------+  +--------------+  +---------------+
                  VGATE -->| thorac_detector |  | thorac_delay |  |thorac_shutdown|
@@ -29,20 +29,20 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | Reset then enable on every burst | 1 | 1 | tt, ss_cold, ff_hot |
-| Turn-on voltage, 60 Hz and 1 kHz | 0.30 to 0.80 V | 0.521 V and 0.605 V at tt; 0.416 to 0.793 V over the corners | all |
-| Turn-on shift, 60 Hz to 1 kHz | at most 150 mV (stretch 60 mV) | 83 mV | tt |
+| Turn-on voltage, 60 Hz and 1 kHz | 0.30 to 0.80 V | 0.513 V and 0.592 V at tt; 0.414 to 0.785 V over the corners | all |
+| Turn-on shift, 60 Hz to 1 kHz | at most 150 mV (stretch 60 mV) | 79 mV | tt |
 | Mismatch yield, reset then enable below 1.05 V at 1 kHz | at least 98 of 100 | 100 of 100, highest turn-on 1.016 V | ss_cold |
 | Enable delay after a supply step | at most 1 us | 0.30 us | ss_cold |
 | Reset width after a supply step | at least 20 ns | 170 ns | ff_hot |
 | Supply at which EN falls, three bursts | at least 0.25 V | 0.331 V | ss_cold (worst) |
 | Bursts that re-arm | 3 of 3 | 3 | all |
-| Current after enable, 1.8 V DC | at most 1 uA (stretch 0.5 uA) | 0.247 uA | tt |
+| Current after enable, 1.8 V DC | at most 1 uA (stretch 0.5 uA) | 0.403 uA | tt |
 | Model turn-on against the transistors | at most 40 mV | not built yet | |
-| Current from a charged 1.8 V supply, harvester at rest | at most 1 uA (our own row) | 1361 uA, open | tt |
+| Current from a charged supply, harvester at rest | at most 1 uA (our own row) | 0.33 uA at tt, 0.73 uA at worst (ff_hot) | all |
 
-The chain delay from the trip to EN, 30 mV over the DC trip at tt, is 12.1 us (`signoff sim signoff/thorac.toml chain --corner tt`). The enable delay block alone takes 256 ns at 0.55 V and 38 ns at 1.98 V at tt, and 28 ns at 1.98 V at ff_hot (`signoff sim signoff/thorac.toml delay --corner CORNER`).
+The chain delay from the trip to EN, 30 mV over the DC trip at tt, is 11.8 us (`signoff sim signoff/thorac.toml chain --corner tt`). The enable delay block alone takes 256 ns at 0.55 V and 38 ns at 1.98 V at tt, and 28 ns at 1.98 V at ff_hot (`signoff sim signoff/thorac.toml delay --corner CORNER`).
 
-The rectifier still conducts backwards. When the harvester stops, its cross-coupled PMOS pair drains the storage capacitor back into the harvester's series capacitor, so the supply does not hold between vibrations. A reverse-blocking device is needed between the bridge and VDD. The item stands in signoff/pending with the other open work.
+The rectifier blocks reverse current. A switch between the cross-coupled bridge and VDD, driven by a comparator of the two, opens once the harvester's voltage falls below VDD, so the storage capacitor holds between vibrations instead of draining back into the harvester. The comparator costs about 0.15 uA of the idle current.
 
 ## Use
 
@@ -83,6 +83,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | EN is held by a clear-dominant latch that wakes cleared, and SHDN also pulls EN low directly | a 60 Hz half-cycle lasts 8.3 ms, too long for charge on a capacitor; near 0.3 V the latch alone clears too slowly at ss_cold |
 | A step kick in the shutdown detector holds SHDN high for a few hundred ns after a fast supply step | the shutdown resistor is too slow to raise SHDN on a 10 ns step, so nothing else could clear a latch that woke set |
 | The delay capacitor is emptied whenever START is low | a reset cut short must not leave charge that shortens the next reset |
+| The rectifier's high side feeds VDD through a switch that a comparator opens when the harvester falls below VDD | a plain cross-coupled bridge conducts from a charged VDD back into the harvester, 1.36 mA at 1.8 V with the harvester at rest |
 | The sensing rail is driven by an inverter and sits at VSS while enabled | a floating rail leaks up and turns the sensing branch back on |
 | The logic pairs nfet_01v8_lvt with the standard pfet_01v8 | the lvt PMOS leaks as much at zero gate drive as the lvt NMOS conducts at 0.3 V, which loses the logic levels near the brown-out point |
 

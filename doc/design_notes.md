@@ -8,13 +8,13 @@ The turn-on on a rising half-cycle is the DC trip plus the rise of the supply wh
 |---|---|---|
 | Trip of the detector, 0.1 mV/us rise | 0.490 V tt, 0.620 V ss_cold, 0.426 V ff_hot | `signoff sim signoff/thorac.toml trip --corner CORNER` |
 | V_sd, 0.1 mV/us fall | 0.423 V tt, 0.459 V ss_cold, 0.375 V ff_hot | `signoff sim signoff/thorac.toml shutdown --corner CORNER` |
-| Supply step to 30 mV over the DC trip, to RST | 11.0 us | `signoff sim signoff/thorac.toml chain --corner tt` |
-| Same step, to EN (the chain delay) | 12.1 us | same run |
+| Supply step to 30 mV over the DC trip, to RST | 10.7 us | `signoff sim signoff/thorac.toml chain --corner tt` |
+| Same step, to EN (the chain delay) | 11.8 us | same run |
 | Enable delay block at 0.55 V, tt | 256 ns | `signoff sim signoff/thorac.toml delay --corner tt` |
 | Enable delay block at 1.98 V, ff_hot | 28 ns | `signoff sim signoff/thorac.toml delay --corner ff_hot` |
-| Enable after a 1.98 V step, whole macro, ff_hot | 0.171 us, with a reset of 170 ns | `signoff sim signoff/thorac.toml step --corner ff_hot` |
+| Enable after a 1.98 V step, whole macro, ff_hot | 0.172 us, with a reset of 170 ns | `signoff sim signoff/thorac.toml step --corner ff_hot` |
 
-Almost all of the chain delay is the detector answering a supply only 30 mV over its trip. The plan allowed 5 us at tt. The turn-on shift from 60 Hz to 1 kHz is 83 mV at tt, within the 150 mV limit but not the 60 mV stretch. A faster detector is the way to the stretch.
+Almost all of the chain delay is the detector answering a supply only 30 mV over its trip. The plan allowed 5 us at tt. The turn-on shift from 60 Hz to 1 kHz is 79 mV at tt (`make test`), within the 150 mV limit but not the 60 mV stretch. A faster detector is the way to the stretch.
 
 The ratio of the delay at 0.55 V (tt) to the delay after a 1.98 V step (ff_hot) is 256 / 28 = 9, within the plan's 30. A signoff row compares only figures of one corner, so the gated row enable_delay_ratio holds the same-corner ratio at every corner (27 at worst, at ss_cold). The delay block alone gives 28 ns at ff_hot, under the plan's 30 ns. The reset width after a step is now set by the step kick in the shutdown detector, not by the delay, and is 170 ns at ff_hot.
 
@@ -36,4 +36,8 @@ The ratio of the delay at 0.55 V (tt) to the delay after a 1.98 V step (ff_hot) 
 
 **A false operating point.** One mismatch sample started at VDD = -1.74 V, the res_xhigh_po trap. Every bench now starts with `uic` from all nodes at zero, with its sources at zero at time zero.
 
-**The rectifier conducts backwards (open).** With VDD held at 1.8 V and the harvester at rest, 1.36 mA flows from VDD into the harvester's series capacitor. The cross-coupled PMOS is fully on whenever the opposite terminal is low, whatever its drain voltage. A reverse-blocking device between the bridge and VDD is needed and not yet designed.
+**The rectifier conducted backwards.** With VDD held at 1.8 V and the harvester at rest, 1.36 mA flowed from VDD into the harvester's series capacitor (reverse bench, tt). The cross-coupled PMOS is fully on whenever the opposite terminal is low, whatever its drain voltage. The PMOS pair now feeds a node RAW, and a long-channel lvt switch from RAW to VDD is opened by a common-gate comparator once RAW falls below VDD. The reverse bench now reads 0.33 uA at tt, most of it the macro's own current. Each comparator branch draws about 0.1 uA through 16 MOhm, which raised the idle current from 0.247 to 0.403 uA at tt.
+
+Once the storage no longer drained into the harvester, the 1 kHz valleys stopped reaching V_sd, so the valley bench's load went from 19 kOhm to 16.5 kOhm.
+
+The idle current at ff_hot is 3.2 uA (`signoff sim signoff/thorac.toml idle --corner ff_hot`), mostly junction and subthreshold leakage at 70 C. The specification holds the idle current at tt only.
