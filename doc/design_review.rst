@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - An enable delay set by a PMOS current, sized for 30 ns after a 1.98 V step at ff_hot, lasts 0.1 to 1 ms at 0.5 V at tt. On a 1 kHz rise the turn-on then reaches 0.82 to 0.88 V at ss_cold.
      - breaks turn_on at ss_cold
      - The delay is a res_xhigh_po resistor and a MIM capacitor behind a wide switch. The logic on the enable path uses lvt NMOS.
-     - delay bench at every corner (enable_delay_ratio, 27 at worst, ss_cold); turn_on at ss_cold (0.793 V)
+     - delay bench at every corner (enable_delay_ratio, 27 at worst, ss_cold); turn_on at ss_cold (0.728 V)
    * - 2
      - With the sensing switch open, the sensing rail floats and leakage pulls it towards VDD, so the sensing branch draws microamps in NORMAL.
      - breaks idle_current
@@ -40,8 +40,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - 6
      - The minimum sensing nfet's mismatch (sigma Vt about 55 mV) moves the trip by about twice as much, so the 98th percentile of turn-on at ss_cold is near 1.0 V.
      - degrades margin; breaks mismatch_yield with a small diode load
-     - The diode load is 32 times the sensing device's area. The output inverter stays minimum, below the plan's 4 times, because larger inverters lost the trip. With V_sd above the trip, RST comes first and EN waits for SHDN.
-     - yield at ss_cold, 100 samples (100 of 100, highest turn-on 1.016 V)
+     - The diode load (12/1) is far above the sensing device's area. The output inverter stays minimum, below the plan's 4 times, because its size sets the trip together with the diode load. With V_sd above the trip, RST comes first and EN waits for SHDN.
+     - yield at ss_cold, 100 samples (100 of 100, highest turn-on 0.905 V, sigma 51 mV)
    * - 7
      - At ff_hot the supply creeps past the trip and starts a reset, then dips back above V_sd before the latch sets. With CLEAR = SHDN or VGATE the capacitor keeps its charge, so the next reset after a step is cut to gate delays.
      - breaks step_reset in that sequence

@@ -29,18 +29,18 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | Reset then enable on every burst | 1 | 1 | tt, ss_cold, ff_hot |
-| Turn-on voltage, 60 Hz and 1 kHz | 0.30 to 0.80 V | 0.513 V and 0.592 V at tt; 0.414 to 0.785 V over the corners | all |
-| Turn-on shift, 60 Hz to 1 kHz | at most 150 mV (stretch 60 mV) | 79 mV | tt |
-| Mismatch yield, reset then enable below 1.05 V at 1 kHz | at least 98 of 100 | 100 of 100, highest turn-on 1.016 V | ss_cold |
+| Turn-on voltage, 60 Hz and 1 kHz | 0.30 to 0.80 V | 0.513 V and 0.571 V at tt; 0.430 to 0.728 V over the corners | all |
+| Turn-on shift, 60 Hz to 1 kHz | at most 150 mV (stretch 60 mV) | 58.5 mV | tt |
+| Mismatch yield, reset then enable below 1.05 V at 1 kHz | at least 98 of 100 | 100 of 100, highest turn-on 0.905 V | ss_cold |
 | Enable delay after a supply step | at most 1 us | 0.30 us | ss_cold |
 | Reset width after a supply step | at least 20 ns | 170 ns | ff_hot |
 | Supply at which EN falls, three bursts | at least 0.25 V | 0.331 V | ss_cold (worst) |
 | Bursts that re-arm | 3 of 3 | 3 | all |
 | Current after enable, 1.8 V DC | at most 1 uA (stretch 0.5 uA) | 0.403 uA | tt |
 | Model turn-on against the transistors | at most 40 mV | not built yet | |
-| Current from a charged supply, harvester at rest | at most 1 uA (our own row) | 0.33 uA at tt, 0.73 uA at worst (ff_hot) | all |
+| Current from a charged supply, harvester at rest | at most 1 uA (our own row) | 0.25 to 0.74 uA, worst at ff_hot | all |
 
-The chain delay from the trip to EN, 30 mV over the DC trip at tt, is 11.8 us (`signoff sim signoff/thorac.toml chain --corner tt`). The enable delay block alone takes 256 ns at 0.55 V and 38 ns at 1.98 V at tt, and 28 ns at 1.98 V at ff_hot (`signoff sim signoff/thorac.toml delay --corner CORNER`).
+The chain delay from the trip to EN, 30 mV over the DC trip at tt, is 4.7 us (`signoff sim signoff/thorac.toml chain --corner tt`). The enable delay block alone takes 256 ns at 0.55 V and 38 ns at 1.98 V at tt, and 28 ns at 1.98 V at ff_hot (`signoff sim signoff/thorac.toml delay --corner CORNER`).
 
 The rectifier blocks reverse current. A switch between the cross-coupled bridge and VDD, driven by a comparator of the two, opens once the harvester's voltage falls below VDD, so the storage capacitor holds between vibrations instead of draining back into the harvester. The comparator costs about 0.15 uA of the idle current.
 
