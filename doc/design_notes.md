@@ -40,6 +40,8 @@ The ratio of the delay at 0.55 V (tt) to the delay after a 1.98 V step (ff_hot) 
 
 **The rectifier conducted backwards.** With VDD held at 1.8 V and the harvester at rest, 1.36 mA flowed from VDD into the harvester's series capacitor (reverse bench, tt). The cross-coupled PMOS is fully on whenever the opposite terminal is low, whatever its drain voltage. The PMOS pair now feeds a node RAW, and a long-channel lvt switch from RAW to VDD is opened by a common-gate comparator once RAW falls below VDD. The reverse bench now reads 0.33 uA at tt, most of it the macro's own current. Each comparator branch draws about 0.1 uA through 16 MOhm, which raised the idle current from 0.247 to 0.403 uA at tt.
 
+The rectifier's drop at 100 uA from a DC input is 0.112 V at tt and 0.123 V at worst, ss_cold (`signoff sim signoff/thorac.toml rectifier --corner CORNER`), inside the plan's 0.15 V.
+
 Once the storage no longer drained into the harvester, the 1 kHz valleys stopped reaching V_sd, so the valley bench's load went from 19 kOhm to 16.5 kOhm.
 
 The idle current at ff_hot is 3.2 uA (`signoff sim signoff/thorac.toml idle --corner ff_hot`), mostly junction and subthreshold leakage at 70 C. The specification holds the idle current at tt only.
