@@ -1,8 +1,8 @@
 * Thorac detector trip on a slow supply ramp
 .include spice/thorac_detector.spice
 
-* 0.1 mV/us, slow against the detector's response
-VSUP SUPPLY 0 PWL(0 0 10u 0.2 7.01m 0.9)
+* 0.1 mV/us, slow against the detector's response, then on to 2 V
+VSUP SUPPLY 0 PWL(0 0 10u 0.2 7.01m 0.9 9m 2.0)
 RSUP SUPPLY VDD 10
 
 * VGATE low, as in INITIAL
@@ -19,7 +19,12 @@ BHALF MARGIN 0 V = v(trig_n) - 0.5 * v(vdd)
 
 .control
 save v(vdd) v(margin)
-tran 1u 7m 0 1u uic
+tran 1u 9m 0 1u uic
 meas tran trip_v find v(vdd) when v(margin)=0 fall=1 from=20u
+
+* TRIG_N must stay low all the way up
+meas tran worst_margin max v(margin) from=7.2m to=9m
+let held = worst_margin lt 0
+echo "held = $&held"
 .endc
 .end

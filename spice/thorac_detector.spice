@@ -14,15 +14,16 @@ XMM1 MIRIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMM2 MIRIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMM3 LOAD MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* diode load, far above the sensing area for matching
-* 12/1 puts the trip at 0.50 V tt, 0.60 V ss_cold and 0.43 V ff_hot
-XML LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* diode load, 36 times the sensing area for matching
+* 2.3/1 puts the trip at 0.50 V tt, 0.62 V ss_cold and 0.43 V ff_hot
+XML LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
 
 * output inverter, minimum on both sides
-* The lvt nfet switches on LOAD about 0.37 V high, where a standard nfet is
-* too weak and took 15 us to pull TRIG_N down near the trip.
+* An lvt nfet here would answer faster near the trip, but it needs a diode
+* load so strong that LOAD falls under this inverter's threshold above 1.5 V
+* at ss_cold and 70 C, and the detector lets go during a reset.
 XMIP TRIG_A LOAD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIN TRIG_A LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN TRIG_A LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffer, so the slow first inverter drives one minimum gate
 XMBP1 TRIG_B TRIG_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
