@@ -3,7 +3,7 @@
 
 * The supply settles at 0.45 V, under the tt trip, then steps to 30 mV
 * over the DC trip (0.50 V) and stays there.
-.param level=0.515
+.param level=0.525
 VSUP SUPPLY 0 PWL(0 0 10u 0.45 40u 0.45 41u {level})
 RSUP SUPPLY VDD 10
 
