@@ -3,7 +3,7 @@ import os
 import pytest
 
 import waves
-from thorac.measure import (MeasureError, brownout, burst_windows, idle_current, read_wrdata,
+from thorac.measure import (MeasureError, aborted_resets, step_time, brownout, burst_windows, idle_current, read_wrdata,
                             rearms, sequence_faults, step_figures, turn_on)
 from waves import MS, US
 
@@ -285,3 +285,35 @@ def test_idle_without_enable():
 
     with pytest.raises(MeasureError, match="enable never rose"):
         idle_current(trace)
+
+
+# Reset cut short, then a step
+
+CREEP = [(0, 0.0), (50 * US, 0.55), (51 * US, 0.45), (60 * US, 0.45), (60.01 * US, 1.8), (62 * US, 1.8)]
+
+
+def test_abort_counted():
+    trace = waves.trace(CREEP, rst=[(50.5 * US, 51 * US), (60.02 * US, 60.15 * US)], en=[(60.15 * US, None)])
+
+    assert aborted_resets(trace, 1.8) == 1
+    enable_us, reset_ns = step_figures(trace, 1.8, after=step_time(trace, 1.8) - 10e-9)
+    assert enable_us == pytest.approx(0.14717, abs=1e-4)
+    assert reset_ns == pytest.approx(130.0, abs=0.01)
+
+
+def test_abort_not_counted_when_enable_follows():
+    trace = waves.trace(CREEP, rst=[(50.5 * US, 51.2 * US), (60.02 * US, 60.15 * US)],
+                        en=[(51 * US, 60.005 * US), (60.15 * US, None)])
+
+    assert aborted_resets(trace, 1.8) == 0
+    enable_us, reset_ns = step_figures(trace, 1.8, after=step_time(trace, 1.8) - 10e-9)
+    assert enable_us == pytest.approx(0.14717, abs=1e-4)
+    assert reset_ns == pytest.approx(130.0, abs=0.01)
+    assert step_figures(trace, 1.8)[0] < 0
+
+
+def test_abort_needs_a_step():
+    trace = waves.trace(CREEP[:4], rst=[(50.5 * US, 51 * US)])
+
+    with pytest.raises(MeasureError, match="never reached half"):
+        aborted_resets(trace, 1.8)

@@ -205,10 +205,11 @@ def rearms(trace, bursts):
     return count
 
 
-def step_figures(trace, vdd_final):
+def step_figures(trace, vdd_final, after=None):
     """Enable delay in us (supply at 50 % to enable at 50 %) and the width in
-    ns of the reset pulse before the first enable rise."""
-    merged = _merged(trace)
+    ns of the reset pulse before the first enable rise. With `after`, edges
+    before that time are left out."""
+    merged = [edge for edge in _merged(trace) if after is None or edge[0] >= after]
     first_enable = next((at for at, kind, direction, _ in merged
                          if kind == "en" and direction > 0), None)
     if first_enable is None:
@@ -222,20 +223,23 @@ def step_figures(trace, vdd_final):
                        if kind == "rst" and direction < 0 and at > reset_rise), None)
     if reset_fall is None:
         raise MeasureError("reset never fell")
-    supply_half = next((t for t, direction in crossings(trace.time, trace["vdd"], vdd_final / 2)
-                        if direction > 0), None)
-    if supply_half is None:
-        raise MeasureError("the supply never reached half its final value")
+    supply_half = step_time(trace, vdd_final)
     return (first_enable - supply_half) * 1e6, (reset_fall - reset_rise) * 1e9
+
+
+def step_time(trace, vdd_final):
+    """First time the supply rises through half of vdd_final."""
+    found = next((t for t, direction in crossings(trace.time, trace["vdd"], vdd_final / 2)
+                  if direction > 0), None)
+    if found is None:
+        raise MeasureError("the supply never reached half its final value")
+    return found
 
 
 def aborted_resets(trace, vdd_final):
     """Reset pulses that end with no enable before the supply first reaches
     half of vdd_final."""
-    step = next((t for t, direction in crossings(trace.time, trace["vdd"], vdd_final / 2)
-                 if direction > 0), None)
-    if step is None:
-        raise MeasureError("the supply never reached half its final value")
+    step = step_time(trace, vdd_final)
     count = 0
     pending = False
     for at, kind, direction, vdd in _merged(trace):
@@ -333,7 +337,9 @@ def main(argv=None):
             if math.isnan(options.vdd):
                 raise MeasureError("no supply given (--vdd or SIGNOFF_VDD)")
             trace = read_wrdata(path("abort.txt"), logic)
-            enable_us, reset_ns = step_figures(trace, options.vdd)
+            # the supply edge takes 10 ns, and RST may rise before it is half way
+            enable_us, reset_ns = step_figures(
+                trace, options.vdd, after=step_time(trace, options.vdd) - 10e-9)
             print(f"aborted = {aborted_resets(trace, options.vdd)}")
             print(f"enable_us = {enable_us:.4f}")
             print(f"reset_ns = {reset_ns:.2f}")
