@@ -1,4 +1,4 @@
-* Thorac reset width after a reset that was cut short
+* Thorac reset width after a supply dip that follows the start of a reset
 .include spice/thorac_por.spice
 
 * The supply rises at 10 mV/us, as on a 1 kHz half-cycle. As soon as RST
