@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - An enable delay set by a PMOS current, sized for 30 ns after a 1.98 V step at ff_hot, lasts 0.1 to 1 ms at 0.5 V at tt. On a 1 kHz rise the turn-on then reaches 0.82 to 0.88 V at ss_cold.
      - breaks turn_on at ss_cold
      - The delay is a res_xhigh_po resistor and a MIM capacitor behind a wide switch. The logic on the enable path uses lvt NMOS.
-     - delay bench at every corner (enable_delay_ratio, 27 at worst, ss_cold); turn_on at ss_cold (0.728 V)
+     - delay bench at every corner (enable_delay_ratio, 27 at worst, ss_cold); turn_on at ss_cold (0.758 V)
    * - 2
      - With the sensing switch open, the sensing rail floats and leakage pulls it towards VDD, so the sensing branch draws microamps in NORMAL.
      - breaks idle_current
@@ -40,13 +40,13 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - 6
      - The minimum sensing nfet's mismatch (sigma Vt about 55 mV) moves the trip by about twice as much, so the 98th percentile of turn-on at ss_cold is near 1.0 V.
      - degrades margin; breaks mismatch_yield with a small diode load
-     - The diode load (12/1) is far above the sensing device's area. The output inverter stays minimum, below the plan's 4 times, because its size sets the trip together with the diode load. With V_sd above the trip, RST comes first and EN waits for SHDN.
-     - yield at ss_cold, 100 samples (100 of 100, highest turn-on 0.905 V, sigma 51 mV)
+     - The diode load (2.3/1) is 36 times the sensing device's area. The output inverter stays minimum, below the plan's 4 times, because its size sets the trip together with the diode load. With V_sd above the trip, RST comes first and EN waits for SHDN.
+     - yield at ss_cold, 100 samples (100 of 100, highest turn-on 0.968 V, sigma 76 mV)
    * - 7
      - At ff_hot the supply creeps past the trip and starts a reset, then dips back above V_sd before the latch sets. With CLEAR = SHDN or VGATE the capacitor keeps its charge, so the next reset after a step is cut to gate delays.
      - breaks step_reset in that sequence
-     - CLEAR is the complement of START, so the capacitor is emptied as soon as a reset ends for any reason.
-     - abort bench at ff_hot (abort_exercised, one reset cut short; abort_reset, 130 ns)
+     - CLEAR is the complement of START, so the capacitor is emptied as soon as a reset ends for any reason. In this circuit the detector lets go of a tripped supply more slowly than the latch sets, so the abort bench's dip to 0.43 V as soon as RST rises did not cut the reset short at tt (aborted = 0); no run has yet shown a reset cut short above V_sd.
+     - abort bench at tt (abort_reset, 149 ns after the step that follows the dip)
    * - 8
      - The cross-coupled PMOS conducts from a charged VDD back into the harvester whenever the harvester's voltage is below VDD, so the storage capacitor drains into the 10 uF series capacitor when vibration stops.
      - drains the storage in ms instead of about a second

@@ -29,9 +29,9 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | Reset then enable on every burst | 1 | 1 | tt, ss_cold, ff_hot |
-| Turn-on voltage, 60 Hz and 1 kHz | 0.30 to 0.80 V | 0.513 V and 0.571 V at tt; 0.430 to 0.728 V over the corners | all |
-| Turn-on shift, 60 Hz to 1 kHz | at most 150 mV (stretch 60 mV) | 58.5 mV | tt |
-| Mismatch yield, reset then enable below 1.05 V at 1 kHz | at least 98 of 100 | 100 of 100, highest turn-on 0.905 V | ss_cold |
+| Turn-on voltage, 60 Hz and 1 kHz | 0.30 to 0.80 V | 0.512 V and 0.573 V at tt; 0.429 to 0.758 V over the corners | all |
+| Turn-on shift, 60 Hz to 1 kHz | at most 150 mV (stretch 60 mV) | 61 mV, stretch missed | tt |
+| Mismatch yield, reset then enable below 1.05 V at 1 kHz | at least 98 of 100 | 100 of 100, highest turn-on 0.968 V | ss_cold |
 | Enable delay after a supply step | at most 1 us | 0.30 us | ss_cold |
 | Reset width after a supply step | at least 20 ns | 170 ns | ff_hot |
 | Supply at which EN falls, three bursts | at least 0.25 V | 0.331 V | ss_cold (worst) |
@@ -40,7 +40,7 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | Model turn-on against the transistors | at most 40 mV | not built yet | |
 | Current from a charged supply, harvester at rest | at most 1 uA (our own row) | 0.25 to 0.74 uA, worst at ff_hot | all |
 
-The chain delay from the trip to EN, 30 mV over the DC trip at tt, is 4.7 us (`signoff sim signoff/thorac.toml chain --corner tt`). The enable delay block alone takes 256 ns at 0.55 V and 38 ns at 1.98 V at tt, and 28 ns at 1.98 V at ff_hot (`signoff sim signoff/thorac.toml delay --corner CORNER`).
+The chain delay from the trip to EN, 30 mV over the DC trip at tt, is 6.6 us (`signoff sim signoff/thorac.toml chain --corner tt`). The enable delay block alone takes 256 ns at 0.55 V and 38 ns at 1.98 V at tt, and 28 ns at 1.98 V at ff_hot (`signoff sim signoff/thorac.toml delay --corner CORNER`).
 
 The rectifier blocks reverse current. A switch between the cross-coupled bridge and VDD, driven by a comparator of the two, opens once the harvester's voltage falls below VDD, so the storage capacitor holds between vibrations instead of draining back into the harvester. The comparator costs about 0.15 uA of the idle current.
 
@@ -76,7 +76,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 | Change | Reason |
 |---|---|
-| The trip device is SKY130's minimum nfet_01v8 (threshold about 0.74 V at tt) instead of a 0.44 V device | it is the kit's regular NMOS; the 2:1 mirror and the diode load bring the trip down to 0.49 V at tt |
+| The trip device is SKY130's minimum nfet_01v8 (threshold about 0.74 V at tt) instead of a 0.44 V device | it is the kit's regular NMOS; the 2:1 mirror and the diode load bring the trip down to about 0.5 V at tt |
 | Temperature range 0 to 70 C instead of 0 to 85 C | the specification's range |
 | The shutdown detector compares VDD against an lvt NMOS with a res_xhigh_po pull-up | its current is set by the resistor (0.22 uA at 1.8 V) instead of by an inverter fed from a capacitor |
 | The enable delay is a resistor and a MIM capacitor behind a switch | subthreshold currents at 0.5 V are thousands of times smaller than after a 1.98 V step, so a transistor-current delay cannot be both short at the trip and 20 ns long after a step |

@@ -6,15 +6,15 @@ The turn-on on a rising half-cycle is the DC trip plus the rise of the supply wh
 
 | Quantity | Figure | Run |
 |---|---|---|
-| Trip of the detector, 0.1 mV/us rise | 0.501 V tt, 0.605 V ss_cold, 0.427 V ff_hot | `signoff sim signoff/thorac.toml trip --corner CORNER` |
+| Trip of the detector, 0.1 mV/us rise | 0.488 V (0 C) to 0.511 V (70 C) tt, 0.623 V ss_cold, 0.427 V ff_hot | `signoff sim signoff/thorac.toml trip --corner CORNER` |
 | V_sd, 0.1 mV/us fall | 0.423 V tt, 0.459 V ss_cold, 0.375 V ff_hot | `signoff sim signoff/thorac.toml shutdown --corner CORNER` |
-| Supply step to 30 mV over the DC trip, to RST | 3.7 us | `signoff sim signoff/thorac.toml chain --corner tt` |
-| Same step, to EN (the chain delay) | 4.7 us | same run |
+| Supply step to 30 mV over the DC trip, to RST | 5.5 us | `signoff sim signoff/thorac.toml chain --corner tt` |
+| Same step, to EN (the chain delay) | 6.6 us | same run |
 | Enable delay block at 0.55 V, tt | 256 ns | `signoff sim signoff/thorac.toml delay --corner tt` |
 | Enable delay block at 1.98 V, ff_hot | 28 ns | `signoff sim signoff/thorac.toml delay --corner ff_hot` |
 | Enable after a 1.98 V step, whole macro, ff_hot | 0.172 us, with a reset of 170 ns | `signoff sim signoff/thorac.toml step --corner ff_hot` |
 
-Most of the chain delay is the detector answering a supply only 30 mV over its trip. The plan allowed 5 us at tt. The turn-on shift from 60 Hz to 1 kHz is 58.5 mV at tt (`make test`), within the 60 mV stretch, and the 1 kHz turn-on at ss_cold is 0.728 V.
+Most of the chain delay is the detector answering a supply only 30 mV over its trip, and it is over the plan's 5 us at tt. The turn-on shift from 60 Hz to 1 kHz is 61 mV at tt (`make test`), within the 150 mV limit and just outside the 60 mV stretch, and the 1 kHz turn-on at ss_cold is 0.758 V. Over 100 mismatch samples at ss_cold the turn-on has a mean of 0.777 V and a sigma of 76 mV (`make test`, yield samples), against the plan's 0.75 V and 0.13 V, and the highest is 0.968 V.
 
 The ratio of the delay at 0.55 V (tt) to the delay after a 1.98 V step (ff_hot) is 256 / 28 = 9, within the plan's 30. A signoff row compares only figures of one corner, so the gated row enable_delay_ratio holds the same-corner ratio at every corner (27 at worst, at ss_cold). The delay block alone gives 28 ns at ff_hot, under the plan's 30 ns. The reset width after a step is now set by the step kick in the shutdown detector, not by the delay, and is 170 ns at ff_hot.
 
@@ -36,7 +36,9 @@ The ratio of the delay at 0.55 V (tt) to the delay after a 1.98 V step (ff_hot) 
 
 **A false operating point.** One mismatch sample started at VDD = -1.74 V, the res_xhigh_po trap. Every bench now starts with `uic` from all nodes at zero, with its sources at zero at time zero.
 
-**The detector answered slowly near its trip.** With a standard nfet in the output inverter, a step to 30 mV over the trip took 11 us to reach RST at tt (chain bench), and the 1 kHz turn-on at ss_cold was 0.785 V, 15 mV from the limit. LOAD settled within 1 us, but it sits only about 0.37 V high near the trip, where the standard nfet conducts almost nothing. The inverter's nfet is now lvt, the diode load went from 2/1 to 12/1 to bring the trip back up, and two minimum inverters buffer TRIG_N, so the first inverter drives one gate. The chain delay fell to 4.7 us, the shift to 58.5 mV and the ss_cold turn-on to 0.728 V. The trip at ff_hot (0.427 V) is now 52 mV over V_sd there (0.375 V), just inside the plan's 50 mV.
+**The detector answered slowly near its trip.** A step to 30 mV over the trip took 11 us to reach RST at tt (chain bench), and the 1 kHz turn-on at ss_cold was 0.785 V, 15 mV from the limit. LOAD settles within 1 us, but the output inverter's standard nfet, driven by LOAD at about 0.37 V, then takes over 10 us to pull TRIG_N down. Two minimum inverters now buffer TRIG_N, so that the slow inverter drives one gate instead of the NOR gate and the wiring. This brought the chain delay to 6.6 us and the ss_cold turn-on to 0.758 V.
+
+**An lvt nfet in the detector's inverter let go at high supply.** An lvt nfet there, with a 12/1 diode load to keep the trip, cut the chain delay to 4.7 us and met the 60 mV stretch. Above about 1.5 V at ss_cold and 70 C, though, LOAD stayed under that inverter's threshold, so TRIG_N went high again. A 1.98 V step at ss_cold then gave a 2 ns reset and no enable at all (step bench with `--at vdd=1.98` and `--at temp=70`, outside the locked corners). We went back to the standard nfet with a 2.3/1 diode load. The trip bench now ramps on to 2 V, and the row trip_held requires TRIG_N to stay low all the way at 0 C and 70 C at every corner. The row step_enable_crossings runs the step at both supplies and both temperatures at ss_cold and ff_hot.
 
 **The rectifier conducted backwards.** With VDD held at 1.8 V and the harvester at rest, 1.36 mA flowed from VDD into the harvester's series capacitor (reverse bench, tt). The cross-coupled PMOS is fully on whenever the opposite terminal is low, whatever its drain voltage. The PMOS pair now feeds a node RAW, and a long-channel lvt switch from RAW to VDD is opened by a common-gate comparator once RAW falls below VDD. The reverse bench now reads 0.33 uA at tt, most of it the macro's own current. Each comparator branch draws about 0.1 uA through 16 MOhm, which raised the idle current from 0.247 to 0.403 uA at tt.
 
