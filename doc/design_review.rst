@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - With the sensing switch open, the sensing rail floats and leakage pulls it towards VDD, so the sensing branch draws microamps in NORMAL.
      - breaks idle_current
      - The rail is driven by an inverter on VGATE and held at VSS while enabled. Idle current is averaged over the last 1 ms of 3 ms after EN.
-     - idle at tt (0.403 uA); the planted fault rail_pulldown_missing, which idle_current catches (136 uA with the patch applied, `signoff sim signoff/thorac.toml idle --corner tt`)
+     - idle at tt (0.403 uA); the planted fault rail_pulldown_missing, which idle_current catches (136 uA with the patch applied, ``signoff sim signoff/thorac.toml idle --corner tt``)
    * - 3
      - On a 10 ns step at ff_hot the shutdown resistor cannot raise SHDN, so a latch that wakes set is never cleared and RST never pulses.
      - breaks step_reset and the function
