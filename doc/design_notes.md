@@ -20,6 +20,8 @@ The ratio of the delay at 0.55 V (tt) to the delay after a 1.98 V step (ff_hot) 
 
 ## Failures and fixes
 
+Every figure in this section comes from the schematic.
+
 **60 Hz run was a 1 kHz run.** `alter @vh[sin] = [ 0 {vdd} 60 ]` in the control block was ignored without a message, so the second transient of the turn-on bench ran at 1 kHz again. The bench now uses a `frequency` parameter with `alterparam` and `reset`.
 
 **Logic lost its levels near 0.3 V.** With pfet_01v8_lvt pull-ups, a NOR gate whose input was at VDD (0.33 V) still gave 0.26 V. The lvt PMOS leaks 0.9 nA/um at zero gate drive, as much as the lvt NMOS conducts at 0.3 V, and RST and EN sat near mid-rail while VDD rose through 0.2 to 0.3 V. Every gate now pairs nfet_01v8_lvt with the standard pfet_01v8, whose currents match within a factor of 2 at 0.3 V.
