@@ -17,10 +17,10 @@ XR1 TOP RAMP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=44
 * timing capacitor, about 200 fF; bottom plate on VSS
 XC1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* discharge
+* discharge, 2 um to beat the switch's leakage down to 0.25 V
 XMCL RAMP CLEAR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sense inverters
+* sense inverters; DONE's pfet is 1 um because it rises on the turn-on path
 XMP1 RAMP_B RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN1 RAMP_B RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2 DONE RAMP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

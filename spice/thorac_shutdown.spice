@@ -5,7 +5,7 @@
 XR1 VDD SENSE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1100
 
 * comparison device, gate on the supply
-* lvt 0.42/0.5 puts V_sd at 0.41 V tt, 0.47 V ss_cold and 0.33 V ff_hot
+* lvt 0.42/0.5 puts V_sd at 0.42 V tt, 0.46 V ss_cold and 0.38 V ff_hot
 XMS SENSE VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense inverter, skewed low
