@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand, and fixed. A second review of the plan and the specification later added three cases (rows 7 to 9), also by reading. Each row gives the failing case, how bad it was, what we changed and which run now covers it. The runs are rows of ``signoff run signoff/thorac.toml`` on the schematic unless a row says otherwise.
+The plan was reviewed before any circuit was drawn, by working concrete cases through its budgets without simulation, and fixed. The failing-case figures are from that review, not from runs. A second review of the plan and the specification later added three cases (rows 7 to 9), also by reading. Each row gives the failing case, how bad it was, what we changed and which run now covers it. The runs are rows of ``signoff run signoff/thorac.toml`` on the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1

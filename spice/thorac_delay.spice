@@ -1,7 +1,7 @@
 * Thorac enable delay
 .subckt thorac_delay VDD START CLEAR DONE VSS
 
-* switch drive
+* switch drive, minimum pfet
 XMIP START_B START VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nfet sized for the switch's 60 fF gate
 XMIN START_B START VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,13 +20,15 @@ XC1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * discharge, 2 um to beat the switch's leakage down to 0.25 V
 XMCL RAMP CLEAR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sense inverters; DONE's pfet is 1 um because it rises on the turn-on path
+* sense inverters, minimum except DONE's pfet, which is 1 um because it rises
+* on the turn-on path
 XMP1 RAMP_B RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN1 RAMP_B RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2 DONE RAMP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 DONE RAMP_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-up bias: RAMP_B leans high and DONE low on a fast supply step
+* about 8 fF each, a few times the node's own capacitance
 XCPU1 VDD RAMP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCPU2 VSS DONE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

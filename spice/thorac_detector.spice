@@ -2,6 +2,7 @@
 .subckt thorac_detector VDD VGATE TRIG_N VSS
 
 * sensing rail, held at VSS while VGATE is high
+* 1 um pfet so the rail follows a fast supply step; minimum nfet, which only holds it at VSS
 XMRP RAIL VGATE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN RAIL VGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

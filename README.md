@@ -42,7 +42,7 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 
 The chain delay from the trip to EN, 30 mV over the DC trip at tt, is 6.6 us (`signoff sim signoff/thorac.toml chain --corner tt`). The enable delay block alone takes 256 ns at 0.55 V and 38 ns at 1.98 V at tt, and 28 ns at 1.98 V at ff_hot (`signoff sim signoff/thorac.toml delay --corner CORNER`).
 
-The rectifier blocks reverse current. A switch between the cross-coupled bridge and VDD, driven by a comparator of the two, opens once the harvester's voltage falls below VDD, so the storage capacitor holds between vibrations instead of draining back into the harvester. The comparator costs about 0.15 uA of the idle current.
+The rectifier blocks reverse current. A switch between the cross-coupled bridge and VDD, driven by a comparator of the two, opens once the harvester's voltage falls below VDD, so the storage capacitor holds between vibrations instead of draining back into the harvester. The comparator costs about 0.15 uA of the idle current (idle bench at tt on the schematic, 0.247 uA before and 0.403 uA after).
 
 ## Use
 
@@ -76,14 +76,14 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 | Change | Reason |
 |---|---|
-| The trip device is SKY130's minimum nfet_01v8 (threshold about 0.74 V at tt) instead of a 0.44 V device | it is the kit's regular NMOS; the 2:1 mirror and the diode load bring the trip down to about 0.5 V at tt |
+| The trip device is SKY130's minimum nfet_01v8 (the kit gives its threshold as about 0.74 V at tt) instead of the article's 0.44 V device | it is the kit's regular NMOS; the 2:1 mirror and the diode load bring the trip down to about 0.5 V at tt (trip bench, schematic) |
 | Temperature range 0 to 70 C instead of 0 to 85 C | the specification's range |
-| The shutdown detector compares VDD against an lvt NMOS with a res_xhigh_po pull-up | its current is set by the resistor (0.22 uA at 1.8 V) instead of by an inverter fed from a capacitor |
+| The shutdown detector compares VDD against an lvt NMOS with a res_xhigh_po pull-up | its current is set by the resistor (about 8 MOhm, so about 0.22 uA at 1.8 V) instead of by an inverter fed from a capacitor |
 | The enable delay is a resistor and a MIM capacitor behind a switch | subthreshold currents at 0.5 V are thousands of times smaller than after a 1.98 V step, so a transistor-current delay cannot be both short at the trip and 20 ns long after a step |
 | EN is held by a clear-dominant latch that wakes cleared, and SHDN also pulls EN low directly | a 60 Hz half-cycle lasts 8.3 ms, too long for charge on a capacitor; near 0.3 V the latch alone clears too slowly at ss_cold |
 | A step kick in the shutdown detector holds SHDN high for a few hundred ns after a fast supply step | the shutdown resistor is too slow to raise SHDN on a 10 ns step, so nothing else could clear a latch that woke set |
 | The delay capacitor is emptied whenever START is low | a reset cut short must not leave charge that shortens the next reset |
-| The rectifier's high side feeds VDD through a switch that a comparator opens when the harvester falls below VDD | a plain cross-coupled bridge conducts from a charged VDD back into the harvester, 1.36 mA at 1.8 V with the harvester at rest |
+| The rectifier's high side feeds VDD through a switch that a comparator opens when the harvester falls below VDD | a plain cross-coupled bridge conducts from a charged VDD back into the harvester, 1.36 mA at 1.8 V with the harvester at rest (reverse bench at tt on the schematic, before the switch) |
 | The sensing rail is driven by an inverter and sits at VSS while enabled | a floating rail leaks up and turns the sensing branch back on |
 | The logic pairs nfet_01v8_lvt with the standard pfet_01v8 | the lvt PMOS leaks as much at zero gate drive as the lvt NMOS conducts at 0.3 V, which loses the logic levels near the brown-out point |
 
