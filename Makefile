@@ -1,8 +1,11 @@
 # Thorac power-on reset and brown-out macro
 
 CONFIG = signoff/thorac.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all turnon test pytest signoff pending clean
+.PHONY: all turnon test pytest layout signoff pending clean
 
 # whole circuit at tt on the standard harvester
 all: turnon
@@ -11,15 +14,27 @@ turnon:
 	signoff sim $(CONFIG) turnon --corner tt
 
 # what CI runs
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+# drawn blocks, from their Magic scripts
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
+
+# every configuration; each must end PASS or OPEN
+signoff: layout
 	@mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -q -E '^SIGNOFF (PASS|OPEN)'
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config | tee build/signoff.$$name.log; \
+		tail -n 1 build/signoff.$$name.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
 
 pending:
 	@echo "Pending items (signoff/pending):"
