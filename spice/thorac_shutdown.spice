@@ -9,9 +9,13 @@ XR1 VDD SENSE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1100
 XMS SENSE VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense inverter, skewed low
-* SENSE rises only part way while the comparison device is in weak inversion
-XMP1 SENSE_B SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1 SENSE_B SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SENSE rises only part way while the comparison device is in weak inversion.
+* The pfet is 1 um so that SENSE_B, and with it the release of SHDN, follows a
+* rising supply; a 0.42/0.5 pfet held SHDN to 0.59 V at tt, over the trip.
+XMP1 SENSE_B SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Half a micron long: the lvt nfet's reverse short-channel effect gives seven
+* times the current of a 0.15 um device at 0.4 V, ss and 0 C.
+XMN1 SENSE_B SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Step kick. The pull-up above is far too slow to raise SENSE on a fast supply
 * step, so a coupling capacitor raises KICK instead and SHDN stays high for a
@@ -24,9 +28,12 @@ XMP2 KICK_B KICK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XMN2 KICK_B KICK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SHDN while the supply is low or just stepped
+* SHDN must rise within a few us of V_sd on a collapsing supply, where a
+* standard pfet has 0.4 V of gate drive and passes under 1 nA. The lvt pfets
+* pass about 30 nA there; 1 um long keeps their leakage near 2 nA at ff_hot.
+XMP3 SHDN SENSE_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4 SHDN KICK_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * two nfets in series, twice the width
-XMP3 SHDN SENSE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP4 SHDN KICK_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN3 SHDN SENSE_B SHDN_N1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN4 SHDN_N1 KICK_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

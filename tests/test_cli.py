@@ -30,7 +30,8 @@ def test_turnon(capsys):
     status, figures, err = run(capsys, "turnon", "--dir", case("turnon"))
 
     assert status == 0
-    assert figures == [("von", "0.5600"), ("von", "0.5200"), ("shift_v", "0.0400")]
+    assert figures == [("von", "0.5600"), ("von", "0.5200"), ("shift_v", "0.0400"),
+                       ("overlap_ns", "-14545.45"), ("overlap_ns", "-377777.78")]
     assert err == ""
 
 
@@ -41,7 +42,8 @@ def test_turnon_shift_other_order(tmp_path, capsys):
     status, figures, _ = run(capsys, "turnon", "--dir", str(tmp_path))
 
     assert status == 0
-    assert figures == [("von", "0.5200"), ("von", "0.5600"), ("shift_v", "0.0400")]
+    assert figures == [("von", "0.5200"), ("von", "0.5600"), ("shift_v", "0.0400"),
+                       ("overlap_ns", "-377777.78"), ("overlap_ns", "-14545.45")]
 
 
 def test_turnon_swapped_columns(tmp_path, capsys):
@@ -95,7 +97,7 @@ def test_folder_from_environment(monkeypatch, capsys):
     status, figures, _ = run(capsys, "turnon")
 
     assert status == 0
-    assert figures[-1] == ("shift_v", "0.0400")
+    assert figures[2] == ("shift_v", "0.0400")
 
 
 # Mismatch yield
@@ -120,8 +122,9 @@ def test_step(capsys):
     status, figures, _ = run(capsys, "step", "--dir", case("step"), "--vdd", "1.8")
 
     assert status == 0
-    assert figures == [("enable_us", "0.4505"), ("reset_ns", "50.00"),
-                       ("enable_us_forced", "0.8505"), ("reset_ns_forced", "30.00")]
+    assert figures == [("enable_us", "0.4505"), ("reset_ns", "50.00"), ("overlap_ns", "-250.00"),
+                       ("enable_us_forced", "0.8505"), ("reset_ns_forced", "30.00"),
+                       ("overlap_ns_forced", "-670.00")]
 
 
 def test_step_supply_from_environment(monkeypatch, capsys):
@@ -151,8 +154,33 @@ def test_step_reset_after_enable(tmp_path, capsys):
     status, figures, err = run(capsys, "step", "--dir", str(tmp_path), "--vdd", "1.8")
 
     assert status == 1
-    assert figures == [("enable_us", "0.4505"), ("reset_ns", "50.00")]
+    assert figures == [("enable_us", "0.4505"), ("reset_ns", "50.00"), ("overlap_ns", "-250.00")]
     assert err == "measure step: reset did not rise before enable\n"
+
+
+# Reset cut short, then a step
+
+CREEP = [(0, 0.0), (50 * US, 0.55), (51 * US, 0.45), (60 * US, 0.45), (60.01 * US, 1.8), (62 * US, 1.8)]
+
+
+def test_abort_glitch_on_step(tmp_path, capsys):
+    # enable set in the dip glitches on the step's edge, then a fresh reset and enable follow
+    waves.write(tmp_path / "abort.txt", CREEP, rst=[(50.5 * US, 51.2 * US), (60.02 * US, 60.15 * US)],
+                en=[(51 * US, 60.004 * US), (60.006 * US, 60.008 * US), (60.16 * US, None)])
+
+    status, figures, _ = run(capsys, "abort", "--dir", str(tmp_path), "--vdd", "1.8")
+
+    assert status == 0
+    assert figures == [("aborted", "0"), ("enable_us", "0.1572"), ("reset_ns", "130.00")]
+
+
+def test_abort_without_enable_after_step(tmp_path, capsys):
+    waves.write(tmp_path / "abort.txt", CREEP, rst=[(50.5 * US, 50.9 * US)], en=[(51 * US, None)])
+
+    status, figures, err = run(capsys, "abort", "--dir", str(tmp_path), "--vdd", "1.8")
+
+    assert status == 1
+    assert err == "measure abort: enable did not rise after the step\n"
 
 
 # Bursts
@@ -161,7 +189,8 @@ def test_bursts(capsys):
     status, figures, err = run(capsys, "bursts", "--dir", case("bursts"))
 
     assert status == 0
-    assert figures == [("sequence_ok", "1"), ("en_fall_vdd", "0.3000"), ("rearms", "3")]
+    assert figures == [("sequence_ok", "1"), ("en_fall_vdd", "0.3000"), ("rearms", "3"),
+                       ("overlap_ns", "-100000.00")]
     assert err == ""
 
 
@@ -171,7 +200,8 @@ def test_bursts_late_fall(tmp_path, capsys):
     status, figures, err = run(capsys, "bursts", "--dir", str(tmp_path))
 
     assert status == 0
-    assert figures == [("sequence_ok", "0"), ("en_fall_vdd", "0.0000"), ("rearms", "3")]
+    assert figures == [("sequence_ok", "0"), ("en_fall_vdd", "0.0000"), ("rearms", "3"),
+                       ("overlap_ns", "-100000.00")]
     assert err == "note: gap 2: enable is not low at 0.25 V\n"
 
 
@@ -181,8 +211,58 @@ def test_bursts_missing_reset(tmp_path, capsys):
     status, figures, err = run(capsys, "bursts", "--dir", str(tmp_path))
 
     assert status == 0
-    assert figures == [("sequence_ok", "0"), ("en_fall_vdd", "0.3000"), ("rearms", "2")]
+    assert figures == [("sequence_ok", "0"), ("en_fall_vdd", "0.3000"), ("rearms", "2"),
+                       ("overlap_ns", "-100000.00")]
     assert err == "note: enable rose at 8500.00 us with no reset before it\n"
+
+
+# Collapse
+
+def collapse_cycles(enable_falls, resets=(0, 1, 2)):
+    """Three 1.1 ms cycles: climb to 1.8 V in 0.1 ms, hold to 0.3 ms, fall at
+    15 V/ms. Reset pulses from 0.4 V to 0.8 V and enable rises at 0.9 V on
+    the climb; enable falls where the supply is at enable_falls[k]."""
+    supply, rst, en = [], [], []
+    for k, fall in enumerate(enable_falls):
+        base = k * 1.1 * MS
+        supply += [(base, 0.0), (base + 0.1 * MS, 1.8), (base + 0.3 * MS, 1.8),
+                   (base + 0.42 * MS, 0.0)]
+        if k in resets:
+            rst.append((base + 0.4 / 18 * MS, base + 0.8 / 18 * MS))
+        en.append((base + 0.9 / 18 * MS, base + (0.3 + (1.8 - fall) / 15) * MS))
+    supply.append((3.3 * MS, 0.0))
+    return supply, rst, en
+
+
+def test_collapse(tmp_path, capsys):
+    waves.write(tmp_path / "collapse.txt", *collapse_cycles((0.40, 0.30, 0.35)))
+
+    status, figures, err = run(capsys, "collapse", "--dir", str(tmp_path), "--vsd", "0.45")
+
+    assert status == 0
+    assert figures == [("sequence_ok", "1"), ("en_fall_vdd", "0.3000"), ("rearms", "3"),
+                       ("overlap_ns", "-5555.56"), ("delay_us", "10.001")]
+    assert err == ""
+
+
+def test_collapse_late_fall(tmp_path, capsys):
+    waves.write(tmp_path / "collapse.txt", *collapse_cycles((0.40, 0.20, 0.35), resets=(0, 1)))
+
+    status, figures, err = run(capsys, "collapse", "--dir", str(tmp_path))
+
+    assert status == 0
+    assert figures == [("sequence_ok", "0"), ("en_fall_vdd", "0.0000"), ("rearms", "2"),
+                       ("overlap_ns", "-5555.56")]
+    assert "gap 2: enable is not low at 0.25 V" in err
+    assert "no reset before it" in err
+
+
+def test_collapse_missing_file(tmp_path, capsys):
+    status, figures, err = run(capsys, "collapse", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == []
+    assert "collapse.txt: no such file" in err
 
 
 # Valley

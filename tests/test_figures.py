@@ -3,8 +3,9 @@ import os
 import pytest
 
 import waves
-from thorac.measure import (MeasureError, aborted_resets, step_time, brownout, burst_windows, idle_current, read_wrdata,
-                            rearms, sequence_faults, step_figures, turn_on)
+from thorac.measure import (MeasureError, aborted_resets, brownout, brownout_delay, burst_windows, collapse_windows,
+                            idle_current, least_overlap, overlaps, read_wrdata, rearms, sequence_faults, step_figures,
+                            step_time, turn_on)
 from waves import MS, US
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -250,6 +251,115 @@ def test_step_errors(rst, en, vdd, message):
         step_figures(waves.trace(STEP, rst=rst, en=en), vdd)
 
 
+# Reset overlap
+
+def test_overlap_known():
+    trace = waves.trace(STEP, rst=[(1.2 * US, 1.6 * US)], en=[(1.5 * US, None)])
+
+    [(at, overlap)] = overlaps(trace)
+    assert at == pytest.approx(1.5005 * US, abs=1e-12)
+    assert overlap == pytest.approx(100e-9, abs=1e-12)
+
+
+def test_overlap_negative_when_reset_ends_first():
+    trace = waves.trace(STEP, rst=[(1.2 * US, 1.25 * US)], en=[(1.5 * US, None)])
+
+    assert least_overlap(trace) == pytest.approx(-250.0, abs=0.01)
+
+
+def test_overlap_takes_first_pulse():
+    trace = waves.trace(STEP, rst=[(1.2 * US, 1.25 * US), (1.3 * US, 1.6 * US)], en=[(1.5 * US, None)])
+
+    assert least_overlap(trace) == pytest.approx(-250.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.3), (0.3, 0.1)])
+def test_overlap_least_of_bursts(first, second):
+    # enable rises at 0.5 ms in each burst; reset falls `first` and `second` ms later
+    supply, _, en = waves.bursts()
+    rst = [(0.2 * MS, (0.5 + first) * MS), (4.2 * MS, (4.5 + second) * MS), (8.2 * MS, 8.9 * MS)]
+    trace = waves.trace(supply, rst, en)
+
+    assert least_overlap(trace) == pytest.approx(min(first, second) * 1e6, abs=0.01)
+
+
+def test_overlap_after():
+    trace = waves.trace(STEP, rst=[(1.15 * US, 1.2 * US), (1.3 * US, 1.6 * US)], en=[(1.5 * US, None)])
+
+    assert least_overlap(trace) == pytest.approx(-300.0, abs=0.01)
+    assert least_overlap(trace, after=1.25 * US) == pytest.approx(100.0, abs=0.01)
+
+
+def test_overlap_reset_never_falls():
+    trace = waves.trace(STEP, rst=[(1.2 * US, None)], en=[(1.5 * US, None)])
+
+    with pytest.raises(MeasureError, match="reset never fell"):
+        overlaps(trace)
+
+
+def test_overlap_without_reset():
+    trace = waves.trace(STEP, en=[(1.5 * US, None)])
+
+    with pytest.raises(MeasureError, match="no enable rise after a reset rise"):
+        least_overlap(trace)
+
+
+# Supply collapse
+
+def collapse_supply(cycles=3, period=1.1 * MS, low=0.3):
+    """Cycles that climb to 1.8 V in 0.1 ms, hold until 0.3 ms and fall
+    linearly to `low` at 0.4 ms and to zero at 0.5 ms."""
+    supply = []
+    for k in range(cycles):
+        base = k * period
+        supply += [(base, 0.0), (base + 0.1 * MS, 1.8), (base + 0.3 * MS, 1.8),
+                   (base + 0.4 * MS, low), (base + 0.5 * MS, 0.0)]
+    supply.append((cycles * period, 0.0))
+    return supply
+
+
+@pytest.mark.parametrize("cycles", [1, 3])
+def test_collapse_windows(cycles):
+    trace = waves.trace(collapse_supply(cycles))
+
+    windows = collapse_windows(trace)
+    assert len(windows) == cycles
+    assert windows[-1][0] == pytest.approx((cycles - 1) * 1.1 * MS)
+    assert windows[-1][1] == pytest.approx(((cycles - 1) * 1.1 + 0.3) * MS)
+    assert windows[-1][2] == pytest.approx(cycles * 1.1 * MS)
+
+
+def test_collapse_windows_uneven():
+    supply = collapse_supply(2)
+    supply[-1] = (3.0 * MS, 0.0)
+
+    with pytest.raises(MeasureError, match="outside its cycle"):
+        collapse_windows(waves.trace(supply))
+
+
+def test_collapse_windows_without_rise():
+    with pytest.raises(MeasureError, match="never rose"):
+        collapse_windows(waves.trace([(0, 0.0), (1 * MS, 0.05)]))
+
+
+@pytest.mark.parametrize("falls", [(0.35, 0.35), (0.35, 0.40)])
+def test_brownout_delay_takes_longest(falls):
+    # the supply falls 15 V/ms from 1.8 V at 0.3 ms, so it passes 0.45 V at 0.39 ms
+    supply = collapse_supply(2)
+    trace = waves.trace(supply, en=[(0.05 * MS, (0.3 + (1.8 - falls[0]) / 15) * MS),
+                                    (1.15 * MS, (1.4 + (1.8 - falls[1]) / 15) * MS)])
+    windows = collapse_windows(trace)
+
+    assert brownout_delay(trace, windows, 0.45) == pytest.approx((0.45 - min(falls)) / 15 * 1e3, abs=1e-3)
+
+
+def test_brownout_delay_without_fall():
+    trace = waves.trace(collapse_supply(1), en=[(0.05 * MS, None)])
+
+    with pytest.raises(MeasureError, match="enable does not fall"):
+        brownout_delay(trace, collapse_windows(trace), 0.45)
+
+
 # Idle current
 
 IDLE_SUPPLY = [(0, 0.0), (0.1 * MS, 1.8), (3.5 * MS, 1.8)]
@@ -310,6 +420,16 @@ def test_abort_not_counted_when_enable_follows():
     assert enable_us == pytest.approx(0.14717, abs=1e-4)
     assert reset_ns == pytest.approx(130.0, abs=0.01)
     assert step_figures(trace, 1.8)[0] < 0
+
+
+def test_abort_reset_held_through_dip():
+    # the reset that began before the dip is still high at the step and ends after enable
+    trace = waves.trace(CREEP, rst=[(50.5 * US, 60.2 * US)], en=[(60.15 * US, None)])
+
+    assert aborted_resets(trace, 1.8) == 0
+    enable_us, reset_ns = step_figures(trace, 1.8, after=step_time(trace, 1.8) - 10e-9)
+    assert enable_us == pytest.approx(0.14717, abs=1e-4)
+    assert reset_ns == pytest.approx(9700.0, abs=0.01)
 
 
 def test_abort_needs_a_step():

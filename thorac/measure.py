@@ -205,13 +205,44 @@ def rearms(trace, bursts):
     return count
 
 
+def overlaps(trace, after=None):
+    """(enable rise, overlap) for every enable rise that has a reset rise since
+    the previous enable fall. The overlap runs from the enable rise to the
+    fall of the first such reset pulse, so it is negative when reset ended
+    first. With `after`, edges before that time are left out."""
+    found = []
+    first_reset = None
+    merged = [edge for edge in _merged(trace) if after is None or edge[0] >= after]
+    for at, kind, direction, vdd in merged:
+        if kind == "rst" and direction > 0 and first_reset is None:
+            first_reset = at
+        elif kind == "en" and direction < 0:
+            first_reset = None
+        elif kind == "en" and direction > 0 and first_reset is not None:
+            fall = next((t for t, k, d, _ in merged if k == "rst" and d < 0 and t > first_reset), None)
+            if fall is None:
+                raise MeasureError("reset never fell")
+            found.append((at, fall - at))
+            first_reset = None
+    return found
+
+
+def least_overlap(trace, after=None):
+    """Smallest overlap in ns of reset with the enable that follows it."""
+    found = overlaps(trace, after)
+    if not found:
+        raise MeasureError("no enable rise after a reset rise")
+    return min(overlap for _, overlap in found) * 1e9
+
+
 def step_figures(trace, vdd_final, after=None):
     """Enable delay in us (supply at 50 % to enable at 50 %) and the width in
-    ns of the reset pulse before the first enable rise. With `after`, edges
-    before that time are left out."""
-    merged = [edge for edge in _merged(trace) if after is None or edge[0] >= after]
+    ns of the reset pulse before the first enable rise. With `after`, the
+    first enable rise at or after that time counts, and the reset pulse may
+    have begun earlier."""
+    merged = _merged(trace)
     first_enable = next((at for at, kind, direction, _ in merged
-                         if kind == "en" and direction > 0), None)
+                         if kind == "en" and direction > 0 and (after is None or at >= after)), None)
     if first_enable is None:
         raise MeasureError("enable never rose")
     rises = [at for at, kind, direction, _ in merged
@@ -289,6 +320,38 @@ def valley_floor(trace, settle=1e-3):
     return min(vdd[peak:])
 
 
+def collapse_windows(trace, hold=300e-6):
+    """(start, collapse, end) of each cycle of the collapse bench: the supply
+    rises from zero at the start of each of equal cycles, holds until `hold`
+    and then collapses. The cycles are counted from the supply's rises."""
+    rises = [t for t, direction in crossings(trace.time, trace["vdd"], 0.1) if direction > 0]
+    if not rises:
+        raise MeasureError("the supply never rose")
+    period = trace.time[-1] / len(rises)
+    windows = [(k * period, k * period + hold, (k + 1) * period) for k in range(len(rises))]
+    for (start, collapse, _), rise in zip(windows, rises):
+        if not start <= rise < collapse:
+            raise MeasureError(f"a supply rise at {rise * 1e6:.1f} us lies outside its cycle")
+    return windows
+
+
+def brownout_delay(trace, windows, threshold):
+    """Longest time in us from the supply falling through `threshold` to the
+    enable fall, over the collapses."""
+    worst = None
+    for start, collapse, end in windows:
+        falls = [t for t, direction in crossings(trace.time, trace["vdd"], threshold)
+                 if direction < 0 and collapse <= t <= end]
+        if not falls:
+            raise MeasureError(f"the supply never falls through {threshold} V after {collapse * 1e6:.0f} us")
+        enable = [at for at, direction, _ in edges(trace, "en") if direction < 0 and collapse <= at <= end]
+        if not enable:
+            raise MeasureError(f"enable does not fall after {collapse * 1e6:.0f} us")
+        delay = (enable[0] - falls[0]) * 1e6
+        worst = delay if worst is None else max(worst, delay)
+    return worst
+
+
 def burst_windows(count, burst, gap):
     return [(k * (burst + gap), k * (burst + gap) + burst, (k + 1) * (burst + gap))
             for k in range(count)]
@@ -296,7 +359,8 @@ def burst_windows(count, burst, gap):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["turnon", "yield", "step", "abort", "bursts", "valley", "idle"])
+    parser.add_argument("bench", choices=["turnon", "yield", "step", "abort", "bursts", "collapse", "valley", "idle"])
+    parser.add_argument("--vsd", type=float, help="collapse: also print the brown-out delay from this supply")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     options = parser.parse_args(argv)
@@ -309,13 +373,18 @@ def main(argv=None):
     try:
         if options.bench == "turnon":
             found = {}
+            overlap = {}
             for label, name in (("1k", "turnon_1k.txt"), ("60", "turnon_60.txt")):
-                result = turn_on(read_wrdata(path(name), logic))
+                trace = read_wrdata(path(name), logic)
+                result = turn_on(trace)
                 if result is None:
                     raise MeasureError(f"{name}: no enable rise after a reset rise")
                 found[label] = result[1]
+                overlap[label] = least_overlap(trace)
                 print(f"von = {result[1]:.4f}")
             print(f"shift_v = {abs(found['1k'] - found['60']):.4f}")
+            for label in ("1k", "60"):
+                print(f"overlap_ns = {overlap[label]:.2f}")
         elif options.bench == "yield":
             trace = read_wrdata(path("yield.txt"), logic)
             result = turn_on(trace)
@@ -330,16 +399,22 @@ def main(argv=None):
                 raise MeasureError("no supply given (--vdd or SIGNOFF_VDD)")
             for name in ("step.txt", "step_forced.txt"):
                 suffix = "" if name == "step.txt" else "_forced"
-                enable_us, reset_ns = step_figures(read_wrdata(path(name), logic), options.vdd)
+                trace = read_wrdata(path(name), logic)
+                enable_us, reset_ns = step_figures(trace, options.vdd)
                 print(f"enable_us{suffix} = {enable_us:.4f}")
                 print(f"reset_ns{suffix} = {reset_ns:.2f}")
+                print(f"overlap_ns{suffix} = {least_overlap(trace):.2f}")
         elif options.bench == "abort":
             if math.isnan(options.vdd):
                 raise MeasureError("no supply given (--vdd or SIGNOFF_VDD)")
             trace = read_wrdata(path("abort.txt"), logic)
-            # the supply edge takes 10 ns, and RST may rise before it is half way
-            enable_us, reset_ns = step_figures(
-                trace, options.vdd, after=step_time(trace, options.vdd) - 10e-9)
+            # EN may glitch on the step's edge if it was set in the dip, so the
+            # last enable rise is the one that the step leaves
+            rises = [at for at, direction, _ in edges(trace, "en") if direction > 0]
+            step = step_time(trace, options.vdd)
+            if not rises or rises[-1] < step - 10e-9:
+                raise MeasureError("enable did not rise after the step")
+            enable_us, reset_ns = step_figures(trace, options.vdd, after=rises[-1])
             print(f"aborted = {aborted_resets(trace, options.vdd)}")
             print(f"enable_us = {enable_us:.4f}")
             print(f"reset_ns = {reset_ns:.2f}")
@@ -352,6 +427,19 @@ def main(argv=None):
             print(f"sequence_ok = {0 if faults else 1}")
             print(f"en_fall_vdd = {brownout(trace, windows):.4f}")
             print(f"rearms = {rearms(trace, windows)}")
+            print(f"overlap_ns = {least_overlap(trace):.2f}")
+        elif options.bench == "collapse":
+            trace = read_wrdata(path("collapse.txt"), logic)
+            windows = collapse_windows(trace)
+            faults = sequence_faults(trace, windows)
+            for fault in faults:
+                print(f"note: {fault}", file=sys.stderr)
+            print(f"sequence_ok = {0 if faults else 1}")
+            print(f"en_fall_vdd = {brownout(trace, windows):.4f}")
+            print(f"rearms = {rearms(trace, windows)}")
+            print(f"overlap_ns = {least_overlap(trace):.2f}")
+            if options.vsd is not None:
+                print(f"delay_us = {brownout_delay(trace, windows, options.vsd):.3f}")
         elif options.bench == "valley":
             trace = read_wrdata(path("valley.txt"), logic)
             faults = sequence_faults(trace)
