@@ -31,11 +31,4 @@ XMN2 DONE RAMP_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=
 * about 8 fF each, a few times the node's own capacitance
 XCPU1 VDD RAMP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCPU2 VSS DONE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads
-CW1 START_B VSS 1f
-CW2 TOP VSS 1f
-CW3 RAMP VSS 2f
-CW4 RAMP_B VSS 1f
-CW5 DONE VSS 1f
 .ends thorac_delay
