@@ -1,6 +1,4 @@
-# Thorac enable delay, drawn from the kit's device generators
-# Lengths are in microns. The generators work only in Magic's default units,
-# so each helper sets the units it needs before it touches the box.
+# Thorac enable delay, drawn from the kit's device generators; lengths in um
 
 set top thorac_delay
 drc off
@@ -17,7 +15,9 @@ proc cut {type x y} {
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Draws a device into its own cell and returns its guard ring's centre line
+# Draws a device into its own cell and returns its guard ring's centre line.
+# The generators work only in Magic's default units, so every helper sets the
+# units it needs before it touches the box.
 proc device {name kind args} {
     load thorac_delay_$name -silent
     units default
@@ -77,7 +77,7 @@ set ring(mn1)  [device mn1 sky130_fd_pr__nfet_01v8_lvt w $w(mn1) l $l(mn1) {*}$n
 set ring(mn2)  [device mn2 sky130_fd_pr__nfet_01v8_lvt w $w(mn2) l $l(mn2) {*}$nfet]
 set ring(cpu2) [device cpu2 sky130_fd_pr__nfet_01v8_lvt w $w(cpu2) l $l(cpu2) {*}$nfet]
 device res sky130_fd_pr__res_xhigh_po_0p35 l 44 viagl 100
-device mim sky130_fd_pr__cap_mim_m3_1 w 10 l 10
+lassign [device mim sky130_fd_pr__cap_mim_m3_1 w 10 l 10] plate_x0 plate_y0
 
 foreach name [array names ring] {
     set ringx($name) [lindex $ring($name) 2]
@@ -104,24 +104,15 @@ foreach column $columns {
         }
     }
     set x [expr {$cursor + $half + 0.35}]
+    set right [expr {$x + $half + ($exit ? 0.55 : 0)}]
     foreach name [list $p $n] {
         if {$name ne ""} {
             set xc($name) $x
+            set xd($name) $right
         }
     }
-    if {$exit} {
-        set xd($p$n) [expr {$x + $half + 0.55}]
-        set cursor [expr {$xd($p$n) + 0.9}]
-    } else {
-        set cursor [expr {$x + $half + 0.65}]
-    }
+    set cursor [expr {$right + ($exit ? 0.9 : 0.65)}]
 }
-set xd(mp1) $xd(mp1mn1)
-set xd(mn1) $xd(mp1mn1)
-set xd(mp2) $xd(mp2mn2)
-set xd(mn2) $xd(mp2mn2)
-set xd(mip) $xd(mipmin)
-set xd(min) $xd(mipmin)
 
 # Rows, bottom to top: timing resistor, VSS rail, N row, channel, P row, VDD rail
 set yres 1.0
@@ -163,8 +154,8 @@ set xtop [expr {$xres - 23.0}]
 set xramp [expr {$xres + 23.0}]
 
 # MIM capacitor at the right, its metal3 plate 0.6 um clear of the RAMP riser
-set xmim [expr {$xramp - 0.6 - 5.93}]
-set ymim [expr {$yvss + 1.4 + 5.2}]
+set xmim [expr {$xramp - 0.6 + $plate_x0}]
+set ymim [expr {$yvss + 1.4 - $plate_y0}]
 
 # Placement
 load $top -silent
@@ -183,7 +174,7 @@ rect metal1 $xleft [expr {$yvdd - 0.24}] $xright [expr {$yvdd + 0.24}]
 rect metal1 [expr {$xres - 24.6}] [expr {$yvss - 0.15}] [expr {$xres + 24.6}] [expr {$nbottom + 0.15}]
 
 # Sources to the rails, over the guard rings' sides
-proc source {x y x1 rail} {
+proc tie {x y x1 rail} {
     rect metal1 [expr {min($x, $x1) - 0.13}] [expr {$y - 0.13}] [expr {max($x, $x1) + 0.13}] [expr {$y + 0.13}]
     rect metal1 [expr {$x - 0.13}] [expr {min($y, $rail)}] [expr {$x + 0.13}] [expr {max($y, $rail)}]
 }
@@ -193,14 +184,14 @@ foreach name {mip mp1 mp2 cpu1 min mcl mn1 mn2 cpu2} {
     if {$name in {cpu1 cpu2}} {
         set x1 [expr {$xc($name) + $l($name) / 2.0 + 0.145}]
     }
-    source [expr {$xc($name) - $ringx($name)}] $yc($name) $x1 $rail
+    tie [expr {$xc($name) - $ringx($name)}] $yc($name) $x1 $rail
 }
 set xs [expr {$l(msw) + 0.29}]
 foreach side {-1 1} {
-    source [expr {$xc(msw) + $side * $ringx(msw)}] $yc(msw) [expr {$xc(msw) + $side * $xs}] $yvdd
+    tie [expr {$xc(msw) + $side * $ringx(msw)}] $yc(msw) [expr {$xc(msw) + $side * $xs}] $yvdd
 }
 
-# Unused gate contacts of the short devices, grown to the least metal1 area
+# Unused gate contacts, grown to metal1's minimum area
 foreach name {mip mp1 mp2 min mcl mn1 mn2} {
     set side [expr {$name in {mip mp1 mp2} ? "top" : "bottom"}]
     set y [expr {$yc($name) + [gate_pad $name 0 $side]}]
@@ -263,15 +254,16 @@ rect metal2 [expr {$xramp - 0.13}] [expr {$yres - 0.16}] [expr {$xramp + 0.13}] 
 rect metal1 [expr {$xramp - 0.3}] [expr {$yres - 0.16}] [expr {$xramp + 0.3}] [expr {$yres + 0.16}]
 cut via1 $xramp $yres
 
-# RAMP to the top plate, through a metal3 pad 1.3 um clear of the MIM
-set xstack [expr {$xmim - 5.93 - 1.8}]
+# RAMP to the top plate. Its metal3 pad stays 1.5 um from the bottom plate,
+# beyond the 1.34 um that the MIM asks of unrelated metal3 (capm.11).
+set xstack [expr {$xmim + $plate_x0 - 1.8}]
 rect metal3 [expr {$xstack - 0.8}] [expr {$track(RAMP) - 0.3}] [expr {$xstack + 0.25}] [expr {$track(RAMP) + 0.3}]
 cut via2 [expr {$xstack - 0.5}] $track(RAMP)
 cut via3 $xstack $track(RAMP)
-rect metal4 [expr {$xstack - 0.25}] [expr {$track(RAMP) - 0.3}] [expr {$xmim - 5.3}] [expr {$track(RAMP) + 0.3}]
+rect metal4 [expr {$xstack - 0.25}] [expr {$track(RAMP) - 0.3}] [expr {$xmim + $plate_x0 + 0.6}] [expr {$track(RAMP) + 0.3}]
 
 # Bottom plate down to the VSS rail
-rect metal3 [expr {$xmim - 3.0}] [expr {$yvss - 0.3}] [expr {$xmim - 1.0}] [expr {$ymim - 5.0}]
+rect metal3 [expr {$xmim - 3.0}] [expr {$yvss - 0.3}] [expr {$xmim - 1.0}] [expr {$ymim + $plate_y0 + 0.2}]
 rect metal2 [expr {$xmim - 2.8}] [expr {$yvss - 0.25}] [expr {$xmim - 1.2}] [expr {$yvss + 0.25}]
 cut via1 [expr {$xmim - 2.5}] $yvss
 cut via2 [expr {$xmim - 1.5}] $yvss
@@ -287,10 +279,7 @@ pin VDD 1 metal1 $xleft [expr {$yvdd - 0.24}] [expr {$xleft + 1.0}] [expr {$yvdd
 pin START 2 metal2 [expr {$xc(mip) - 0.8}] [expr {$track(START) - 0.15}] [expr {$xc(mip) - 0.3}] [expr {$track(START) + 0.15}]
 pin CLEAR 3 metal2 [expr {$xc(mcl) - 0.8}] [expr {$track(CLEAR) - 0.15}] [expr {$xc(mcl) - 0.3}] [expr {$track(CLEAR) + 0.15}]
 pin DONE 4 metal2 [expr {$xc(cpu2) + 0.3}] [expr {$track(DONE) - 0.15}] [expr {$xc(cpu2) + 0.8}] [expr {$track(DONE) + 0.15}]
-pin VSS 5 metal1 [expr {$xres - 24.6}] [expr {$yvss - 0.24}] [expr {$xres - 23.6}] [expr {$yvss + 0.24}]
+pin VSS 5 metal1 [expr {$xres - 24.6}] [expr {$yvss - 0.15}] [expr {$xres - 23.6}] [expr {$nbottom + 0.15}]
 
-select top cell
-units microns
-puts "bounding box [box values]"
 gds write $top
 quit -noprompt
