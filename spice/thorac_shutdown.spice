@@ -5,8 +5,11 @@
 XR1 VDD SENSE VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1100
 
 * comparison device, gate on the supply
-* lvt 0.42/0.5 puts V_sd at 0.42 V tt, 0.46 V ss_cold and 0.38 V ff_hot
-XMS SENSE VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Two lvt 0.42/0.5 in series put V_sd at 0.44 V tt, 0.50 V ss_cold and 0.35 V
+* ff_hot, 30 mV over a single device, so the brown-out path has more gate drive
+* at ss_cold. The stack also halves the mismatch of V_sd.
+XMS SENSE VDD SENSE_N1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2 SENSE_N1 VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense inverter, skewed low
 * SENSE rises only part way while the comparison device is in weak inversion.

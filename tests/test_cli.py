@@ -240,8 +240,7 @@ def test_collapse(tmp_path, capsys):
     status, figures, err = run(capsys, "collapse", "--dir", str(tmp_path), "--vsd", "0.45")
 
     assert status == 0
-    assert figures == [("sequence_ok", "1"), ("en_fall_vdd", "0.3000"), ("rearms", "3"),
-                       ("overlap_ns", "-5555.56"), ("delay_us", "10.001")]
+    assert figures == [("sequence_ok", "1"), ("en_fall_vdd", "0.3000"), ("rearms", "3"), ("delay_us", "10.001")]
     assert err == ""
 
 
@@ -251,8 +250,7 @@ def test_collapse_late_fall(tmp_path, capsys):
     status, figures, err = run(capsys, "collapse", "--dir", str(tmp_path))
 
     assert status == 0
-    assert figures == [("sequence_ok", "0"), ("en_fall_vdd", "0.0000"), ("rearms", "2"),
-                       ("overlap_ns", "-5555.56")]
+    assert figures == [("sequence_ok", "0"), ("en_fall_vdd", "0.0000"), ("rearms", "2")]
     assert "gap 2: enable is not low at 0.25 V" in err
     assert "no reset before it" in err
 

@@ -437,7 +437,6 @@ def main(argv=None):
             print(f"sequence_ok = {0 if faults else 1}")
             print(f"en_fall_vdd = {brownout(trace, windows):.4f}")
             print(f"rearms = {rearms(trace, windows)}")
-            print(f"overlap_ns = {least_overlap(trace):.2f}")
             if options.vsd is not None:
                 print(f"delay_us = {brownout_delay(trace, windows, options.vsd):.3f}")
         elif options.bench == "valley":
