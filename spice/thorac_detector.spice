@@ -10,23 +10,28 @@ XMRN RAIL VGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMS MIRIN RAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * 2:1 mirror, two input units against one output unit
-* short and wide so the sensing device, not the mirror, limits the current
-XMM1 MIRIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMM2 MIRIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMM3 LOAD MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The units are long lvt devices. At 1.98 V they limit the branch to about
+* 30 uA, and near the trip the low threshold keeps the sensing device in
+* saturation. A long standard pfet raises the trip by 0.3 V or more.
+XMM1 MIRIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM2 MIRIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM3 LOAD MIRIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* diode load, 36 times the sensing area for matching
-* 2.3/1 puts the trip at 0.50 V tt, 0.62 V ss_cold and 0.43 V ff_hot
-XML LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
+* diode load, 27 times the sensing area for matching
+* Weak on purpose, so LOAD rides up to about 1.4 V at 1.98 V and turns the
+* inverter's pfet nearly off there.
+XML LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output inverter, minimum on both sides
-* An lvt nfet here would answer faster near the trip, but it needs a diode
-* load so strong that LOAD falls under this inverter's threshold above 1.5 V
-* at ss_cold and 70 C, and the detector lets go during a reset.
-XMIP TRIG_A LOAD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* skewed inverter
+* lvt pfet, 4.7 times the sensing area: it carries nanoamps at the trip, where
+* LOAD leaves it under 0.1 V of drive, and a few microamps at 1.98 V.
+* 0.7/0.42 puts the trip at 0.50 V tt, 0.58 V ss_cold and 0.49 V ff_hot.
+XMIP TRIG_A LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.42 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* minimum nfet, the weakest of the kit's nfets near its threshold
 XMIN TRIG_A LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* buffer, so the slow first inverter drives one minimum gate
+* buffer, so the first inverter drives one minimum gate
+* lvt nfets keep TRIG_N high below 0.3 V
 XMBP1 TRIG_B TRIG_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBN1 TRIG_B TRIG_A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBP2 TRIG_N TRIG_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
