@@ -2,8 +2,8 @@
 .include spice/thorac_por.spice
 
 * The supply settles at 0.45 V, under the tt trip, then steps to 30 mV
-* over the DC trip (0.527 V) and stays there.
-.param level=0.557
+* over the DC trip (0.504 V) and stays there.
+.param level=0.534
 VSUP SUPPLY 0 PWL(0 0 10u 0.45 40u 0.45 41u {level})
 RSUP SUPPLY VDD 10
 
