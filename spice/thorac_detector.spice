@@ -23,9 +23,11 @@ XMM3 LOAD MIRIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.12
 XML LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * skewed inverter
-* lvt pfet, 4.7 times the sensing area: it carries nanoamps at the trip, where
-* LOAD leaves it under 0.1 V of drive, and a few microamps at 1.98 V.
-* 0.7/0.42 puts the trip at 0.50 V tt, 0.58 V ss_cold and 0.49 V ff_hot.
+* lvt pfet, 4.7 times the sensing area. It carries nanoamps at the trip, where
+* LOAD leaves it under 0.1 V of drive, and about 9 uA at 1.98 V, ff_hot.
+* 0.7/0.42 puts the trip at 0.50 V tt, 0.58 V ss_cold and 0.49 to 0.52 V ff_hot.
+* Keep the ff_hot trip under the release of SHDN on a 1 kHz rise. With 0.7/0.38
+* it reached 0.56 V at 70 C and a burst enabled without a reset.
 XMIP TRIG_A LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.42 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * minimum nfet, the weakest of the kit's nfets near its threshold
 XMIN TRIG_A LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
