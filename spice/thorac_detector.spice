@@ -37,11 +37,4 @@ XMBN1 TRIG_B TRIG_A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 
 XMBP2 TRIG_N TRIG_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBN2 TRIG_N TRIG_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-CW1 RAIL VSS 1f
-CW2 MIRIN VSS 1f
-CW3 LOAD VSS 1f
-CW4 TRIG_A VSS 0.5f
-CW5 TRIG_B VSS 0.5f
-CW6 TRIG_N VSS 1f
 .ends thorac_detector
