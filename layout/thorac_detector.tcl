@@ -39,8 +39,6 @@ proc device {name kind w l} {
     set p [sky130::${kind}_defaults]
     dict set p w $w
     dict set p l $l
-    dict set p topc 1
-    dict set p botc 1
     if {[string match *pfet* $kind]} {
         dict set p viagt 100
     } else {
