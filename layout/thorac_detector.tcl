@@ -12,7 +12,7 @@ set sizes {
     ms   sky130_fd_pr__nfet_01v8     0.42 0.15
     unit sky130_fd_pr__pfet_01v8_lvt 0.42 3
     ml   sky130_fd_pr__nfet_01v8     0.42 4
-    mip  sky130_fd_pr__pfet_01v8_lvt 0.7  0.38
+    mip  sky130_fd_pr__pfet_01v8_lvt 0.7  0.42
     min  sky130_fd_pr__nfet_01v8     0.42 0.15
     mbp1 sky130_fd_pr__pfet_01v8     0.42 0.15
     mbn1 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15
