@@ -20,11 +20,14 @@ XC1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * discharge, 2 um to beat the switch's leakage down to 0.25 V
 XMCL RAMP CLEAR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sense inverters, minimum except DONE's pfet, which is 1 um because it rises
-* on the turn-on path
+* sense inverters
+* At 0.55 V and ss_cold the minimum sense devices took 1.3 us, far longer than
+* the RC. RAMP_B's nfet is 0.5 um long, where the lvt nfet's reverse
+* short-channel effect gives several times the current, and DONE rises
+* through an lvt pfet 1 um long, whose leakage stays near 2 nA at ff_hot.
 XMP1 RAMP_B RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1 RAMP_B RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 DONE RAMP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1 RAMP_B RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP2 DONE RAMP_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 DONE RAMP_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-up bias: RAMP_B leans high and DONE low on a fast supply step
