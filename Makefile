@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all turnon test pytest layout signoff pending clean
+.PHONY: all turnon test pytest layout plots signoff pending clean
 
 # whole circuit at tt on the standard harvester
 all: turnon
@@ -26,6 +26,12 @@ build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
+
+# layout plots in doc/, with KLayout's Python module
+PYTHON_EXE ?= python3
+plots: layout
+	$(PYTHON_EXE) doc/plot_layout.py thorac_detector
+	$(PYTHON_EXE) doc/plot_layout.py thorac_delay
 
 # every configuration; each must end PASS or OPEN
 signoff: layout

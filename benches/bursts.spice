@@ -11,7 +11,8 @@ RDCN AC_N 0 1G
 
 * storage and logic load; the load takes the supply under 0.1 V in each gap
 CST VDD 0 10n
-RLD VDD 0 20k
+.param load=20k
+RLD VDD 0 {load}
 CRST RST 0 100f
 CEN EN 0 100f
 

@@ -5,7 +5,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 config=signoff/thorac.toml
-taus="1e-3,2e-4,5e-5,2.5e-5,1e-5"
+taus="0.001,0.0002,5e-05,2.5e-05,1e-05"
 out=build/brownout
 
 echo "| Corner | V_sd (V) | 1 ms | 200 us | 50 us | 25 us | 10 us |"
@@ -18,7 +18,8 @@ for corner in tt ss_cold ff_hot; do
         --out $out/collapse > /dev/null
     row="| $corner | $vsd |"
     for tau in ${taus//,/ }; do
-        run=$(ls -d $out/collapse/spec/collapse/${corner}_*tau_${tau}* 2>/dev/null | head -n 1)
+        run=$out/collapse/spec/collapse/${corner}_cycles_1.0_tau_${tau}
+        [ -d "$run" ] || run=""
         [ -n "$run" ] || { echo "no run for tau=$tau at $corner" >&2; exit 1; }
         delay=$(python3 -m thorac.measure collapse --dir "$run" --vsd "$vsd" | sed -n 's/^delay_us = //p')
         [ -n "$delay" ] || { echo "no delay for tau=$tau at $corner" >&2; exit 1; }

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through its budgets without simulation, and fixed. The failing-case figures are from that review, not from runs. A second review of the plan and the specification later added three cases (rows 7 to 9), also by reading. Each row gives the failing case, how bad it was, what we changed and which run now covers it. The runs are rows of ``signoff run signoff/thorac.toml`` on the schematic unless a row says otherwise.
+The plan was reviewed before any circuit was drawn, by working concrete cases through its budgets without simulation, and fixed. The failing-case figures are from that review, not from runs. A second review of the plan and the specification later added three cases (rows 7 to 9), also by reading. A review of the first circuit, with short simulations on the landed netlists, added rows 10 to 14. Each row gives the failing case, how bad it was, what we changed and which run now covers it. The runs are rows of ``signoff run signoff/thorac.toml`` on the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - With the sensing switch open, the sensing rail floats and leakage pulls it towards VDD, so the sensing branch draws microamps in NORMAL.
      - breaks idle_current
      - The rail is driven by an inverter on VGATE and held at VSS while enabled. Idle current is averaged over the last 1 ms of 3 ms after EN.
-     - idle at tt (0.403 uA); the planted fault rail_pulldown_missing, which idle_current catches (136 uA with the patch applied, ``signoff sim signoff/thorac.toml idle --corner tt``)
+     - idle at tt (0.402 uA); the planted fault rail_pulldown_missing, which idle_current catches (21.4 uA with the patch applied to the schematic and the layout script, ``signoff run signoff/thorac.toml``)
    * - 3
      - On a 10 ns step at ff_hot the shutdown resistor cannot raise SHDN, so a latch that wakes set is never cleared and RST never pulses.
      - breaks step_reset and the function
@@ -57,3 +57,33 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - hides a brown-out miss
      - In every gap EN must be low when VDD falls through 0.25 V, or that gap's en_fall_vdd is 0.
      - pytest tests of the brown-out rule; bursts at every corner (0.331 V at worst)
+   * - 10
+     - Brown-out misses a faster collapse. With a 10 kOhm load on the bursts bench at ss_cold, EN is 0.37 V when VDD passes 0.25 V. An exponential collapse with a 25 us time constant leaves EN at 0.235 V at 0.25 V at tt. SHDN rises through a minimum standard pfet in weak inversion, and EN floats above a dead supply.
+     - breaks brownout_fall and the function under a heavier load
+     - SHDN pull-ups are lvt pfets 1 um long, the stages that act near 0.4 V use lvt nfets 0.5 um long, EN has an 8/0.5 pull-down on SHDN, and the comparison device is two lvt nfets in series (V_sd 30 mV higher, half the spread).
+     - collapse bench at every corner (collapse_fall 0.340 V at worst, ff_hot), one collapse over 30 mismatch samples at ss_cold (0.407 V lowest), and the crossings configuration; the bursts bench with a 10 kOhm load once at ss_cold (EN falls at 0.466 V, ``signoff sim signoff/thorac.toml bursts --corner ss_cold --at load=10k``); brown-out delay against the collapse rate in the design notes
+   * - 11
+     - RST ends before EN rises. VGATE came from the latch while EN rose later through its output stage, 117 ns with neither asserted on an 18 mV/us ramp at tt.
+     - breaks the port contract
+     - VGATE is taken from the EN output through two inverters, the first with its threshold over half the supply.
+     - rows reset_overlap_turnon (103 ns at worst), reset_overlap_step and reset_overlap_step_forced (0.79 ns at worst, ff_hot) and reset_overlap_bursts (36 ns at worst) at every corner; pytest tests of the overlap measurement
+   * - 12
+     - The detector draws 325 uA at 1.98 V, ff_hot, with the sensing rail on, against the plan's 50 uA.
+     - budget miss
+     - The mirror is three lvt pfets 0.42/3 and the diode load 0.42/4, so the mirror limits the current at high supply.
+     - row detector_current at every corner (39.8 uA at ff_hot)
+   * - 13
+     - Extraction threatens the turn-on margin. The 1 kHz turn-on at ss_cold is 0.758 V, and 0.783 V with 2 fF more on each high-impedance detector node.
+     - risk to turn_on on the extracted core
+     - The first inverter's pfet is an lvt 0.7/0.42 that carries current at the trip, where the slow node was TRIG_A.
+     - turn_on on the extracted detector and delay (0.702 V at ss_cold)
+   * - 14
+     - SHDN releases late on a rising supply (0.53, 0.63 and 0.45 V at tt, ss_cold and ff_hot at 10 to 20 mV/us), and at ff_hot that release set the enable.
+     - a static V_sd in the model would miss model_agreement
+     - SENSE_B's pull-up is a 1/0.15 pfet, so SHDN follows a rising supply more closely. The model must still give SHDN its lag.
+     - turnon at every corner; model_agreement once the model is built (pending)
+   * - 15
+     - CI installed numpy, which nothing in the project imports.
+     - installs more than is used
+     - CI installs pytest alone.
+     - ``.ci/run``

@@ -2,25 +2,25 @@
 
 ## Main trade: chain delay against the step delay
 
-The turn-on on a rising half-cycle is the DC trip plus the rise of the supply while the chain from the detector to EN responds. The enable delay after a fast step must still give a reset of at least 20 ns. We measured both on the schematic.
+The turn-on on a rising half-cycle is the DC trip plus the rise of the supply while the chain from the detector to EN responds. The enable delay after a fast step must still give a reset of at least 20 ns. The figures below simulate the extracted detector and delay with the other blocks as schematics.
 
 | Quantity | Figure | Run |
 |---|---|---|
-| Trip of the detector, 0.1 mV/us rise | 0.488 V (0 C) to 0.511 V (70 C) tt, 0.623 V ss_cold, 0.427 V ff_hot | `signoff sim signoff/thorac.toml trip --corner CORNER` |
-| V_sd, 0.1 mV/us fall | 0.423 V tt, 0.459 V ss_cold, 0.375 V ff_hot | `signoff sim signoff/thorac.toml shutdown --corner CORNER` |
-| Supply step to 30 mV over the DC trip, to RST | 5.5 us | `signoff sim signoff/thorac.toml chain --corner tt` |
-| Same step, to EN (the chain delay) | 6.6 us | same run |
-| Enable delay block at 0.55 V, tt | 256 ns | `signoff sim signoff/thorac.toml delay --corner tt` |
-| Enable delay block at 1.98 V, ff_hot | 28 ns | `signoff sim signoff/thorac.toml delay --corner ff_hot` |
-| Enable after a 1.98 V step, whole macro, ff_hot | 0.172 us, with a reset of 170 ns | `signoff sim signoff/thorac.toml step --corner ff_hot` |
+| Trip of the detector, 0.1 mV/us rise | 0.502 V (0 C), 0.504 V (27 C) and 0.515 V (70 C) at tt, 0.583 V at ss_cold, 0.489 V (0 C) to 0.525 V (70 C) at ff_hot | `signoff sim signoff/thorac.toml trip --corner CORNER --at temp=T` |
+| V_sd, 0.1 mV/us fall | 0.437 V tt, 0.495 V ss_cold, 0.354 V ff_hot | `signoff sim signoff/thorac.toml shutdown --corner CORNER` (schematic) |
+| Supply step to 30 mV over the DC trip, to RST | 2.6 us | `signoff sim signoff/thorac.toml chain --corner tt` |
+| Same step, to EN (the chain delay) | 3.5 us | same run |
+| Enable delay block at 0.55 V | 211 ns tt, 833 ns ss_cold, 100 ns ff_hot | `signoff sim signoff/thorac.toml delay --corner CORNER` |
+| Enable delay block at 1.98 V | 43 ns tt, 53 ns ss_cold, 35 ns ff_hot | same runs |
+| Enable after a 1.98 V step, whole macro, ff_hot | 0.175 us, with a reset of 176 ns | `make test` |
 
-Most of the chain delay is the detector answering a supply only 30 mV over its trip, and it is over the plan's 5 us at tt. The turn-on shift from 60 Hz to 1 kHz is 61 mV at tt (`make test`), within the 150 mV limit and just outside the 60 mV stretch, and the 1 kHz turn-on at ss_cold is 0.758 V. Over 100 mismatch samples at ss_cold the turn-on has a mean of 0.777 V and a sigma of 76 mV (`make test`, yield samples), against the plan's 0.75 V and 0.13 V, and the highest is 0.968 V.
+The chain delay is within the plan's 5 us at tt. The turn-on shift from 60 Hz to 1 kHz is 47 mV at tt, inside the 60 mV stretch, and the 1 kHz turn-on at ss_cold is 0.702 V (`make test`). Over 100 mismatch samples at ss_cold the turn-on has a mean of 0.724 V and a sigma of 62 mV, and the highest is 0.981 V (`make test`, yield samples), within the plan's 0.75 V and 0.13 V.
 
-The ratio of the delay at 0.55 V (tt) to the delay after a 1.98 V step (ff_hot) is 256 / 28 = 9, within the plan's 30. A signoff row compares only figures of one corner, so the gated row enable_delay_ratio holds the same-corner ratio at every corner (27 at worst, at ss_cold). The delay block alone gives 28 ns at ff_hot, under the plan's 30 ns. The reset width after a step is now set by the step kick in the shutdown detector, not by the delay, and is 170 ns at ff_hot.
+A signoff row compares only figures of one corner, so the row enable_delay_ratio holds the ratio of the delay at 0.55 V to the delay at 1.98 V at each corner (15.6 at worst, at ss_cold). The delay block alone gives 35 ns at ff_hot, over the plan's 30 ns. The reset width after a step is set by the step kick in the shutdown detector, not by the delay, and is 176 ns at ff_hot.
 
 ## Failures and fixes
 
-Every figure in this section comes from the schematic. A figure marked scratch deck came from a short deck around one block or the top, at tt, with the kit's models; those decks are not committed.
+Every figure in this section up to the rectifier's drop comes from the schematic of its time, before the detector and the delay were drawn. A figure marked scratch deck came from a short deck around one block or the top, at tt, with the kit's models; those decks are not committed.
 
 **60 Hz run was a 1 kHz run.** `alter @vh[sin] = [ 0 {vdd} 60 ]` in the control block was ignored without a message, so the second transient of the turn-on bench ran at 1 kHz again. The bench now uses a `frequency` parameter with `alterparam` and `reset`.
 
@@ -56,4 +56,46 @@ The rectifier's drop at 100 uA from a DC input is 0.112 V at tt and 0.123 V at w
 
 Once the storage no longer drained into the harvester, the 1 kHz valleys stopped reaching V_sd, so the valley bench's load went from 19 kOhm to 16.5 kOhm (valley bench at tt: lowest valley 0.405 V, 12 enables in 6 ms).
 
-The idle current at ff_hot is 3.2 uA (`signoff sim signoff/thorac.toml idle --corner ff_hot`), mostly junction and subthreshold leakage at 70 C. The specification holds the idle current at tt only.
+The idle current at ff_hot is 3.19 uA (`signoff sim signoff/thorac.toml idle --corner ff_hot`, extracted detector and delay), mostly junction and subthreshold leakage at 70 C. The specification holds the idle current at tt only.
+
+## Brown-out path and reset overlap
+
+The second review found that EN fell too late on a fast collapse and that RST could end before EN rose. The collapse bench enables the macro from a supply through 10 Ohm into 10 nF with the harvester pins at rest, then lets the supply fall exponentially with a 25 us time constant, three times. Its rows hold the sequence, the supply at the EN fall (at least 0.25 V) and the re-arms at every corner, and one collapse over 30 mismatch samples at ss_cold. The overlap (EN's rise to RST's fall) is printed by the turnon, step and bursts benches and held at 0 or more at every corner.
+
+**SHDN never rose at ss_cold on a 25 us collapse.** SENSE rose on time, but SENSE_B fell slowly and SHDN stayed at -0.1 V while VDD fell through 0.3 V, so EN was still 0.39 V when VDD reached 0.28 V (collapse deck with inner nodes at ss_cold, scratch). At 0.4 V, ss and 0 C a standard pfet passes under 1 nA/um, and the lvt nfet at 0.15 um passes 0.87 nA/um against 6.2 nA/um at 0.5 um and 7.5 nA/um at 1 um, because of its reverse short-channel effect (device sweeps, scratch deck). The SHDN pull-ups are now lvt pfets 1 um long (their leakage at ff_hot is 1.9 nA/um against 92 nA/um at 0.35 um), and SENSE_B's pull-down, EN's pull-down on SHDN and the latch's clear device are lvt nfets 0.5 um long.
+
+**A wider EN pull-down made the brown-out slower.** With 12/0.5 instead of 8/0.5 the extra gate on SHDN kept SHDN under VDD for several us in a mismatch sample at ss_cold (scratch copy of that sample's deck). We kept 8/0.5.
+
+**SHDN then released late on a rising supply.** The stronger SENSE_B pull-down held SHDN high to 0.59 V at tt, over the trip, so the 1 kHz turn-on at tt rose from 0.573 V to 0.604 V and the shift to 92 mV (`signoff sim signoff/thorac.toml turnon --corner tt`). Of three SENSE_B pull-ups tried (scratch decks at three corners), a standard 1/0.15 pfet gave the shortest brown-out at ff_hot and brought the 1 kHz turn-on at tt back to 0.573 V.
+
+**RST ended before EN rose.** VGATE, which ends RST, came from the latch while EN still rose through its output stage. VGATE now comes from the EN output through two inverters, and the first has a standard 0.42/2 nfet so that its threshold lies over half the supply. After a 1.98 V step the overlap is still only 0.8 to 1.5 ns, because both outputs switch within a few ns there (`make test`, step and crossings). A 4 um long nfet gave 1.1 ns at ff_hot but held VGATE low for over 1 us after EN at 0.43 V (abort bench at tt), so we took 2 um.
+
+**The abort bench lost its step figures.** With V_sd lower, EN set during the dip to 0.43 V, then glitched for 3 ns on the step's edge, and the measurement took that glitch as the enable after the step (`signoff sim signoff/thorac.toml abort --corner tt`). It now takes the last enable rise of the run and the reset pulse before it.
+
+**One of 30 mismatch samples kept EN high to 0.25 V.** Sample 28 of `signoff sim signoff/thorac.toml collapse --corner ss_cold --samples 30 --at cycles=1` had V_sd low enough that SHDN rose only at 0.37 V and EN stayed over half the supply until 0.247 V. The comparison device in the shutdown detector is now two 0.42/0.5 lvt nfets in series. This raises V_sd by 30 mV at every corner and halves its spread, and all 30 samples now drop EN at 0.407 V or higher (`make test`).
+
+**The collapse bench could not resolve the overlap.** Its 50 ns maximum step put 33 ns between samples at EN's rise, and two mismatch samples read -3.7 ns and -5.4 ns from interpolation. The collapse bench no longer prints the overlap. The rows on the turnon bench (20 ns steps at 1 kHz), the step bench (0.1 ns) and the bursts bench hold it.
+
+Two traps of the scratch decks: pfet_01v8_lvt has no model under 0.35 um, which ngspice reports only as an empty netlist, and a copy of a mismatch sample's deck draws other values unless signoff's start-up file (ngbehavior=hsa) lies beside it.
+
+## Detector current and speed
+
+The detector drew 325 uA at 1.98 V, ff_hot, with the sensing rail on, and the review expected extraction to take the ss_cold turn-on from 0.758 V to 0.783 V. The mirror is now three lvt pfets 0.42/3, which limit the current while the sensing device stays saturated (a long standard pfet raised the trip by 0.3 V because the sensing device left saturation). The diode load is 0.42/4, weak on purpose, so that LOAD rises to about 1.4 V at 1.98 V and nearly turns off the inverter's pfet. The inverter's pfet is an lvt 0.7/0.42, which carries nanoamps at the trip where a minimum standard pfet carried about 80 pA. The row detector_current holds the current at 1.98 V (22 to 40 uA, worst at ff_hot, `make test`). With 2 fF added on each of RAIL, MIRIN, LOAD, TRIG_A and TRIG_B the 1 kHz turn-on at ss_cold was 0.696 V (schematic, scratch change).
+
+Three attempts at the frequency-shift stretch row, each on the schematic with the shutdown detector and logic of their time:
+
+| Attempt | Change | Shift at tt | tt 60 Hz / 1 kHz | ss_cold 60 Hz / 1 kHz | Chain at tt |
+|---|---|---|---|---|---|
+| 1, kept | mirror, load and inverter pfet as above (lvt 0.7/0.42) | 59.6 mV | 0.511 / 0.571 V | 0.605 / 0.681 V | 3.56 us |
+| 2 | inverter pfet 0.42/0.4 | 54.6 mV | 0.516 / 0.571 V | 0.606 / 0.680 V | 3.24 us |
+| 3 | inverter pfet 0.7/0.38 | 37.8 mV | 0.533 / 0.571 V | 0.614 / 0.682 V | 2.33 us |
+
+Attempt 2 makes the inverter only 2.7 times the sensing device's area, under the plan's 4 times. Attempt 3 raised the ff_hot trip at 70 C to 0.562 V, and on a later burst at ff_hot EN then rose with no reset (`signoff run signoff/thorac.toml`, function at ff_hot). The macro relies on the detector tripping before SHDN releases on a rising supply at ff_hot, and we have not found the mechanism of that failure, so the ff_hot trip is kept at 0.525 V. With the repaired shutdown path and logic and the drawn detector, attempt 1 gives a shift of 47 mV at tt (`make test`), and the bursts pass at both supplies and both temperatures at every corner (`signoff sim signoff/thorac.toml bursts --at vdd=1.62,1.98 --at temp=0,70`).
+
+## The drawn blocks
+
+**The delay ratio missed 30 at ss_cold once the delay was drawn.** The extracted delay took 1.81 us at 0.55 V at ss_cold against 1.29 us for the schematic (ratio 32.2). RAMP_B fell 681 ns after RAMP crossed half the supply and DONE rose 622 ns after that (scratch copy of the delay bench with inner nodes). RAMP_B's pull-down is now an lvt nfet 0.84/0.5 and DONE's pull-up an lvt pfet 1/1, and the delay is 833 ns (ratio 15.6, `make test`).
+
+**The rail fault was no longer caught.** Its patch changed only the schematic, which the whole-macro configuration no longer simulates once the detector is drawn (`signoff run signoff/thorac.toml`: no item of idle_current went from pass to fail). The patch now leaves the pull-down's drain off the rail in both the schematic and the layout script. LVS still matches, and the idle current reads 21.4 uA.
+
+Magic extracts about 9.5 fF between the plates of the kit's MIM cell beside the device itself, which may count the plate overlap twice and make the extracted delay about 4 % long. The detector's layout leaves room in its seven-track channel and between the mirror units, so it could be made smaller.
