@@ -357,6 +357,17 @@ def burst_windows(count, burst, gap):
             for k in range(count)]
 
 
+def print_cycles(trace, windows):
+    """Sequence, brown-out and re-arm figures of supply cycles; breaches go
+    to standard error as notes."""
+    faults = sequence_faults(trace, windows)
+    for fault in faults:
+        print(f"note: {fault}", file=sys.stderr)
+    print(f"sequence_ok = {0 if faults else 1}")
+    print(f"en_fall_vdd = {brownout(trace, windows):.4f}")
+    print(f"rearms = {rearms(trace, windows)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["turnon", "yield", "step", "abort", "bursts", "collapse", "valley", "idle"])
@@ -420,23 +431,12 @@ def main(argv=None):
             print(f"reset_ns = {reset_ns:.2f}")
         elif options.bench == "bursts":
             trace = read_wrdata(path("bursts.txt"), logic)
-            windows = burst_windows(3, 2e-3, 2e-3)
-            faults = sequence_faults(trace, windows)
-            for fault in faults:
-                print(f"note: {fault}", file=sys.stderr)
-            print(f"sequence_ok = {0 if faults else 1}")
-            print(f"en_fall_vdd = {brownout(trace, windows):.4f}")
-            print(f"rearms = {rearms(trace, windows)}")
+            print_cycles(trace, burst_windows(3, 2e-3, 2e-3))
             print(f"overlap_ns = {least_overlap(trace):.2f}")
         elif options.bench == "collapse":
             trace = read_wrdata(path("collapse.txt"), logic)
             windows = collapse_windows(trace)
-            faults = sequence_faults(trace, windows)
-            for fault in faults:
-                print(f"note: {fault}", file=sys.stderr)
-            print(f"sequence_ok = {0 if faults else 1}")
-            print(f"en_fall_vdd = {brownout(trace, windows):.4f}")
-            print(f"rearms = {rearms(trace, windows)}")
+            print_cycles(trace, windows)
             if options.vsd is not None:
                 print(f"delay_us = {brownout_delay(trace, windows, options.vsd):.3f}")
         elif options.bench == "valley":

@@ -99,3 +99,17 @@ Attempt 2 makes the inverter only 2.7 times the sensing device's area, under the
 **The rail fault was no longer caught.** Its patch changed only the schematic, which the whole-macro configuration no longer simulates once the detector is drawn (`signoff run signoff/thorac.toml`: no item of idle_current went from pass to fail). The patch now leaves the pull-down's drain off the rail in both the schematic and the layout script. LVS still matches, and the idle current reads 21.4 uA.
 
 Magic extracts about 9.5 fF between the plates of the kit's MIM cell beside the device itself, which may count the plate overlap twice and make the extracted delay about 4 % long. The detector's layout leaves room in its seven-track channel and between the mirror units, so it could be made smaller.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, with the extracted detector and delay (`signoff sim signoff/thorac_crossings.toml trip shutdown delay rectifier step collapse -j 8`). Every block worked and met its rows there, and signoff/thorac_crossings.toml keeps these cases as rows, so CI runs them.
+
+| Crossing | Trip (V) | V_sd (V) | Delay ratio | Rectifier drop (V) | Step enable (us) | Step reset (ns) | Overlap after step (ns) | EN fall on a 25 us collapse (V) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 0 C, 1.62 V | 0.583 | 0.495 | 15.6 | 0.123 | 0.303 | 297 | 1.47 | 0.431 |
+| ff, 70 C, 1.62 V | 0.525 | 0.354 | 2.9 | 0.130 | 0.172 | 168 | 1.03 | 0.340 |
+| ss, 70 C, 1.98 V | 0.579 | 0.429 | 4.7 | 0.118 | 0.301 | 296 | 1.09 | 0.401 |
+| ss, 0 C, 1.62 V, passives low | 0.583 | 0.509 | 22.4 | 0.123 | 0.175 | 169 | 1.46 | 0.454 |
+| ff, 70 C, 1.98 V, passives high | 0.525 | 0.338 | 2.5 | 0.111 | 0.317 | 314 | 0.79 | 0.322 |
+
+The passives move the delay and the step kick together, so the step's reset stays over 168 ns when the resistors and capacitors run fast against slow transistors.
