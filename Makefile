@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all turnon test pytest layout plots signoff pending clean
+.PHONY: all turnon test pytest layout plots brownout-record signoff pending clean
 
 # whole circuit at tt on the standard harvester
 all: turnon
@@ -32,6 +32,10 @@ PYTHON_EXE ?= python3
 plots: layout
 	$(PYTHON_EXE) doc/plot_layout.py thorac_detector
 	$(PYTHON_EXE) doc/plot_layout.py thorac_delay
+
+# brown-out delay against the collapse time constant, at each corner (about 7 minutes)
+brownout-record: layout
+	bash doc/brownout_record.sh
 
 # every configuration; each must end PASS or OPEN
 signoff: layout

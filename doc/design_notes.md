@@ -92,6 +92,18 @@ Three attempts at the frequency-shift stretch row, each on the schematic with th
 
 Attempt 2 makes the inverter only 2.7 times the sensing device's area, under the plan's 4 times. Attempt 3 raised the ff_hot trip at 70 C to 0.562 V, and on a later burst at ff_hot EN then rose with no reset (`signoff run signoff/thorac.toml`, function at ff_hot). The macro relies on the detector tripping before SHDN releases on a rising supply at ff_hot, and we have not found the mechanism of that failure, so the ff_hot trip is kept at 0.525 V. With the repaired shutdown path and logic and the drawn detector, attempt 1 gives a shift of 47 mV at tt (`make test`), and the bursts pass at both supplies and both temperatures at every corner (`signoff sim signoff/thorac.toml bursts --at vdd=1.62,1.98 --at temp=0,70`).
 
+## Brown-out delay against the collapse rate
+
+The brown-out delay runs from VDD falling through V_sd (the shutdown bench's DC figure at the corner) to EN falling through half the supply, on one exponential collapse from the harvester peak. The table below was made by `make brownout-record` (doc/brownout_record.sh), on the extracted detector and delay with the other blocks as schematics.
+
+| Corner | V_sd (V) | 1 ms | 200 us | 50 us | 25 us | 10 us |
+|---|---|---|---|---|---|---|
+| tt | 0.43673 | 7.011 us | 4.569 us | 2.718 us | 2.074 us | 1.563 us |
+| ss_cold | 0.49511 | 15.428 us | 8.439 us | 4.362 us | 3.447 us | EN high at 0.25 V |
+| ff_hot | 0.35434 | 2.764 us | 1.802 us | 1.219 us | 1.011 us | 0.815 us |
+
+The plan's budget of 5 us at a 25 us time constant holds at every corner. On slow collapses the delay is long in time but short in voltage: at 1 ms the supply falls only 15 mV in 15 us at ss_cold. At ss_cold a 10 us collapse outruns the brown-out path, and EN is still high when VDD passes 0.25 V. VDD then takes only 7 us from V_sd to 0.25 V, while the path needs about 3.5 us at a slower collapse and has less supply the faster it falls. The specification's bursts and the review's 25 us case are met, so the 10 us case is a limit that the datasheet must state, not a row.
+
 ## The drawn blocks
 
 **The delay ratio missed 30 at ss_cold once the delay was drawn.** The extracted delay took 1.81 us at 0.55 V at ss_cold against 1.29 us for the schematic (ratio 32.2). RAMP_B fell 681 ns after RAMP crossed half the supply and DONE rose 622 ns after that (scratch copy of the delay bench with inner nodes). RAMP_B's pull-down is now an lvt nfet 0.84/0.5 and DONE's pull-up an lvt pfet 1/1, and the delay is 833 ns (ratio 15.6, `make test`).
