@@ -53,6 +53,8 @@ Rows of our own, from the same run:
 
 The chain delay from the trip to EN, 30 mV over the DC trip at tt, is 3.5 us (`signoff sim signoff/thorac.toml chain --corner tt`, extracted detector and delay). The DC trip of the detector alone is 0.504 V at tt, 0.583 V at ss_cold and 0.525 V at ff_hot (`signoff sim signoff/thorac.toml trip --corner CORNER` at the corner's temperature, extracted). The enable delay block alone takes 211 ns at 0.55 V and 43 ns at 1.98 V at tt, 833 ns and 53 ns at ss_cold, and 35 ns at 1.98 V at ff_hot (`signoff sim signoff/thorac.toml delay --corner CORNER`, extracted).
 
+On an exponential collapse with a 25 us time constant EN falls 2.1 us (tt), 3.4 us (ss_cold) and 1.0 us (ff_hot) after VDD passes V_sd, and a 10 us collapse outruns it at ss_cold (`make brownout-record`, design notes).
+
 The rectifier blocks reverse current. A switch between the cross-coupled bridge and VDD, driven by a comparator of the two, opens once the harvester's voltage falls below VDD, so the storage capacitor holds between vibrations instead of draining back into the harvester. The comparator costs about 0.15 uA of the idle current.
 
 ## Layout

@@ -62,7 +62,7 @@ The idle current at ff_hot is 3.19 uA (`signoff sim signoff/thorac.toml idle --c
 
 The second review found that EN fell too late on a fast collapse and that RST could end before EN rose. The collapse bench enables the macro from a supply through 10 Ohm into 10 nF with the harvester pins at rest, then lets the supply fall exponentially with a 25 us time constant, three times. Its rows hold the sequence, the supply at the EN fall (at least 0.25 V) and the re-arms at every corner, and one collapse over 30 mismatch samples at ss_cold. The overlap (EN's rise to RST's fall) is printed by the turnon, step and bursts benches and held at 0 or more at every corner.
 
-**SHDN never rose at ss_cold on a 25 us collapse.** SENSE rose on time, but SENSE_B fell slowly and SHDN stayed at -0.1 V while VDD fell through 0.3 V, so EN was still 0.39 V when VDD reached 0.28 V (collapse deck with inner nodes at ss_cold, scratch). At 0.4 V, ss and 0 C a standard pfet passes under 1 nA/um, and the lvt nfet at 0.15 um passes 0.87 nA/um against 6.2 nA/um at 0.5 um and 7.5 nA/um at 1 um, because of its reverse short-channel effect (device sweeps, scratch deck). The SHDN pull-ups are now lvt pfets 1 um long (their leakage at ff_hot is 1.9 nA/um against 92 nA/um at 0.35 um), and SENSE_B's pull-down, EN's pull-down on SHDN and the latch's clear device are lvt nfets 0.5 um long.
+**SHDN never rose at ss_cold on a 25 us collapse.** SENSE rose on time, but SENSE_B fell slowly and SHDN stayed at -0.1 V while VDD fell through 0.3 V, so EN was still 0.39 V when VDD reached 0.28 V (collapse deck with inner nodes at ss_cold, scratch). At 0.4 V, ss and 0 C a standard pfet passes under 1 nA/um, and the lvt nfet at 0.15 um passes 0.87 nA/um against 6.2 nA/um at 0.5 um and 7.5 nA/um at 1 um, because of its reverse short-channel effect (device sweeps, scratch deck). The SHDN pull-ups are now lvt pfets 1 um long (their leakage at ff_hot is 1.9 nA/um against 92 nA/um at 0.35 um), and SENSE_B's pull-down, EN's pull-down on SHDN and the latch's clear device are lvt nfets 0.5 um long. EN is now empty before the supply dies and stays under 20 mV while VDD is below 0.2 V, where it had floated at 0.14 to 0.21 V (collapse traces of `make test`).
 
 **A wider EN pull-down made the brown-out slower.** With 12/0.5 instead of 8/0.5 the extra gate on SHDN kept SHDN under VDD for several us in a mismatch sample at ss_cold (scratch copy of that sample's deck). We kept 8/0.5.
 
@@ -102,7 +102,7 @@ The brown-out delay runs from VDD falling through V_sd (the shutdown bench's DC 
 | ss_cold | 0.49511 | 15.428 us | 8.439 us | 4.362 us | 3.447 us | EN high at 0.25 V |
 | ff_hot | 0.35434 | 2.764 us | 1.802 us | 1.219 us | 1.011 us | 0.815 us |
 
-The plan's budget of 5 us at a 25 us time constant holds at every corner. On slow collapses the delay is long in time but short in voltage: at 1 ms the supply falls only 15 mV in 15 us at ss_cold. At ss_cold a 10 us collapse outruns the brown-out path, and EN is still high when VDD passes 0.25 V. VDD then takes only 7 us from V_sd to 0.25 V, while the path needs about 3.5 us at a slower collapse and has less supply the faster it falls. The specification's bursts and the review's 25 us case are met, so the 10 us case is a limit that the datasheet must state, not a row.
+The plan's budget of 5 us at a 25 us time constant holds at every corner. On slow collapses the delay is long in time but short in voltage: at 1 ms the supply falls only about 8 mV in 15 us at ss_cold. At ss_cold a 10 us collapse outruns the brown-out path, and EN is still high when VDD passes 0.25 V. VDD then takes only 7 us from V_sd to 0.25 V, while the path needs about 3.5 us at a slower collapse and has less supply the faster it falls. The specification's bursts and the review's 25 us case are met, so the 10 us case is a limit that the datasheet must state, not a row.
 
 ## The drawn blocks
 
