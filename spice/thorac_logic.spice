@@ -46,7 +46,7 @@ XCPU2 VDD EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * VGATE, two inverters after the EN output
 * VGATE ends RST, so it is taken from EN itself: RST then cannot fall before
 * EN has risen. The first inverter's long standard nfet puts its threshold
-* well over half the supply and delays VGATE by a few ns after a fast EN.
+* well over half the supply and delays VGATE by about 1 ns after a fast EN.
 XV1P VG_B EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XV1N VG_B EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XV2P VGATE VG_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -32,8 +32,9 @@ XMN2 KICK_B KICK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=
 
 * SHDN while the supply is low or just stepped
 * SHDN must rise within a few us of V_sd on a collapsing supply, where a
-* standard pfet has 0.4 V of gate drive and passes under 1 nA. The lvt pfets
-* pass about 30 nA there; 1 um long keeps their leakage near 2 nA at ff_hot.
+* standard pfet has 0.4 V of gate drive and passes under 1 nA/um at ss_cold.
+* The lvt pfets pass about 5 nA/um there, and 1 um long keeps their leakage
+* near 2 nA/um at ff_hot.
 XMP3 SHDN SENSE_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP4 SHDN KICK_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * two nfets in series, twice the width
