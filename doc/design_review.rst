@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through its budgets without simulation, and fixed. The failing-case figures are from that review, not from runs. A second review of the plan and the specification later added three cases (rows 7 to 9), also by reading. A review of the first circuit, with short simulations on the landed netlists, added rows 10 to 14. Each row gives the failing case, how bad it was, what we changed and which run now covers it. The runs are rows of ``signoff run signoff/thorac.toml`` on the schematic unless a row says otherwise.
+The plan was reviewed before any circuit was drawn, by working concrete cases through its budgets without simulation, and fixed. The failing-case figures are from that review, not from runs. A second review of the plan and the specification later added three cases (rows 7 to 9), also by reading. A review of the first circuit, with short simulations on the landed netlists, added rows 10 to 15. Each row gives the failing case, how bad it was, what we changed and which run now covers it. The runs are rows of ``signoff run signoff/thorac.toml`` (``make test``), with the detector and the delay extracted from their layouts and the other blocks as schematics, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - An enable delay set by a PMOS current, sized for 30 ns after a 1.98 V step at ff_hot, lasts 0.1 to 1 ms at 0.5 V at tt. On a 1 kHz rise the turn-on then reaches 0.82 to 0.88 V at ss_cold.
      - breaks turn_on at ss_cold
      - The delay is a res_xhigh_po resistor and a MIM capacitor behind a wide switch. The logic on the enable path uses lvt NMOS.
-     - delay bench at every corner (enable_delay_ratio, 27 at worst, ss_cold); turn_on at ss_cold (0.758 V)
+     - delay bench at every corner (enable_delay_ratio, 15.6 at worst, ss_cold); turn_on at ss_cold (0.702 V)
    * - 2
      - With the sensing switch open, the sensing rail floats and leakage pulls it towards VDD, so the sensing branch draws microamps in NORMAL.
      - breaks idle_current
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - On a 10 ns step at ff_hot the shutdown resistor cannot raise SHDN, so a latch that wakes set is never cleared and RST never pulses.
      - breaks step_reset and the function
      - The latch has a designed power-up state (capacitance from EN_I to VSS and from EN_B to VDD). We added a step kick, a MIM capacitor from VDD with a resistor to VSS, which holds SHDN high for a few hundred ns after a fast step. The step bench prints nothing unless RST rises before EN.
-     - step at every corner; step_forced_reset, with the latch forced set through the edge (154 ns at ff_hot)
+     - step at every corner; step_forced_reset, with the latch forced set through the edge (176 ns at ff_hot)
    * - 4
      - At 1 kHz the valleys between half-cycles dip just under V_sd. SHDN clears the latch but a charged delay capacitor keeps DONE high, so EN sets again with no reset.
      - breaks the function
@@ -40,23 +40,23 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - 6
      - The minimum sensing nfet's mismatch (sigma Vt about 55 mV) moves the trip by about twice as much, so the 98th percentile of turn-on at ss_cold is near 1.0 V.
      - degrades margin; breaks mismatch_yield with a small diode load
-     - The diode load (2.3/1) is 36 times the sensing device's area. The output inverter stays minimum, below the plan's 4 times, because its size sets the trip together with the diode load. With V_sd above the trip, RST comes first and EN waits for SHDN.
-     - yield at ss_cold, 100 samples (100 of 100, highest turn-on 0.968 V, sigma 76 mV)
+     - The diode load (0.42/4) is 27 times the sensing device's area and the first inverter's pfet (0.7/0.42) 4.7 times. The inverter's nfet stays minimum because its size sets the trip together with the diode load. With V_sd above the trip, RST comes first and EN waits for SHDN.
+     - yield at ss_cold, 100 samples (100 of 100, mean turn-on 0.724 V, sigma 62 mV, highest 0.981 V)
    * - 7
      - At ff_hot the supply creeps past the trip and starts a reset, then dips back above V_sd before the latch sets. With CLEAR = SHDN or VGATE the capacitor keeps its charge, so the next reset after a step is cut to gate delays.
      - breaks step_reset in that sequence
      - CLEAR is the complement of START, so the capacitor is emptied as soon as a reset ends for any reason. In this circuit the detector lets go of a tripped supply more slowly than the latch sets, so the abort bench's dip to 0.43 V as soon as RST rises did not cut the reset short at tt (aborted = 0); no run has yet shown a reset cut short above V_sd.
-     - abort bench at tt (abort_reset, 149 ns after the step that follows the dip)
+     - abort bench at tt (abort_reset, 155 ns after the step that follows the dip)
    * - 8
      - The cross-coupled PMOS conducts from a charged VDD back into the harvester whenever the harvester's voltage is below VDD, so the storage capacitor drains into the 10 uF series capacitor when vibration stops.
      - drains the storage in ms instead of about a second
      - A switch between the bridge and VDD, driven by a common-gate comparator of the bridge output against VDD, opens once the harvester falls below VDD. Its gate rests low, so the bridge still conducts at start-up.
-     - reverse bench at every corner (reverse_current, 1361 uA before the fix; now 0.33 uA at tt and 0.73 uA at worst, ff_hot, the macro's own current included)
+     - reverse bench at every corner (reverse_current, 1361 uA before the fix; now 0.33 uA at tt and 0.68 uA at worst, ff_hot, the macro's own current included)
    * - 9
      - The brown-out figure took the lowest VDD among EN falls seen above 0.2 V, so an EN that stayed high until 0.15 V in one gap was ignored.
      - hides a brown-out miss
      - In every gap EN must be low when VDD falls through 0.25 V, or that gap's en_fall_vdd is 0.
-     - pytest tests of the brown-out rule; bursts at every corner (0.331 V at worst)
+     - pytest tests of the brown-out rule; bursts at every corner (0.351 V at worst)
    * - 10
      - Brown-out misses a faster collapse. With a 10 kOhm load on the bursts bench at ss_cold, EN is 0.37 V when VDD passes 0.25 V. An exponential collapse with a 25 us time constant leaves EN at 0.235 V at 0.25 V at tt. SHDN rises through a minimum standard pfet in weak inversion, and EN floats above a dead supply.
      - breaks brownout_fall and the function under a heavier load
