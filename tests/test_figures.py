@@ -283,13 +283,6 @@ def test_overlap_least_of_bursts(first, second):
     assert least_overlap(trace) == pytest.approx(min(first, second) * 1e6, abs=0.01)
 
 
-def test_overlap_after():
-    trace = waves.trace(STEP, rst=[(1.15 * US, 1.2 * US), (1.3 * US, 1.6 * US)], en=[(1.5 * US, None)])
-
-    assert least_overlap(trace) == pytest.approx(-300.0, abs=0.01)
-    assert least_overlap(trace, after=1.25 * US) == pytest.approx(100.0, abs=0.01)
-
-
 def test_overlap_reset_never_falls():
     trace = waves.trace(STEP, rst=[(1.2 * US, None)], en=[(1.5 * US, None)])
 

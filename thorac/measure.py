@@ -205,14 +205,14 @@ def rearms(trace, bursts):
     return count
 
 
-def overlaps(trace, after=None):
+def overlaps(trace):
     """(enable rise, overlap) for every enable rise that has a reset rise since
     the previous enable fall. The overlap runs from the enable rise to the
     fall of the first such reset pulse, so it is negative when reset ended
-    first. With `after`, edges before that time are left out."""
+    first."""
     found = []
     first_reset = None
-    merged = [edge for edge in _merged(trace) if after is None or edge[0] >= after]
+    merged = _merged(trace)
     for at, kind, direction, vdd in merged:
         if kind == "rst" and direction > 0 and first_reset is None:
             first_reset = at
@@ -227,9 +227,9 @@ def overlaps(trace, after=None):
     return found
 
 
-def least_overlap(trace, after=None):
+def least_overlap(trace):
     """Smallest overlap in ns of reset with the enable that follows it."""
-    found = overlaps(trace, after)
+    found = overlaps(trace)
     if not found:
         raise MeasureError("no enable rise after a reset rise")
     return min(overlap for _, overlap in found) * 1e9
