@@ -104,9 +104,9 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | The trip device is SKY130's minimum nfet_01v8 (the kit gives its threshold as about 0.74 V at tt) instead of the article's 0.44 V device | it is the kit's regular NMOS; the 2:1 mirror and the diode load bring the trip down to 0.504 V at tt (trip bench, extracted detector) |
 | Temperature range 0 to 70 C instead of 0 to 85 C | the specification's range |
 | The shutdown detector compares VDD against two lvt NMOS in series with a res_xhigh_po pull-up | its current is set by the resistor (about 8 MOhm, so about 0.22 uA at 1.8 V) instead of by an inverter fed from a capacitor |
-| The stages that act near 0.4 V on a collapsing supply use lvt pfets 1 um long and lvt nfets 0.5 um long | at ss and 0 C a standard pfet passes under 1 nA there, and the lvt nfet's reverse short-channel effect gives a 0.5 um device several times the current of a 0.15 um one |
-| VGATE, which ends RST, is taken from the EN output | RST then falls only after EN has risen, so the two overlap on every turn-on and step |
-| The detector's 2:1 mirror is made of long lvt pfets | the mirror limits the detector's current to 40 uA at 1.98 V, ff_hot, where short devices drew 325 uA |
+| The stages that act near 0.4 V on a collapsing supply use lvt pfets 1 um long and lvt nfets 0.5 um long | at ss and 0 C a standard pfet passes under 1 nA/um there, and the lvt nfet's reverse short-channel effect gives a 0.5 um device seven times the current of a 0.15 um one (device sweeps at 0.4 V, ss_cold, scratch decks on the kit's models) |
+| VGATE, which ends RST, is taken from the EN output | RST then falls only after EN has risen, so the two overlap on every turn-on and step (0.79 ns at least, after a 1.98 V step at ff_hot, `make test`, extracted detector and delay) |
+| The detector's 2:1 mirror is made of long lvt pfets | the mirror limits the detector's current to 40 uA at 1.98 V, ff_hot (`make test`, extracted detector), where short devices drew 325 uA (operating point of the schematic) |
 | The enable delay is a resistor and a MIM capacitor behind a switch | subthreshold currents at 0.5 V are thousands of times smaller than after a 1.98 V step, so a transistor-current delay cannot be both short at the trip and 20 ns long after a step |
 | EN is held by a clear-dominant latch that wakes cleared, and SHDN also pulls EN low directly | a 60 Hz half-cycle lasts 8.3 ms, too long for charge on a capacitor; near 0.3 V the latch alone clears too slowly at ss_cold |
 | A step kick in the shutdown detector holds SHDN high for a few hundred ns after a fast supply step | the shutdown resistor is too slow to raise SHDN on a 10 ns step, so nothing else could clear a latch that woke set |

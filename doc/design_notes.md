@@ -76,6 +76,8 @@ The second review found that EN fell too late on a fast collapse and that RST co
 
 **The collapse bench could not resolve the overlap.** Its 50 ns maximum step put 33 ns between samples at EN's rise, and two mismatch samples read -3.7 ns and -5.4 ns from interpolation. The collapse bench no longer prints the overlap. The rows on the turnon bench (20 ns steps at 1 kHz), the step bench (0.1 ns) and the bursts bench hold it.
 
+We plotted the nodes at the worst corners from scratch copies of the benches' decks with inner nodes saved (the plots are not committed). On a 25 us collapse at ss_cold SENSE rises first, SENSE_B falls, SHDN rises to VDD and EN and EN_I fall within about 1 us of it, with EN riding a few tens of mV over the falling VDD until then. After a 1.98 V step at ff_hot EN rises first, then VG_B falls, VGATE rises, RST_I falls with a short undershoot, and RST falls last, 0.8 ns after EN crosses half the supply.
+
 Two traps of the scratch decks: pfet_01v8_lvt has no model under 0.35 um, which ngspice reports only as an empty netlist, and a copy of a mismatch sample's deck draws other values unless signoff's start-up file (ngbehavior=hsa) lies beside it.
 
 ## Detector current and speed
