@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all turnon test pytest layout plots brownout-record signoff pending clean
+.PHONY: all turnon test pytest layout plots brownout-record signoff datasheet pending clean
 
 # whole circuit at tt on the standard harvester
 all: turnon
@@ -45,6 +45,10 @@ signoff: layout
 		signoff run $$config | tee build/signoff.$$name.log; \
 		tail -n 1 build/signoff.$$name.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# the datasheet's characteristics table, from the last `make signoff`
+datasheet:
+	python3 doc/datasheet_table.py
 
 pending:
 	@echo "Pending items (signoff/pending):"

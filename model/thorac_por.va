@@ -59,7 +59,6 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
 
     parameter real rout = 1e3 from (0:inf);
 
-    // Delays are reached at the 50 % point of a lag, so tau = delay / ln 2
     real vdd, vac, d, irect;
     real trip_target, tau_trip, tau_release, share, release_target, threshold;
     real tau_reset, tau_enable, delay, start, done, set, clear, gate, en_share;
@@ -165,6 +164,7 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
         I(armed) <+ CSTATE * (ddt(V(armed)) + (V(armed) - release_target) / tau_release);
 
         // reset: TRIG_N low and VGATE low
+        // A lag passes 50 % after tau ln 2, so each delay of the tables is divided by ln 2.
         tau_reset = delay_table(vdd, reset_d0, reset_d1, reset_d2, reset_d3, reset_d4,
                                 reset_d5, reset_d6, reset_d7, reset_d8, reset_d9) / ln(2.0);
         I(reset) <+ CSTATE * (ddt(V(reset)) + (V(reset) - `STEP(V(trip) - 0.5, 0.05) * (1.0 - gate)) / tau_reset);

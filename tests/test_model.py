@@ -1,0 +1,78 @@
+import math
+
+import pytest
+
+from model import bench
+from model.bench import BenchError, delay_table, lag_fit, rows, values
+
+
+def crossing(threshold, tau, slope, rate):
+    return threshold + slope * math.log1p(rate * tau * math.log(2) / slope)
+
+
+def ramps(threshold, tau, slope):
+    return [crossing(threshold, tau, slope, bench.SLOPES[name]) for name in ("slow", "medium", "fast")]
+
+
+# Lag fit
+
+@pytest.mark.parametrize("threshold, tau, slope", [(0.504, 10e-6, 0.025), (0.58, 40e-6, 0.04), (0.35, 2e-6, 0.015)])
+def test_lag_fit_recovers_known_lag(threshold, tau, slope):
+    found = lag_fit(*ramps(threshold, tau, slope))
+
+    assert found == pytest.approx((threshold, tau, slope), rel=1e-3)
+
+
+def test_lag_fit_falling_supply_by_sign():
+    # V_sd is fitted on negated crossings, whose overdrive is below the threshold
+    slow, medium, fast = ramps(-0.44, 5e-6, 0.02)
+
+    vsd, tau, slope = lag_fit(slow, medium, fast)
+    assert -vsd == pytest.approx(0.44, abs=1e-5)
+    assert -slow < 0.44 and -fast < -slow
+
+
+def test_lag_fit_refuses_no_lag():
+    with pytest.raises(BenchError, match="no lag"):
+        lag_fit(0.5, 0.5, 0.5)
+    with pytest.raises(BenchError, match="no lag"):
+        lag_fit(0.5, 0.52, 0.51)
+
+
+def test_lag_fit_constant_lag_takes_widest_slope():
+    # overdrives ten times apart for rates ten times apart: a constant lag
+    threshold, tau, slope = lag_fit(0.5 + 1e-5, 0.5001, 0.501)
+
+    assert slope == 10.0
+    assert threshold == pytest.approx(0.5, abs=1e-5)
+
+
+# Tables
+
+GRID_LOG = "\n".join(f"delay_{index} = {level} {1e-7 * (index + 1)}" for index, level in enumerate(bench.DELAY_GRID))
+
+
+def test_delay_table_in_grid_order():
+    table = rows(GRID_LOG, "delay")
+
+    assert delay_table(table, 1, "delay") == pytest.approx([1e-7 * (index + 1) for index in range(10)])
+
+
+def test_delay_table_refuses_other_grid():
+    table = rows(GRID_LOG, "delay")[:-1]
+
+    with pytest.raises(BenchError, match="supplies"):
+        delay_table(table, 1, "delay")
+
+
+def test_delay_table_refuses_non_positive_delay():
+    table = rows(GRID_LOG.replace("1e-07", "-1e-07"), "delay")
+
+    with pytest.raises(BenchError, match="not positive"):
+        delay_table(table, 1, "delay")
+
+
+def test_values_reads_measures_only():
+    log = "trip_slow           =  5.043351e-01\nNo. of Data Rows : 120\ni_det = -3.6e-10 from= 1.5e-04 to= 2e-04\n"
+
+    assert values(log) == {"trip_slow": pytest.approx(0.5043351), "i_det": pytest.approx(-3.6e-10)}

@@ -1,0 +1,125 @@
+# Thorac power-on reset and brown-out macro, SKY130
+
+Thorac gives a reset pulse and then an enable each time the rectified supply of a vibration harvester rises through about 0.5 V, and it drops the enable and re-arms when the supply collapses. It is meant for self-timed logic that runs straight from the harvester's storage capacitor with no regulator. The macro contains the full-wave rectifier, so the harvester connects to it directly and the storage capacitor and the logic connect to its VDD pin.
+
+The trip is set by the threshold of an NMOS transistor, not by an RC time constant, so it moves only a little with the harvester's frequency (47 mV from 60 Hz to 1 kHz at tt). The design carries the power-on reset of Wenck et al., "Scaling Self-Timed Systems Powered by Mechanical Vibration Energy Harvesting", Section 2.2, from 180 nm to SKY130.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| AC_P, AC_N | input | harvester terminals, floating |
+| VDD | output | rectified supply; connect the storage capacitor and the load here |
+| VSS | supply | ground |
+| RST | output | reset, high from the trip until after EN has risen |
+| EN | output | enable, high in NORMAL |
+
+RST and EN swing from VSS to VDD and are specified with 100 fF each. A signal is high or low against half of VDD. Below 0.2 V nothing has a logic level, and the outputs sit within a few tens of mV of VSS there.
+
+The macro has been characterised with the standard harvester of the specification: a floating sine between AC_P and AC_N through 1 kOhm and 10 uF in series, peaks of 1.62 V to 1.98 V, a 10 nF storage capacitor and a 20 kOhm load on VDD, from 0 C to 70 C.
+
+## Operation
+
+The macro is a three-state machine.
+
+```
+                VDD over the trip                  DONE (enable delay over)
+   +---------+  TRIG_N falls, RST rises  +-------+  EN latch set, EN rises   +--------+
+   | INITIAL | ------------------------> | RESET | ------------------------> | NORMAL |
+   +---------+                           +-------+  VGATE ends RST           +--------+
+      ^   ^        VDD under V_sd             |                                  |
+      |   +-----------------------------------+                                  |
+      |                  VDD under V_sd: SHDN clears the latch, EN falls         |
+      +--------------------------------------------------------------------------+
+```
+
+| State | Supply | RST | EN | Sensing branch | Shutdown detector (SHDN) |
+|---|---|---|---|---|---|
+| INITIAL | below the trip | low | low | on | high while VDD is under V_sd |
+| RESET | above the trip | high | low, then high | on | low |
+| NORMAL | above V_sd | low | high | off | low |
+
+On a rising supply the detector's output TRIG_N falls as VDD crosses the trip, and RST rises. RST starts the enable delay, a res_xhigh_po resistor charging a MIM capacitor. When the capacitor crosses its threshold, DONE sets the EN latch and EN rises. VGATE is taken from the EN output two inverters later. It switches the detector's sensing branch off, holds the delay capacitor empty and ends RST, so RST always falls after EN has risen. On a harvester half-cycle the turn-on voltage (VDD at the EN rise) is the DC trip plus the rise of the supply while the chain from the detector to EN responds, which is why it is higher at 1 kHz than at 60 Hz.
+
+In NORMAL only the shutdown detector watches the supply, and the macro draws its idle current. When VDD falls below the shutdown threshold V_sd, SHDN rises, pulls EN low directly and clears the latch. The macro is then back in INITIAL with the detector armed, and the next rise of the supply gives a fresh reset before EN. If V_sd happens to lie above the trip, as in some mismatch samples, RST still comes first and EN waits for SHDN to release.
+
+A fast supply step (10 ns to the full supply) is too fast for the shutdown detector's resistor, so a coupling capacitor in the shutdown detector (the step kick) holds SHDN high for a few hundred ns. The latch also wakes cleared by design. After a step RST rises first and EN follows within 0.32 us at every corner.
+
+![Turn-on on the first half-cycle at tt](turnon.png)
+
+![Three 1 kHz bursts at tt](bursts.png)
+
+![Response to a supply step](step.png)
+
+### Valleys under V_sd
+
+When the load is heavy enough for the supply to fall below V_sd between the half-cycles of a 1 kHz harvester, the macro treats every valley as a brown-out. EN falls in each valley and the next half-cycle gives a full reset before EN rises again, so the logic sees a clean reset twice per cycle. At ss_cold with a 16.5 kOhm load (harvester peak 1.62 V, valleys down to 0.337 V), EN falls at 0.473 V in each valley and rises again at 0.691 V after a reset of about 1.4 us, and EN is high for about 0.37 ms of each 0.5 ms half-cycle (`signoff sim signoff/thorac.toml valley --corner ss_cold`, extracted detector and delay). The valley bench holds this sequence at tt in CI. The integrator must therefore size the storage capacitor so that the supply stays above V_sd (0.50 V at ss_cold) between half-cycles if EN must stay high for the whole burst.
+
+### Brown-out delay
+
+The brown-out delay runs from VDD falling through V_sd to EN falling through half of VDD. It grows as the collapse slows, but the supply then moves little in that time. At ss_cold a collapse with a 10 us time constant outruns the brown-out path, and EN is still high when VDD passes 0.25 V.
+
+| Corner | V_sd (V) | 1 ms | 200 us | 50 us | 25 us | 10 us |
+|---|---|---|---|---|---|---|
+| tt | 0.437 | 7.01 us | 4.57 us | 2.72 us | 2.07 us | 1.56 us |
+| ss_cold | 0.495 | 15.43 us | 8.44 us | 4.36 us | 3.45 us | EN high at 0.25 V |
+| ff_hot | 0.354 | 2.76 us | 1.80 us | 1.22 us | 1.01 us | 0.82 us |
+
+The columns are the time constant of an exponential collapse from the harvester's peak. The table comes from `make brownout-record` on the extracted detector and delay with the other blocks as schematics.
+
+## Electrical characteristics
+
+Each figure below is the worst over the corners that its row names, from the last `make test` run. tt is 1.8 V, 27 C, typical; ss_cold is 1.62 V, 0 C, slow devices with passives high; ff_hot is 1.98 V, 70 C, fast devices with passives low. The voltage of a corner is the harvester's peak. "Extracted detector and delay, schematic rest" means that the detector and the enable delay were simulated from their extracted layouts (capacitance only) and the rectifier, the shutdown detector and the logic from their schematics with junction areas and estimated wire loads. "Model" means the Verilog-A model, fitted at that corner by the model bench.
+
+<!-- characteristics: generated by `make datasheet` (doc/datasheet_table.py) from signoff's spec/table.md and spec/values.csv; do not edit -->
+<!-- end of characteristics -->
+
+### Idle current
+
+| Corner | Current after enable, DC supply |
+|---|---|
+| tt | IDLE_TT |
+| ss_cold | IDLE_SS |
+| ff_hot | IDLE_FF |
+
+The idle bench holds the harvester's peak as DC across AC_P and AC_N through 1 kOhm and averages the current over the last 1 ms of 3 ms after EN (`make test`, extracted detector and delay). The specification holds it at tt only. At ff_hot most of it is junction and subthreshold leakage at 70 C. About 0.22 uA at tt flows through the shutdown detector's 8 MOhm pull-up and about 0.18 uA through the rectifier's comparator.
+
+## Behavioural model
+
+model/thorac_por.va is a Verilog-A model for OpenVAF with the same pins as the macro. It covers the rectifier, the detector's trip and response, the shutdown threshold on rising and falling supplies, the three delays of the turn-on path, the latch, and the supply current. Every threshold is a smooth tanh step and every delay is a first-order lag whose time constant depends on VDD, because OpenVAF has no discrete events.
+
+Its parameters come from simulations of the blocks at one corner, which the model bench (`signoff sim signoff/thorac.toml model --corner CORNER`) runs before it compiles the model and compares it with the transistors:
+
+| Parameters | Taken from |
+|---|---|
+| rect_a0 to rect_d7 | rectifier current at supplies of 0 to 2 V and drops of 30 to 600 mV |
+| trip_v, trip_tau, trip_slope | detector trip on rising ramps of 0.1, 1 and 10 mV/us |
+| release_v, release_tau, release_slope | SHDN release on the same rising ramps |
+| vsd, vsd_tau, vsd_slope | SHDN rise on falling ramps of 0.1, 1 and 10 mV/us |
+| reset_d0 to reset_d9, enable_d0 to enable_d9 | logic delays from TRIG_N to RST and from DONE to EN, at supplies of 0.4 to 1.98 V |
+| delay_d0 to delay_d9 | enable delay block from START to DONE, at the same supplies |
+| idle_i, sense_i, sense_power | block currents in NORMAL, and the detector's current with its sensing branch on at 0.55 V and 1.98 V |
+
+A lag of time constant tau * exp(-overdrive / slope) crosses 50 % on a ramp of rate r at an overdrive of slope * ln(1 + r * tau * ln 2 / slope), and the bench solves this for the three ramps. The model's turn-on agrees with the transistors' within MODEL_ERROR at every corner, and it runs the turn-on bench MODEL_SPEED times faster (MODEL_RUN).
+
+The model carries no mismatch and no temperature of its own, and it is fitted to the corner that made its parameters. It does not model the step kick, so it is not meant for supply steps faster than about 1 us.
+
+Records too long for CI run on the model (`make records`): the turn-on voltage against the harvester's frequency from 20 Hz to 2 kHz, the three bursts at harvester peaks of 1.62 V and 1.98 V, and the brown-out delay against the collapse time constant. Their tables and plots are in doc/records/.
+
+![Turn-on voltage against frequency, Verilog-A model](records/turnon_frequency.png)
+
+## Layout
+
+| Block | Area | Plot |
+|---|---|---|
+| thorac_detector | 479 um2 | ![thorac_detector](thorac_detector_layout.png) |
+| thorac_delay | 844 um2 | ![thorac_delay](thorac_delay_layout.png) |
+
+The detector and the enable delay are drawn from the PDK's device generators by Magic scripts (`make layout`), and both pass DRC in KLayout and Magic and match their schematics in LVS (`signoff run signoff/thorac_detector.toml` and `signoff/thorac_delay.toml`). The rectifier, the shutdown detector and the logic are not drawn yet, so the macro has no total area.
+
+## Caveats
+
+- ngspice drops res_xhigh_po's temperature coefficient, so the drift of the enable delay, the shutdown detector's current and the rectifier's comparator with temperature is not simulated. The resistors' corner spread (passives high and low) is simulated.
+- The detector's trip noise is an estimate from a small-signal `.noise` analysis at the DC trip: the output noise at TRIG_N divided by the DC gain from VDD, NOISE_FIGURES rms (`signoff sim signoff/thorac_detector.toml trip_noise --corner CORNER`, extracted detector). ngspice's devices are silent in a transient run, so no bench shows this noise on a ramp.
+- Mismatch moves the turn-on more than noise does. Over 100 samples at ss_cold on a 1 kHz half-cycle the turn-on has a mean of 0.724 V and a sigma of 62 mV, and the highest is 0.981 V.
+- The areas cover the drawn blocks only.
