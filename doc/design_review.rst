@@ -80,8 +80,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - 14
      - SHDN releases late on a rising supply (0.53, 0.63 and 0.45 V at tt, ss_cold and ff_hot at 10 to 20 mV/us), and at ff_hot that release set the enable.
      - a static V_sd in the model would miss model_agreement
-     - SENSE_B's pull-up is a 1/0.15 pfet, so SHDN follows a rising supply more closely. The model must still give SHDN its lag.
-     - turnon at every corner; model_agreement once the model is built (pending)
+     - SENSE_B's pull-up is a 1/0.15 pfet, so SHDN follows a rising supply more closely. The model gives SHDN a release threshold and a lag of its own, fitted from rising ramps of 0.1, 1 and 10 mV/us at each corner.
+     - turnon at every corner; model_agreement at every corner (model bench)
    * - 15
      - CI installed numpy, which nothing in the project imports.
      - installs more than is used
