@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all turnon test pytest layout plots brownout-record signoff pending clean
+.PHONY: all turnon test pytest layout plots waves brownout-record signoff pending clean
 
 # whole circuit at tt on the standard harvester
 all: turnon
@@ -29,9 +29,28 @@ build/gds/%.gds: layout/%.tcl
 
 # layout plots in doc/, with KLayout's Python module
 PYTHON_EXE ?= python3
-plots: layout
+plots: layout waves
 	$(PYTHON_EXE) doc/plot_layout.py thorac_detector
 	$(PYTHON_EXE) doc/plot_layout.py thorac_delay
+
+# waveform plots in doc/, from bench runs in build/plots/ (about 4 minutes)
+# signoff sim exits non-zero when a row misses, but the waveforms are still wanted. We print
+# the miss and go on, and plot_waves.py fails if a waveform is missing. Each run folder is
+# removed first so that a failed run can't leave an old waveform behind.
+WAVE_RUNS = "bursts --corner tt" "turnon --corner tt" "step --corner tt,ss_cold,ff_hot"
+JOBS ?= 3
+waves: layout
+	python3 -m pip install --quiet matplotlib
+	@mkdir -p build/plots
+	@for run in $(WAVE_RUNS); do \
+		set -- $$run; \
+		rm -rf build/plots/$$1; \
+		echo "signoff sim $(CONFIG) $$run --samples 0 -j $(JOBS) --out build/plots/$$1"; \
+		signoff sim $(CONFIG) $$run --samples 0 -j $(JOBS) --out build/plots/$$1 > build/plots/$$1.log 2>&1 \
+			|| echo "note: signoff sim $$1 exited non-zero, see build/plots/$$1.log"; \
+		grep -E '^row ' build/plots/$$1.log | grep -v ', met ' | sed 's/^/note: /' || true; \
+	done
+	python3 doc/plot_waves.py build/plots
 
 # brown-out delay against the collapse time constant, at each corner (about 7 minutes)
 brownout-record: layout
