@@ -4,8 +4,10 @@ CONFIG = signoff/thorac.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MODEL_FIT = build/model/fitted
+RECORDS = turnon bursts brownout
 
-.PHONY: all turnon test pytest layout plots brownout-record signoff pending clean
+.PHONY: all turnon test pytest layout plots brownout-record records records-tools $(RECORDS:%=records-%) signoff pending clean
 
 # whole circuit at tt on the standard harvester
 all: turnon
@@ -36,6 +38,23 @@ plots: layout
 # brown-out delay against the collapse time constant, at each corner (about 7 minutes)
 brownout-record: layout
 	bash doc/brownout_record.sh
+
+# records too long for CI, on the Verilog-A model fitted at each corner (doc/records/)
+records: $(MODEL_FIT) records-tools
+	python3 -m model.records $(RECORDS)
+
+$(RECORDS:%=records-%): records-%: $(MODEL_FIT) records-tools
+	python3 -m model.records $*
+
+records-tools:
+	PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install --quiet matplotlib
+
+# The model bench fits the model at each corner. Its run folders hold the
+# cards, the compiled model and the transistor netlists that the records use.
+$(MODEL_FIT): $(LAYOUTS) model/thorac_por.va model/bench.py $(wildcard model/*.spice) $(wildcard spice/*.spice) thorac/measure.py signoff/thorac.toml signoff/corners.limits.toml
+	rm -rf build/model
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/model
+	touch $@
 
 # every configuration; each must end PASS or OPEN
 signoff: layout
