@@ -13,12 +13,17 @@ from thorac import measure
 
 ROOT = os.getcwd()
 MODEL = os.path.join(ROOT, "model")
-DECKS = ["rectifier", "detector", "shutdown", "delay", "logic", "idle"]
+DECKS = ["rectifier", "detector", "shutdown", "brownout", "delay", "logic", "idle"]
 
 # supply grids of the model's tables, as in model/thorac_por.va
 DELAY_GRID = [0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 1.0, 1.3, 1.98]
 RECT_GRID = [0.0, 0.2, 0.4, 0.6, 0.8, 1.2, 1.6, 2.0]
 RECT_DROPS = [0.03, 0.1, 0.3, 0.6]
+BROWNOUT_DEPTHS = [0.005, 0.01, 0.02, 0.04, 0.06, 0.08, 0.12, 0.16, 0.2]
+
+# EN may outlast a deep drop under V_sd, and the brown-out deck then says so
+MAY_FAIL = {"brownout": ["t_fall"]}
+BROWNOUT_CAP_S = 1e-3
 
 # ramp slopes of the detector and shutdown decks, V/s
 SLOPES = {"slow": 100.0, "medium": 1e3, "fast": 1e4}
@@ -40,16 +45,18 @@ def run_deck(name, folder, header, netlist):
     deck = os.path.join(folder, f"model_{name}.spice")
     with open(deck, "w") as handle:
         handle.write(text)
-    return ngspice(deck, folder)
+    return ngspice(deck, folder, MAY_FAIL.get(name, []))
 
 
-def ngspice(deck, folder):
+def ngspice(deck, folder, may_fail=()):
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     with open(deck.replace(".spice", ".log"), "w") as handle:
         handle.write(log)
+    allowed = [re.compile(rf"\s*(meas\w*\s+\w+\s+{name}\b.*failed!|error: measure\s+{name}\b)", re.I) for name in may_fail]
     bad = [line for line in log.splitlines()
-           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*failed!|.*Timestep too small", line)]
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*failed!|.*Timestep too small", line)
+           and not any(pattern.match(line) for pattern in allowed)]
     if done.returncode != 0 or bad:
         raise BenchError(f"{os.path.basename(deck)}: " + (bad[0].strip() if bad else f"ngspice exit {done.returncode}"))
     return log
@@ -115,6 +122,21 @@ def delay_table(table, column, name):
     return result
 
 
+def brownout_table(table):
+    """(depth, delay) in grid order; EN still high at the end of a run counts as the cap."""
+    depths = [round(row[0], 3) for row in table]
+    if depths != BROWNOUT_DEPTHS:
+        raise BenchError(f"brownout: depths {depths}, expected {BROWNOUT_DEPTHS}")
+    result = []
+    for depth, delay, en_margin in table:
+        if en_margin > 0:
+            delay = BROWNOUT_CAP_S
+        elif not delay > 0:
+            raise BenchError(f"brownout: a delay is not positive at {depth} V under V_sd")
+        result.append((depth, min(delay, BROWNOUT_CAP_S)))
+    return result
+
+
 def characterise(folder, header, netlist, vdd):
     log = {name: run_deck(name, folder, header, netlist) for name in DECKS}
     parameters = {}
@@ -133,13 +155,15 @@ def characterise(folder, header, netlist, vdd):
     trip, tau, slope = lag_fit(found["trip_slow"], found["trip_medium"], found["trip_fast"])
     parameters.update(trip_v=trip, trip_tau=tau, trip_slope=slope)
 
-    # shutdown: release on a rising supply, V_sd on a falling one
+    # shutdown: release on a rising supply
     found = values(log["shutdown"])
     release, tau, slope = lag_fit(found["release_slow"], found["release_medium"], found["release_fast"])
     parameters.update(release_v=release, release_tau=tau, release_slope=slope)
-    # a falling supply's overdrive is below the threshold
-    vsd, tau, slope = lag_fit(-found["vsd_slow"], -found["vsd_medium"], -found["vsd_fast"])
-    parameters.update(vsd=-vsd, vsd_tau=tau, vsd_slope=slope)
+
+    # brown-out: V_sd, and the EN fall against the depth under it
+    parameters["vsd"] = values(log["brownout"])["vsd_dc"]
+    for index, (depth, delay) in enumerate(brownout_table(rows(log["brownout"], "brownout"))):
+        parameters[f"vsd_d{index}"] = delay
 
     # delays against the supply
     logic = rows(log["logic"], "logic")

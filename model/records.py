@@ -440,8 +440,8 @@ def brownout_record(cases, corners):
     lines += [
         "The brown-out delay runs from VDD falling through V_sd to EN falling through half the supply, "
         "on one exponential collapse from the corner's harvester peak (the collapse bench's supply, "
-        "10 Ohm into 10 nF, harvester pins at rest). V_sd is the model's own, fitted to the "
-        "shutdown detector's ramps. "
+        "10 Ohm into 10 nF, harvester pins at rest). V_sd is the model's own, the supply at the EN "
+        "fall on the 0.1 mV/us ramp of the model bench's characterisation. "
         f"A collapse that outruns the brown-out path leaves EN high at {measure.BROWNOUT_VDD} V "
         "and is listed as such.",
         "",
@@ -483,6 +483,21 @@ def brownout_record(cases, corners):
     if ratios:
         lines += ["", f"At {label} the model's delay is {min(ratios):.0%} to {max(ratios):.0%} of the "
                   "transistors' here."]
+
+    # every time constant against the design notes
+    lines += ["", "The model's delay minus the design notes' at every time constant:", "",
+              "| Corner | " + " | ".join(tau_label(tau) for tau in TAUS) + " |",
+              "|---|" + "---|" * len(TAUS)]
+    for corner in CORNERS:
+        row = []
+        for tau in TAUS:
+            model, fault = found[(corner, f"{tau * 1e6:g}us", False)]
+            noted = table[corner][tau_label(tau)]
+            if model is not None and number(noted) is not None:
+                row.append(f"{model - number(noted):+.3f} us")
+            else:
+                row.append(f"model {cell(model, fault, 'us', 3)}, design notes {noted}")
+        lines.append(f"| {corner} | " + " | ".join(row) + " |")
     lines += ["", "![Model and transistors at the check point](check_brownout.png)",
               "", "![Brown-out delay against the collapse time constant](brownout_delay.png)", ""]
     write(os.path.join(DOC, "brownout_delay.md"), lines)

@@ -33,14 +33,17 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
     parameter real trip_tau = 10e-6 from (0:inf);
     parameter real trip_slope = 25e-3 from (0:inf);
 
-    // shutdown: release on a rising supply, V_sd on a falling one, each with its lag
+    // shutdown: SHDN release on a rising supply, with a lag like the detector's
     parameter real release_v = 0.44;
     parameter real release_tau = 10e-6 from (0:inf);
     parameter real release_slope = 25e-3 from (0:inf);
-    parameter real vsd = 0.44;
-    parameter real vsd_tau = 10e-6 from (0:inf);
-    parameter real vsd_slope = 25e-3 from (0:inf);
     parameter real shutdown_width = 2e-3;
+
+    // brown-out: V_sd at the EN fall, and the time from a drop under V_sd to the
+    // EN fall, in s, at depths {5 10 20 40 60 80 120 160 200} mV under it
+    parameter real vsd = 0.44;
+    parameter real vsd_d0 = 4.8e-6, vsd_d1 = 3e-6, vsd_d2 = 1.8e-6, vsd_d3 = 1.2e-6, vsd_d4 = 1.15e-6,
+                   vsd_d5 = 1.3e-6, vsd_d6 = 2.2e-6, vsd_d7 = 4.4e-6, vsd_d8 = 1e-5;
 
     // delays in s at supplies {0.4 0.45 0.5 0.55 0.6 0.7 0.8 1.0 1.3 1.98} V:
     // TRIG_N to RST, START to DONE, DONE to EN
@@ -82,6 +85,26 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
             // held at the grid's ends, at most 1 ms below it
             share = min(max((v - v0) / (v1 - v0), -6.0), 1.0);
             delay_table = min(exp(ln(ya) + share * (ln(yb) - ln(ya))), 1e-3);
+        end
+    endfunction
+
+    // log-linear interpolation on the brown-out depths
+    analog function real depth_table;
+        input depth, y0, y1, y2, y3, y4, y5, y6, y7, y8;
+        real depth, y0, y1, y2, y3, y4, y5, y6, y7, y8;
+        real d0, d1, ya, yb, share;
+        begin
+            if (depth < 0.01) begin d0 = 0.005; d1 = 0.01; ya = y0; yb = y1; end
+            else if (depth < 0.02) begin d0 = 0.01; d1 = 0.02; ya = y1; yb = y2; end
+            else if (depth < 0.04) begin d0 = 0.02; d1 = 0.04; ya = y2; yb = y3; end
+            else if (depth < 0.06) begin d0 = 0.04; d1 = 0.06; ya = y3; yb = y4; end
+            else if (depth < 0.08) begin d0 = 0.06; d1 = 0.08; ya = y4; yb = y5; end
+            else if (depth < 0.12) begin d0 = 0.08; d1 = 0.12; ya = y5; yb = y6; end
+            else if (depth < 0.16) begin d0 = 0.12; d1 = 0.16; ya = y6; yb = y7; end
+            else begin d0 = 0.16; d1 = 0.2; ya = y7; yb = y8; end
+            // out to twice the first depth above, and on down the supply below, at most 1 ms
+            share = max((depth - d0) / (d1 - d0), -1.0);
+            depth_table = min(exp(ln(ya) + share * (ln(yb) - ln(ya))), 1e-3);
         end
     endfunction
 
@@ -160,7 +183,8 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
         threshold = release_v + share * (vsd - release_v);
         release_target = `STEP(vdd - threshold, shutdown_width);
         tau_release = `STEP(release_target - V(armed), 0.02) * min(max(release_tau * exp(-abs(vdd - release_v) / release_slope), 1e-9), 1e-3)
-                    + `STEP(V(armed) - release_target, 0.02) * min(max(vsd_tau * exp(-abs(vdd - vsd) / vsd_slope), 1e-9), 1e-3);
+                    + `STEP(V(armed) - release_target, 0.02) * depth_table(max(vsd - vdd, 0.0), vsd_d0, vsd_d1, vsd_d2,
+                                                                           vsd_d3, vsd_d4, vsd_d5, vsd_d6, vsd_d7, vsd_d8) / ln(2.0);
         I(armed) <+ CSTATE * (ddt(V(armed)) + (V(armed) - release_target) / tau_release);
 
         // reset: TRIG_N low and VGATE low
@@ -188,9 +212,9 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
                                + (1.0 - set) * (1.0 - clear) * (`STEP(V(enable) - 0.5, 0.1) - V(enable))
                                - 10.0 * clear * V(enable)) / tau_enable);
 
-        // outputs, driven from the supply
-        I(RST, VSS) <+ (V(RST, VSS) - vdd * V(reset)) / rout;
-        I(EN, VSS) <+ (V(EN, VSS) - vdd * en_share) / rout;
+        // outputs, driven from the supply; each switches as its state passes 50 %
+        I(RST, VSS) <+ (V(RST, VSS) - vdd * `STEP(V(reset) - 0.5, 0.02)) / rout;
+        I(EN, VSS) <+ (V(EN, VSS) - vdd * `STEP(en_share - 0.5, 0.02)) / rout;
 
         // supply current: idle, and the detector's branch while the rail is on
         I(VDD, VSS) <+ idle_i * vdd / idle_vdd + (1.0 - gate) * sense_i * pow(vdd / 1.98, sense_power);

@@ -76,3 +76,29 @@ def test_values_reads_measures_only():
     log = "trip_slow           =  5.043351e-01\nNo. of Data Rows : 120\ni_det = -3.6e-10 from= 1.5e-04 to= 2e-04\n"
 
     assert values(log) == {"trip_slow": pytest.approx(0.5043351), "i_det": pytest.approx(-3.6e-10)}
+
+
+# Brown-out table
+
+def brownout_rows(delays, margins=None):
+    margins = margins or [-0.2] * len(delays)
+    return [[depth, delay, margin] for depth, delay, margin in zip(bench.BROWNOUT_DEPTHS, delays, margins)]
+
+
+def test_brownout_table_in_depth_order():
+    delays = [5e-6, 3e-6, 2e-6, 1.2e-6, 1.1e-6, 1.3e-6, 2e-6, 4e-6, 1e-5]
+
+    assert bench.brownout_table(brownout_rows(delays)) == list(zip(bench.BROWNOUT_DEPTHS, delays))
+
+
+def test_brownout_table_caps_an_enable_that_stays_high():
+    # the measure failed on the last depth and repeated the value before it
+    delays = [5e-6, 3e-6, 2e-6, 1.2e-6, 1.1e-6, 1.3e-6, 2e-6, 4e-6, 4e-6]
+    margins = [-0.2] * 8 + [0.05]
+
+    assert bench.brownout_table(brownout_rows(delays, margins))[-1] == (0.2, bench.BROWNOUT_CAP_S)
+
+
+def test_brownout_table_refuses_other_depths():
+    with pytest.raises(BenchError, match="depths"):
+        bench.brownout_table(brownout_rows([1e-6] * 8))

@@ -95,7 +95,7 @@ Its parameters come from simulations of the blocks at one corner, which the mode
 | rect_a0 to rect_d7 | rectifier current at supplies of 0 to 2 V and drops of 30 to 600 mV |
 | trip_v, trip_tau, trip_slope | detector trip on rising ramps of 0.1, 1 and 10 mV/us |
 | release_v, release_tau, release_slope | SHDN release on the same rising ramps |
-| vsd, vsd_tau, vsd_slope | SHDN rise on falling ramps of 0.1, 1 and 10 mV/us |
+| vsd, vsd_d0 to vsd_d8 | EN fall on a 0.1 mV/us fall, and the time to the EN fall after drops of 5 to 200 mV under V_sd, with the logic in NORMAL as the shutdown detector's load |
 | reset_d0 to reset_d9, enable_d0 to enable_d9 | logic delays from TRIG_N to RST and from DONE to EN, at supplies of 0.4 to 1.98 V |
 | delay_d0 to delay_d9 | enable delay block from START to DONE, at the same supplies |
 | idle_i, sense_i, sense_power | block currents in NORMAL, and the detector's current with its sensing branch on at 0.55 V and 1.98 V |

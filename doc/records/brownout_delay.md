@@ -3,13 +3,13 @@
 
 Made by `make records-brownout` on the Verilog-A model (model/thorac_por.va). Every figure at a corner comes from the model with the parameters fitted at that corner by `signoff sim signoff/thorac.toml model --corner tt,ss_cold,ff_hot`. The corners are tt (1.8 V harvester peak, 27 C), ss_cold (1.62 V harvester peak, 0 C) and ff_hot (1.98 V harvester peak, 70 C).
 
-The brown-out delay runs from VDD falling through V_sd to EN falling through half the supply, on one exponential collapse from the corner's harvester peak (the collapse bench's supply, 10 Ohm into 10 nF, harvester pins at rest). V_sd is the model's own, fitted to the shutdown detector's ramps. A collapse that outruns the brown-out path leaves EN high at 0.25 V and is listed as such.
+The brown-out delay runs from VDD falling through V_sd to EN falling through half the supply, on one exponential collapse from the corner's harvester peak (the collapse bench's supply, 10 Ohm into 10 nF, harvester pins at rest). V_sd is the model's own, the supply at the EN fall on the 0.1 mV/us ramp of the model bench's characterisation. A collapse that outruns the brown-out path leaves EN high at 0.25 V and is listed as such.
 
 | Corner | V_sd (V) | 1 ms | 200 us | 50 us | 25 us | 10 us |
 |---|---|---|---|---|---|---|
-| tt | 0.4373 | 4.914 us | 3.620 us | 2.224 us | 1.559 us | 0.886 us |
-| ss_cold | 0.4971 | 14.446 us | 8.435 us | 3.887 us | 2.437 us | 1.247 us |
-| ff_hot | 0.3544 | 0.406 us | 0.843 us | 0.631 us | 0.506 us | 0.341 us |
+| tt | 0.4365 | 6.256 us | 4.306 us | 2.637 us | 2.048 us | 1.518 us |
+| ss_cold | 0.4945 | 15.565 us | 8.169 us | 4.276 us | 3.254 us | 3.860 us |
+| ff_hot | 0.3540 | 1.247 us | 1.452 us | 1.149 us | 0.981 us | 0.791 us |
 
 ## Check against the transistors
 
@@ -17,11 +17,19 @@ The design notes (Brown-out delay against the collapse rate) give the transistor
 
 | Corner | V_sd, design notes (V) | Design notes | Transistors here | Model | Model minus design notes | Model minus transistors here | VDD at EN fall, model / transistors here (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.43673 | 2.074 us | 2.105 us | 1.559 us | -0.515 us | -0.547 us | 0.411 / 0.402 |
-| ss_cold | 0.49511 | 3.447 us | 3.546 us | 2.437 us | -1.010 us | -1.109 us | 0.451 / 0.431 |
-| ff_hot | 0.35434 | 1.011 us | 1.018 us | 0.506 us | -0.505 us | -0.511 us | 0.347 / 0.340 |
+| tt | 0.43673 | 2.074 us | 2.060 us | 2.048 us | -0.026 us | -0.012 us | 0.402 / 0.402 |
+| ss_cold | 0.49511 | 3.447 us | 3.416 us | 3.254 us | -0.193 us | -0.162 us | 0.434 / 0.431 |
+| ff_hot | 0.35434 | 1.011 us | 0.988 us | 0.981 us | -0.030 us | -0.007 us | 0.340 / 0.340 |
 
-At 25 us the model's delay is 50% to 74% of the transistors' here.
+At 25 us the model's delay is 95% to 99% of the transistors' here.
+
+The model's delay minus the design notes' at every time constant:
+
+| Corner | 1 ms | 200 us | 50 us | 25 us | 10 us |
+|---|---|---|---|---|---|
+| tt | -0.755 us | -0.263 us | -0.081 us | -0.026 us | -0.045 us |
+| ss_cold | +0.137 us | -0.270 us | -0.086 us | -0.193 us | model 3.860 us, design notes EN high at 0.25 V |
+| ff_hot | -1.517 us | -0.350 us | -0.070 us | -0.030 us | -0.024 us |
 
 ![Model and transistors at the check point](check_brownout.png)
 

@@ -7,24 +7,24 @@ The harvester of the bursts bench runs two 1 kHz cycles and rests for 2 ms, thre
 
 | Corner | Peak (V) | Burst | VDD at RST rise (V) | VDD at EN rise (V) | VDD at EN fall (V) | Sequence |
 |---|---|---|---|---|---|---|
-| tt | 1.62 | 1 | 0.547 | 0.559 | 0.432 | right |
-| tt | 1.62 | 2 | 0.547 | 0.559 | 0.432 | right |
-| tt | 1.62 | 3 | 0.547 | 0.559 | 0.432 | right |
-| tt | 1.98 | 1 | 0.551 | 0.564 | 0.429 | right |
-| tt | 1.98 | 2 | 0.551 | 0.565 | 0.429 | right |
-| tt | 1.98 | 3 | 0.551 | 0.564 | 0.429 | right |
-| ss_cold | 1.62 | 1 | 0.690 | 0.702 | 0.477 | right |
-| ss_cold | 1.62 | 2 | 0.690 | 0.701 | 0.476 | right |
-| ss_cold | 1.62 | 3 | 0.690 | 0.702 | 0.476 | right |
-| ss_cold | 1.98 | 1 | 0.698 | 0.711 | 0.476 | right |
-| ss_cold | 1.98 | 2 | 0.698 | 0.712 | 0.477 | right |
-| ss_cold | 1.98 | 3 | 0.698 | 0.711 | 0.477 | right |
-| ff_hot | 1.62 | 1 | 0.531 | 0.534 | 0.353 | right |
-| ff_hot | 1.62 | 2 | 0.530 | 0.533 | 0.353 | right |
-| ff_hot | 1.62 | 3 | 0.530 | 0.533 | 0.353 | right |
-| ff_hot | 1.98 | 1 | 0.531 | 0.535 | 0.353 | right |
-| ff_hot | 1.98 | 2 | 0.531 | 0.534 | 0.353 | right |
-| ff_hot | 1.98 | 3 | 0.531 | 0.534 | 0.353 | right |
+| tt | 1.62 | 1 | 0.547 | 0.558 | 0.431 | right |
+| tt | 1.62 | 2 | 0.547 | 0.558 | 0.431 | right |
+| tt | 1.62 | 3 | 0.547 | 0.558 | 0.431 | right |
+| tt | 1.98 | 1 | 0.551 | 0.564 | 0.427 | right |
+| tt | 1.98 | 2 | 0.551 | 0.564 | 0.427 | right |
+| tt | 1.98 | 3 | 0.551 | 0.565 | 0.427 | right |
+| ss_cold | 1.62 | 1 | 0.690 | 0.702 | 0.475 | right |
+| ss_cold | 1.62 | 2 | 0.690 | 0.702 | 0.475 | right |
+| ss_cold | 1.62 | 3 | 0.690 | 0.702 | 0.475 | right |
+| ss_cold | 1.98 | 1 | 0.698 | 0.711 | 0.475 | right |
+| ss_cold | 1.98 | 2 | 0.697 | 0.711 | 0.475 | right |
+| ss_cold | 1.98 | 3 | 0.698 | 0.711 | 0.475 | right |
+| ff_hot | 1.62 | 1 | 0.530 | 0.533 | 0.351 | right |
+| ff_hot | 1.62 | 2 | 0.530 | 0.533 | 0.351 | right |
+| ff_hot | 1.62 | 3 | 0.530 | 0.533 | 0.351 | right |
+| ff_hot | 1.98 | 1 | 0.531 | 0.535 | 0.351 | right |
+| ff_hot | 1.98 | 2 | 0.531 | 0.534 | 0.351 | right |
+| ff_hot | 1.98 | 3 | 0.531 | 0.534 | 0.351 | right |
 
 ## Check against the transistors
 
@@ -32,8 +32,8 @@ The same deck at tt and 1.98 V on the transistors (extracted detector and delay,
 
 | Burst | VDD at RST rise (V) | VDD at EN rise (V) | VDD at EN fall (V) | Sequence |
 |---|---|---|---|---|
-| 1 | 0.556 (-4.9 mV) | 0.567 (-3.0 mV) | 0.427 (+2.5 mV) | right |
-| 2 | 0.557 (-5.5 mV) | 0.568 (-3.2 mV) | 0.427 (+2.5 mV) | right |
-| 3 | 0.556 (-5.1 mV) | 0.567 (-2.7 mV) | 0.427 (+2.5 mV) | right |
+| 1 | 0.556 (-5.0 mV) | 0.567 (-3.2 mV) | 0.427 (+0.3 mV) | right |
+| 2 | 0.557 (-5.8 mV) | 0.568 (-4.0 mV) | 0.427 (+0.3 mV) | right |
+| 3 | 0.556 (-5.1 mV) | 0.567 (-2.5 mV) | 0.427 (+0.3 mV) | right |
 
 ![Model and transistors at the check point](check_bursts.png)

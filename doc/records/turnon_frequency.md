@@ -8,21 +8,21 @@ The turn-on voltage is the supply at the first EN rise after a RST rise, on the 
 | Frequency | tt (V) | ss_cold (V) | ff_hot (V) |
 |---|---|---|---|
 | 20 Hz | 0.5074 | 0.6013 | 0.5252 |
-| 40 Hz | 0.5123 | 0.6164 | 0.5255 |
+| 40 Hz | 0.5123 | 0.6164 | 0.5256 |
 | 60 Hz | 0.5168 | 0.6269 | 0.5259 |
 | 100 Hz | 0.5237 | 0.6409 | 0.5268 |
 | 200 Hz | 0.5338 | 0.6600 | 0.5283 |
-| 400 Hz | 0.5451 | 0.6786 | 0.5305 |
-| 600 Hz | 0.5523 | 0.6891 | 0.5318 |
-| 1 kHz | 0.5616 | 0.7018 | 0.5337 |
-| 1.5 kHz | 0.5692 | 0.7113 | 0.5354 |
-| 2 kHz | 0.5746 | 0.7176 | 0.5367 |
+| 400 Hz | 0.5452 | 0.6786 | 0.5304 |
+| 600 Hz | 0.5522 | 0.6891 | 0.5318 |
+| 1 kHz | 0.5617 | 0.7019 | 0.5338 |
+| 1.5 kHz | 0.5693 | 0.7115 | 0.5353 |
+| 2 kHz | 0.5747 | 0.7178 | 0.5367 |
 
 ## Check against the transistors
 
 At tt and 200 Hz the same deck on the transistors (extracted detector and delay, the other blocks as schematics) gives 0.5311 V.
 The model turns on at 0.5338 V, +2.7 mV from the transistors.
-Its EN rises 11.5 us later than the transistors', and its RST pulse peaks at 0.469 V against 0.534 V.
+Its EN rises 11.5 us later than the transistors', and its RST pulse peaks at 0.535 V against 0.534 V.
 
 ![Model and transistors at the check point](check_turnon.png)
 
