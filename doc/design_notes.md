@@ -132,6 +132,14 @@ The passives move the delay and the step kick together, so the step's reset stay
 
 The model bench characterises the five blocks at the corner on the same netlists as the other benches, fits the model, compiles it with OpenVAF, and runs the turnon bench's deck on the model and on the transistors. Each of the three delays on the turn-on path (TRIG_N to RST, START to DONE, DONE to EN) is a first-order lag whose time constant is read from a table against VDD, the detector and the SHDN release each get a threshold and a lag whose time constant falls exponentially with the overdrive, and the brown-out has a table of its own against the depth under V_sd. The three ramps of each fit (0.1, 1 and 10 mV/us) bracket the slopes of a 60 Hz and a 1 kHz half-cycle at the trip.
 
+| Corner | Turn-on 60 Hz, model / transistors | Turn-on 1 kHz, model / transistors | model.error_v | Speed-up |
+|---|---|---|---|---|
+| tt | 0.5168 / 0.5155 V | 0.5616 / 0.5630 V | 1.4 mV | 54.5 |
+| ss_cold | 0.6269 / 0.6201 V | 0.7019 / 0.7016 V | 6.8 mV | 47.9 |
+| ff_hot | 0.5259 / 0.5258 V | 0.5337 / 0.5348 V | 1.1 mV | 48.5 |
+
+The figures are the model bench's in `make test` (transistors: extracted detector and delay, schematic rest). The speed-up is the transistors' wall time over the model's for the same turnon deck in that run, each on one thread, while other benches shared the machine.
+
 At 0.5 V and tt the logic is slower than the delay block itself: TRIG_N to RST takes 0.71 us and DONE to EN 1.35 us, against 0.33 us from START to DONE (model bench's characterisation decks at tt). So the logic's delays belong in the model as much as the RC delay does.
 
 **EN stalled at half the supply in the model.** The first latch had only a set and a clear term. Once EN rose far enough to raise VGATE, RST fell, the set term stopped, and EN stayed at 0.4 to 0.6 of VDD (model bench at ss_cold and ff_hot, waveforms plotted against the transistors'). The latch now regenerates to the nearer rail whenever it is neither set nor cleared.
