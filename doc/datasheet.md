@@ -27,7 +27,7 @@ The macro is a three-state machine.
    +---------+  TRIG_N falls, RST rises  +-------+  EN latch set, EN rises   +--------+
    | INITIAL | ------------------------> | RESET | ------------------------> | NORMAL |
    +---------+                           +-------+  VGATE ends RST           +--------+
-      ^   ^        VDD under V_sd             |                                  |
+      ^   ^        VDD under the trip         |                                  |
       |   +-----------------------------------+                                  |
       |                  VDD under V_sd: SHDN clears the latch, EN falls         |
       +--------------------------------------------------------------------------+
@@ -61,7 +61,7 @@ A fast supply step (10 ns to the full supply) is too fast for the shutdown detec
 
 ### Valleys under V_sd
 
-When the load is heavy enough for the supply to fall below V_sd between the half-cycles of a 1 kHz harvester, the macro treats every valley as a brown-out. EN falls in each valley and the next half-cycle gives a full reset before EN rises again, so the logic sees a clean reset twice per cycle. At ss_cold with a 16.5 kOhm load (harvester peak 1.62 V, valleys down to 0.337 V), EN falls at 0.473 V in each valley and rises again at 0.691 V after a reset of about 1.4 us, and EN is high for about 0.37 ms of each 0.5 ms half-cycle (`signoff sim signoff/thorac.toml valley --corner ss_cold`, extracted detector and delay). The valley bench holds this sequence at tt in CI. The integrator must therefore size the storage capacitor so that the supply stays above V_sd (0.50 V at ss_cold) between half-cycles if EN must stay high for the whole burst.
+When the load is heavy enough for the supply to fall below V_sd between the half-cycles of a 1 kHz harvester, the macro treats every valley as a brown-out. EN falls in each valley and the next half-cycle gives a full reset before EN rises again, so the logic sees a clean reset twice per cycle. At ss_cold with a 16.5 kOhm load (harvester peak 1.62 V, valleys down to 0.337 V), EN falls at 0.473 V in each valley. On the next half-cycle RST rises at 0.683 V for 1.5 us and EN follows 0.9 us later at 0.691 V, so EN is high for about 0.37 ms of each 0.5 ms half-cycle (`signoff sim signoff/thorac.toml valley --corner ss_cold`, extracted detector and delay). The valley bench holds this sequence at tt in CI. The integrator must therefore size the storage capacitor so that the supply stays above V_sd (0.50 V at ss_cold) between half-cycles if EN must stay high for the whole burst.
 
 ### Brown-out delay
 
@@ -157,7 +157,7 @@ Its parameters come from simulations of the blocks at one corner, which the mode
 | delay_d0 to delay_d9 | enable delay block from START to DONE, at the same supplies |
 | idle_i, sense_i, sense_power | block currents in NORMAL, and the detector's current with its sensing branch on at 0.55 V and 1.98 V |
 
-A lag of time constant tau * exp(-overdrive / slope) crosses 50 % on a ramp of rate r at an overdrive of slope * ln(1 + r * tau * ln 2 / slope), and the bench solves this for the three ramps. The model's turn-on agrees with the transistors' within 6.8 mV at every corner (1.4 mV at tt, 6.8 mV at ss_cold and 1.1 mV at ff_hot) at every corner, and it runs the turn-on bench 48 to 55 times faster (the model bench in `make test` times both runs of the turnon deck at each corner, extracted detector and delay, schematic rest).
+The detector's trip and SHDN's release each have a lag of time constant tau * exp(-overdrive / slope), which crosses 50 % on a ramp of rate r at an overdrive of slope * ln(1 + r * tau * ln 2 / slope), and the bench solves this for the three ramps. The model's turn-on agrees with the transistors' within 6.8 mV (1.4 mV at tt, 6.8 mV at ss_cold and 1.1 mV at ff_hot), and it runs the turn-on bench 48 to 55 times faster (the model bench in `make test` times both runs of the turnon deck at each corner, extracted detector and delay, schematic rest).
 
 The model carries no mismatch and no temperature of its own, and it is fitted to the corner that made its parameters. It does not model the step kick, so it is not meant for supply steps faster than about 1 us.
 
