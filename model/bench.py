@@ -4,7 +4,6 @@ compare its turn-on with the transistors'. Run by signoff at each corner."""
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time

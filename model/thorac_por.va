@@ -9,7 +9,7 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
     inout AC_P, AC_N, VDD, VSS, RST, EN;
     electrical AC_P, AC_N, VDD, VSS, RST, EN;
 
-    // States, each a share from 0 to 1 held on a unit capacitance of CSTATE
+    // states, each a share from 0 to 1, held on CSTATE (1 nF) to keep their currents moderate
     electrical trip;     // detector tripped (TRIG_N low)
     electrical reset;    // RST_I
     electrical ramp;     // delay capacitor, 1 at DONE
@@ -27,7 +27,7 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
     parameter real rect_d0 = 1.6e-5, rect_d1 = 7.5e-5, rect_d2 = 1.6e-4, rect_d3 = 2.7e-4,
                    rect_d4 = 3.9e-4, rect_d5 = 6.3e-4, rect_d6 = 7.8e-4, rect_d7 = 8.2e-4;
 
-    // detector: DC trip, and a lag tau_det * exp(-|VDD - trip_v| / trip_slope)
+    // detector: DC trip, and a lag trip_tau * exp(-|VDD - trip_v| / trip_slope)
     parameter real trip_v = 0.5;
     parameter real trip_width = 2e-3;
     parameter real trip_tau = 10e-6 from (0:inf);
