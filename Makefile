@@ -7,7 +7,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODEL_FIT = build/model/fitted
 RECORDS = turnon bursts brownout
 
-.PHONY: all turnon test pytest layout plots waves brownout-record records records-tools $(RECORDS:%=records-%) signoff datasheet pending clean
+.PHONY: all turnon test pytest layout plots waves brownout-record records plot-tools $(RECORDS:%=records-%) signoff datasheet pending clean
 
 # whole circuit at tt on the standard harvester
 all: turnon
@@ -41,8 +41,7 @@ plots: layout waves
 # removed first so that a failed run can't leave an old waveform behind.
 WAVE_RUNS = "bursts --corner tt" "turnon --corner tt" "step --corner tt,ss_cold,ff_hot"
 JOBS ?= 3
-waves: layout
-	python3 -m pip install --quiet matplotlib
+waves: layout plot-tools
 	@mkdir -p build/plots
 	@for run in $(WAVE_RUNS); do \
 		set -- $$run; \
@@ -59,20 +58,21 @@ brownout-record: layout
 	bash doc/brownout_record.sh
 
 # records too long for CI, on the Verilog-A model fitted at each corner (doc/records/)
-records: $(MODEL_FIT) records-tools
+records: $(MODEL_FIT) plot-tools
 	python3 -m model.records $(RECORDS)
 
-$(RECORDS:%=records-%): records-%: $(MODEL_FIT) records-tools
+$(RECORDS:%=records-%): records-%: $(MODEL_FIT) plot-tools
 	python3 -m model.records $*
 
-records-tools:
+# matplotlib, for the waveform plots and the records
+plot-tools:
 	PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install --quiet matplotlib
 
 # The model bench fits the model at each corner. Its run folders hold the
 # cards, the compiled model and the transistor netlists that the records use.
 $(MODEL_FIT): $(LAYOUTS) model/thorac_por.va model/bench.py $(wildcard model/*.spice) $(wildcard spice/*.spice) thorac/measure.py signoff/thorac.toml signoff/corners.limits.toml
 	rm -rf build/model
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/model
+	signoff sim $(CONFIG) model -j 3 --out build/model
 	touch $@
 
 # every configuration; each must end PASS or OPEN
@@ -84,7 +84,7 @@ signoff: layout
 		tail -n 1 build/signoff.$$name.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-# the datasheet's characteristics table, from the last `make signoff`
+# the results table of the datasheet and the README, from the last `make signoff`
 datasheet:
 	python3 doc/datasheet_table.py
 

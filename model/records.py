@@ -595,7 +595,7 @@ def header(record, title, corners):
             f"# {title}", "",
             f"Made by `{command}` on the Verilog-A model (model/thorac_por.va). Every figure at a corner "
             "comes from the model with the parameters fitted at that corner by "
-            f"`signoff sim signoff/thorac.toml model --corner {','.join(CORNERS)}`. "
+            "`signoff sim signoff/thorac.toml model`, run at each row's corners. "
             f"The corners are {', '.join(settings[:-1])} and {settings[-1]}.",
             ""]
 

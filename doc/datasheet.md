@@ -2,7 +2,7 @@
 
 Thorac gives a reset pulse and then an enable each time the rectified supply of a vibration harvester rises through about 0.5 V, and it drops the enable and re-arms when the supply collapses. It is meant for self-timed logic that runs straight from the harvester's storage capacitor with no regulator. The macro contains the full-wave rectifier, so the harvester connects to it directly and the storage capacitor and the logic connect to its VDD pin.
 
-The trip is set by the threshold of an NMOS transistor, not by an RC time constant, so it moves only a little with the harvester's frequency (47 mV from 60 Hz to 1 kHz at tt). The design carries the power-on reset of Wenck et al., "Scaling Self-Timed Systems Powered by Mechanical Vibration Energy Harvesting", Section 2.2, from 180 nm to SKY130.
+The trip is set by the threshold of an NMOS transistor, not by an RC time constant, so it moves only a little with the harvester's frequency (47 mV from 60 Hz to 1 kHz at tt, `make test`, extracted detector and delay, schematic rest). The design carries the power-on reset of Wenck et al., "Scaling Self-Timed Systems Powered by Mechanical Vibration Energy Harvesting", Section 2.2, from 180 nm to SKY130.
 
 ## Pins
 
@@ -14,7 +14,7 @@ The trip is set by the threshold of an NMOS transistor, not by an RC time consta
 | RST | output | reset, high from the trip until after EN has risen |
 | EN | output | enable, high in NORMAL |
 
-RST and EN swing from VSS to VDD and are specified with 100 fF each. A signal is high or low against half of VDD. Below 0.2 V nothing has a logic level, and the outputs sit within a few tens of mV of VSS there.
+RST and EN swing from VSS to VDD and are specified with 100 fF each. A signal is high or low against half of VDD. Below 0.2 V nothing has a logic level, and the outputs stay under 10 mV before the turn-on and under 20 mV while a collapsing supply passes below 0.2 V (turnon and collapse benches of `make test`, waveforms read, extracted detector and delay, schematic rest).
 
 The macro has been characterised with the standard harvester of the specification: a floating sine between AC_P and AC_N through 1 kOhm and 10 uF in series, peaks of 1.62 V to 1.98 V, a 10 nF storage capacitor and a 20 kOhm load on VDD, from 0 C to 70 C.
 
@@ -43,9 +43,9 @@ On a rising supply the detector's output TRIG_N falls as VDD crosses the trip, a
 
 In NORMAL only the shutdown detector watches the supply, and the macro draws its idle current. When VDD falls below the shutdown threshold V_sd, SHDN rises, pulls EN low directly and clears the latch. The macro is then back in INITIAL with the detector armed, and the next rise of the supply gives a fresh reset before EN. If V_sd happens to lie above the trip, as in some mismatch samples, RST still comes first and EN waits for SHDN to release.
 
-RST stays high until after EN has risen, so the two overlap on every turn-on. On a harvester half-cycle at tt RST falls 0.57 us after EN rises at 1 kHz and 1.2 us after it at 60 Hz, and after a fast supply step about 1 ns after it. Logic on VDD must therefore take RST as dominant. Both outputs swing to VDD, which is only about 0.5 to 0.7 V while RST is high.
+RST stays high until after EN has risen, so the two overlap on every turn-on. On a harvester half-cycle at tt RST falls 0.57 us after EN rises at 1 kHz and 1.2 us after it at 60 Hz, and after a fast supply step 0.8 to 1.5 ns after it (turnon and step benches, `make plots` and `make test`, extracted detector and delay, schematic rest). Logic on VDD must therefore take RST as dominant. Both outputs swing to VDD, which is only about 0.5 to 0.7 V while RST is high (EN rises at 0.516 to 0.702 V over the corners, turnon bench of `make test`, extracted detector and delay, schematic rest).
 
-A fast supply step (10 ns to the full supply) is too fast for the shutdown detector's resistor, so a coupling capacitor in the shutdown detector (the step kick) holds SHDN high for a few hundred ns. The latch also wakes cleared by design. After a step RST rises first and EN follows within 0.32 us at every corner.
+A fast supply step (10 ns to the full supply) is too fast for the shutdown detector's resistor, so a coupling capacitor in the shutdown detector (the step kick) holds SHDN high for a few hundred ns. The latch also wakes cleared by design. After a step RST rises first and EN follows within 0.32 us at every corner and crossing (step bench, `make test`, extracted detector and delay, schematic rest).
 
 ![Turn-on on the first half-cycle at tt](turnon.png)
 
@@ -180,5 +180,5 @@ The detector and the enable delay are drawn from the PDK's device generators by 
 
 - ngspice drops res_xhigh_po's temperature coefficient, so the drift of the enable delay, the shutdown detector's current and the rectifier's comparator with temperature is not simulated. The resistors' corner spread (passives high and low) is simulated.
 - The detector's trip noise is an estimate from a small-signal `.noise` analysis at the DC trip: the output noise at TRIG_N divided by the DC gain from VDD, 1.47 mV at tt, 0.46 mV at ss_cold and 1.16 mV at ff_hot, rms (`signoff sim signoff/thorac_detector.toml trip_noise --corner CORNER`, extracted detector). ngspice's devices are silent in a transient run, so no bench shows this noise on a ramp.
-- Mismatch moves the turn-on more than noise does. Over 100 samples at ss_cold on a 1 kHz half-cycle the turn-on has a mean of 0.724 V and a sigma of 62 mV, and the highest is 0.981 V.
+- Mismatch moves the turn-on more than noise does. Over 100 samples at ss_cold on a 1 kHz half-cycle the turn-on has a mean of 0.724 V and a sigma of 62 mV, and the highest is 0.981 V (yield bench, `make test`, extracted detector and delay, schematic rest).
 - The areas cover the drawn blocks only.
