@@ -15,7 +15,7 @@ XDUT AC_P AC_N VDD 0 RST EN thorac_por
 
 .control
 save v(vdd) v(rst) v(en) i(vdc)
-tran 1u 3.3m 0 1u uic
+tran 20n 3.3m 0 20n uic
 let isupply = -i(vdc)
 wrdata idle.txt v(vdd) v(rst) v(en) isupply
 .endc

@@ -23,7 +23,7 @@ tran 10n 0.35m 0 20n uic
 wrdata turnon_1k.txt v(vdd) v(rst) v(en)
 alterparam frequency=60
 reset
-tran 0.1u 5m 0 0.1u uic
+tran 20n 5m 0 20n uic
 wrdata turnon_60.txt v(vdd) v(rst) v(en)
 .endc
 .end

@@ -20,7 +20,7 @@ XDUT AC_P AC_N VDD 0 RST EN thorac_por
 
 .control
 save v(vdd) v(rst) v(en)
-tran 0.1u 6m 0 0.1u uic
+tran 20n 6m 0 20n uic
 wrdata valley.txt v(vdd) v(rst) v(en)
 .endc
 .end

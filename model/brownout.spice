@@ -25,7 +25,7 @@ save v(vdd) v(en_margin)
 let index = 0
 
 * V_sd at the EN fall, 0.1 mV/us
-tran 5u 7.2m 0 5u uic
+tran 20n 7.2m 0 20n uic
 meas tran vsd_dc find v(vdd) when v(en_margin)=0 fall=1 from=100u
 set threshold = "$&vsd_dc"
 
@@ -36,7 +36,7 @@ foreach depth 0.005 0.01 0.02 0.04 0.06 0.08 0.12 0.16 0.2
   alterparam low = $&level
   alterparam fall = 1u
   reset
-  tran 50n 200u 0 50n uic
+  tran 20n 200u 0 20n uic
   meas tran en_end find v(en_margin) at=200u
   meas tran t_fall trig v(vdd) val=$threshold fall=1 targ v(en_margin) val=0 fall=1
   echo "brownout_$&index = $depth $&t_fall $&en_end"

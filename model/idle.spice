@@ -45,7 +45,7 @@ CTRIG2 TRIG2 0 2f
 
 .control
 save i(vin) i(vrect) i(vdet) i(vdly) i(vshd) i(vlog) i(vsen1) i(vsen2) v(en)
-tran 0.1u 200u 0 0.1u uic
+tran 20n 200u 0 20n uic
 meas tran en_end find v(en) at=200u
 meas tran i_rect avg i(vrect) from=150u to=200u
 meas tran i_input avg i(vin) from=150u to=200u

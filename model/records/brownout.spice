@@ -29,7 +29,7 @@ NDUT AC_P AC_N VDD 0 RST EN thorac_model
 
 .control
 save v(vdd) v(rst) v(en)
-tran 20n $&stop 0 50n uic
+tran 20n $&stop 0 20n uic
 wrdata brownout.txt v(vdd) v(rst) v(en)
 .endc
 .end

@@ -23,7 +23,7 @@ NDUT AC_P AC_N VDD 0 RST EN thorac_model
 
 .control
 save v(vdd) v(rst) v(en)
-tran 0.1u 12m 0 0.1u uic
+tran 20n 12m 0 20n uic
 wrdata bursts.txt v(vdd) v(rst) v(en)
 .endc
 .end

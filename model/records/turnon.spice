@@ -23,7 +23,7 @@ NDUT AC_P AC_N VDD 0 RST EN thorac_model
 
 * half a period; the step grows with the period up to 0.1 us, because a
 * longer one can step over the short reset pulse at ff_hot
-.csparam stop={0.5 / frequency} step={min(20u / frequency, 0.1u)}
+.csparam stop={0.5 / frequency} step={min(20u / frequency, 20n)}
 
 .control
 save v(vdd) v(rst) v(en)
