@@ -10,33 +10,69 @@ XMRN RAIL VGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMS MIRIN RAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * 2:1 mirror, two input units against one output unit
-* The units are long lvt devices. At 1.98 V they limit the branch to about
-* 30 uA, and near the trip the low threshold keeps the sensing device in
-* saturation. A long standard pfet raises the trip by 0.3 V or more.
+* Half the sensing current pulls TRIG_A up. The units are long lvt devices,
+* which limit the branch to about 40 uA at 1.98 V. At the sf corners they
+* also set the floor of the trip: the pair needs about 0.55 V to pass the
+* trip current there, so the sensing device drops into triode and the trip
+* becomes the pfet pair against the resistor, 0.60 V at sf_cold.
 XMM1 MIRIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMM2 MIRIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMM3 LOAD MIRIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM3 TRIG_A MIRIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* diode load, 27 times the sensing area for matching
-* Weak on purpose, so LOAD rides up to about 1.4 V at 1.98 V and turns the
-* inverter's pfet nearly off there.
-XML LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reference current, about 2.6 MOhm into the diode load
+* At the trip it carries about 80 nA, and VDD minus REF is near 0.2 V.
+XR1 VDD REF1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
+XR2 REF1 REF2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
+XR3 REF2 REF3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
+XR4 REF3 REF4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
+XR5 REF4 REF5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
+XR6 REF5 REF6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
+XR7 REF6 REF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50
 
-* skewed inverter
-* lvt pfet, 4.7 times the sensing area. It carries nanoamps at the trip, where
-* LOAD leaves it under 0.1 V of drive, and about 9 uA at 1.98 V, ff_hot.
-* 0.7/0.42 puts the trip at 0.50 V tt, 0.58 V ss_cold and 0.49 to 0.52 V ff_hot.
-* Keep the ff_hot trip under the release of SHDN on a 1 kHz rise. With 0.7/0.38
-* it reached 0.56 V at 70 C and a burst enabled without a reset.
-XMIP TRIG_A LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.42 ad=0.203 as=0.203 pd=1.98 ps=1.98
-* minimum nfet, the weakest of the kit's nfets near its threshold
-XMIN TRIG_A LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reference switch, on the rail, so the branch is off while enabled
+* Wide enough to drop under 2 mV at the trip, so the copy sees the diode's gate drive.
+XMG REFS RAIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* buffer, so the first inverter drives one minimum gate
-* lvt nfets keep TRIG_N high below 0.3 V
+* diode load, 20 units
+* The unit is 4.8 times the sensing area. Half a micron long: the lvt nfet's
+* reverse short-channel effect makes it the strongest length, which keeps
+* TRIG_A low down to 0.25 V at fs, where the mirror's output leaks.
+XMD1 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD2 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD3 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD4 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD5 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD6 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD7 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD8 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD9 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD10 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD11 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD12 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD13 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD14 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD15 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD16 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD17 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD18 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD19 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMD20 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* pull-down of TRIG_A, one unit: a twentieth of the reference current
+* While the rail is off REF rises to VDD, so this unit also holds TRIG_A low.
+XMC TRIG_A REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* TRIG_A held low while enabled
+XMH TRIG_A VGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* three inverters to TRIG_N
+* The first two take lvt nfets so that they still switch at 0.4 V at fs. The
+* last takes a standard nfet, whose lower leakage keeps TRIG_N high at 0.2 V at sf.
 XMBP1 TRIG_B TRIG_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBN1 TRIG_B TRIG_A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBP2 TRIG_N TRIG_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBN2 TRIG_N TRIG_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBP2 TRIG_C TRIG_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBN2 TRIG_C TRIG_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBP3 TRIG_N TRIG_C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBN3 TRIG_N TRIG_C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends thorac_detector
