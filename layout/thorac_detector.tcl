@@ -5,20 +5,29 @@ drc off
 
 # Device sizes, as in spice/thorac_detector.spice. Placement follows from
 # the generated devices, so a new size is an edit of this table only.
-# The mirror's three fingers and its two dummies are all drawn as "unit".
+# The pfet mirror's three units and its two dummies are all drawn as "unit".
+# The diode load's twenty units, the pull-down copy and their two dummies are
+# all drawn as "leg".
 set sizes {
     mrp  sky130_fd_pr__pfet_01v8     1    0.15
     mrn  sky130_fd_pr__nfet_01v8     0.42 0.15
     ms   sky130_fd_pr__nfet_01v8     0.42 0.15
+    mg   sky130_fd_pr__nfet_01v8_lvt 2    0.5
+    mh   sky130_fd_pr__nfet_01v8     0.42 0.15
     unit sky130_fd_pr__pfet_01v8_lvt 0.42 3
-    ml   sky130_fd_pr__nfet_01v8     0.42 4
-    mip  sky130_fd_pr__pfet_01v8_lvt 0.7  0.42
-    min  sky130_fd_pr__nfet_01v8     0.42 0.15
+    leg  sky130_fd_pr__nfet_01v8_lvt 0.6  0.5
     mbp1 sky130_fd_pr__pfet_01v8     0.42 0.15
     mbn1 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15
     mbp2 sky130_fd_pr__pfet_01v8     0.42 0.15
     mbn2 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15
+    mbp3 sky130_fd_pr__pfet_01v8     0.42 0.15
+    mbn3 sky130_fd_pr__nfet_01v8     0.42 0.15
 }
+set legs 20
+
+# Reference resistor: seven 50 um strips in one guard ring, joined in series
+set strip_length 50
+set strips 7
 
 # Helpers
 proc rect {layer x0 y0 x1 y1} {
@@ -27,22 +36,19 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc cut {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+proc cut {type x y} {
+    set half [dict get {via1 0.13 via2 0.14} $type]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Draws a device into its own cell and returns its guard ring's centre line.
 # The generators work only in Magic's default units.
-proc device {name kind w l} {
+proc device {name kind args} {
     load thorac_detector_$name -silent
     units default
     set p [sky130::${kind}_defaults]
-    dict set p w $w
-    dict set p l $l
-    if {[string match *pfet* $kind]} {
-        dict set p viagt 100
-    } else {
-        dict set p viagb 100
+    foreach {key value} $args {
+        dict set p $key $value
     }
     sky130::${kind}_draw $p
     units microns
@@ -65,25 +71,39 @@ proc gate_pad {name side} {
     return [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
 }
 
-proc place {name x y} {
+proc place {name x y {orient 0}} {
     global top
     load $top -silent
     units microns
     box values $x $y $x $y
-    getcell thorac_detector_$name child 0 0
+    if {$orient == 0} {
+        getcell thorac_detector_$name child 0 0
+    } else {
+        getcell thorac_detector_$name $orient child 0 0
+    }
 }
 
 # Devices
 foreach {name kind w l} $sizes {
-    set ring [device $name $kind $w $l]
+    set guard [expr {[string match *pfet* $kind] ? "viagt" : "viagb"}]
+    set ring [device $name $kind w $w l $l $guard 100]
     set ringx($name) [lindex $ring 2]
     set ringy($name) [lindex $ring 3]
     set length($name) $l
     set padtop($name) [gate_pad $name top]
     set padbottom($name) [gate_pad $name bottom]
 }
-set pdevices {mrp mip mbp1 mbp2}
-set ndevices {mrn ms ml min mbn1 mbn2}
+device res sky130_fd_pr__res_xhigh_po_0p35 l $strip_length nx $strips viagl 100
+
+# Terminal pads of the resistor: strips 0.83 apart, pads centred 26.0 from
+# the middle. Turned by 90 degrees, the strips lie along x with the guard
+# ring's metal side on top, under the VSS rail.
+set strip_pitch 0.83
+set pad_offset 26.0
+set res_top 3.23
+
+set pdevices {mrp mbp1 mbp2 mbp3}
+set ndevices {mrn ms mg mh mbn1 mbn2 mbn3}
 
 # Columns, left to right. An inverter column is a P device over an N device
 # with the drains joined at xd, right of the pair.
@@ -97,49 +117,73 @@ proc column {cursor p n} {
     }
     return [expr {$x + $half + 1.45}]
 }
-set cursor [column 0.4 mrp mrn]
 
-# Mirror row: dummy, input, output, input, dummy
+# Single N devices, each with its drain out to the right at xd
+proc single {cursor name} {
+    global ringx xc xd
+    set xc($name) [expr {$cursor + 0.35 + $ringx($name)}]
+    set xd($name) [expr {$xc($name) + $ringx($name) + 0.4}]
+    return [expr {$xd($name) + 0.8}]
+}
+
+set cursor [column 0.4 mrp mrn]
+set cursor [single $cursor mg]
+set cursor [single $cursor ms]
+
+# Reference row beside the sensing device, in its orientation: a dummy,
+# the twenty diode units, the pull-down copy and a dummy. The copy sits at
+# the end so that its drain leaves clear of the REF bar.
+set row {leg_left}
+for {set index 1} {$index <= $legs} {incr index} {
+    lappend row d$index
+}
+lappend row copy leg_right
+set diodes [lrange $row 1 $legs]
+set leg_pitch [expr {2 * $ringx(leg) + 1.0}]
+set index 0
+foreach name $row {
+    set xc($name) [expr {$cursor + 0.35 + $ringx(leg) + $index * $leg_pitch}]
+    set xd($name) [expr {$xc($name) + $ringx(leg) + 0.4}]
+    incr index
+}
+set cursor [expr {$xc(leg_right) + $ringx(leg) + 0.8}]
+set cursor [single $cursor mh]
+set cursor [expr {$cursor + 0.45}]
+
+set cursor [column $cursor mbp1 mbn1]
+set cursor [column $cursor mbp2 mbn2]
+set cursor [column $cursor mbp3 mbn3]
+
+# pfet mirror row above the reference row: dummy, input, output, input, dummy
 set units {dummy_left mm1 mm3 mm2 dummy_right}
 set pitch [expr {2 * $ringx(unit) + 1.2}]
 set index 0
 foreach name $units {
-    set xc($name) [expr {$cursor + 0.35 + $ringx(unit) + $index * $pitch}]
+    set xc($name) [expr {$xc(d2) + $index * $pitch}]
     set xd($name) [expr {$xc($name) + $ringx(unit) + 0.4}]
     incr index
 }
-set mirror_end [expr {$xc(dummy_right) + $ringx(unit)}]
 
-# Sensing device and diode load below the mirror, side by side
-set xc(ms) [expr {$cursor + 0.35 + $ringx(ms)}]
-set xd(ms) [expr {$xc(ms) + $ringx(ms) + 0.4}]
-set xc(ml) [expr {$xd(ms) + 0.8 + $ringx(ml)}]
-set xd(ml) [expr {$xc(ml) + $ringx(ml) + 0.4}]
-set cursor [expr {max($mirror_end, $xd(ml)) + 1.25}]
-
-set cursor [column $cursor mip min]
-set cursor [column $cursor mbp1 mbn1]
-set cursor [column $cursor mbp2 mbn2]
-
-# The mirror's gate bar meets its MIRIN stub at the right input's drain; the
-# diode load's LOAD stub rises through the same tracks, so keep them apart.
-if {abs($xd(mm2) - $xd(ml)) < 0.6} {
-    error "LOAD stub of the diode load runs into the mirror's MIRIN stub"
-}
-
-# Rows, bottom to top: VSS rail, N row, channel, mirror gate bar, P row, VDD rail
-set yvss 1.0
+# Rows, bottom to top: resistor, VSS rail, N row, REF bar, channel,
+# mirror gate bar, P row, VDD rail
+set yres 1.0
+set yvss [expr {$yres + $res_top + 0.7}]
 set ntop 0
-foreach name $ndevices {
+foreach name [concat $ndevices leg] {
     set yc($name) [expr {$yvss + $ringy($name)}]
     set ntop [expr {max($ntop, $yc($name) + $ringy($name))}]
 }
+set yleg $yc(leg)
+set yref [expr {$yleg + $ringy(leg) + 0.45}]
+
+# REFS lowest, under the diode units' metal2 source stubs; TRIG_A next,
+# under the copy's drain stub
 set index 0
-foreach net {VGATE RAIL TRIG_A TRIG_B TRIG_N MIRIN LOAD} {
+foreach net {REFS TRIG_A VGATE RAIL MIRIN TRIG_B TRIG_C TRIG_N} {
     set track($net) [expr {$ntop + 0.8 + 0.7 * $index}]
     incr index
 }
-set ybar [expr {$track(LOAD) + 0.7}]
+set ybar [expr {$track(TRIG_N) + 0.7}]
 set pbottom [expr {$ybar + 0.5}]
 set pheight [expr {2 * $ringy(unit)}]
 foreach name $pdevices {
@@ -151,6 +195,25 @@ foreach name $pdevices {
 }
 set yunit [expr {$yvdd - $ringy(unit)}]
 
+# Resistor under the reference row. Its REF end rises at the drain stub of a
+# diode unit, and its VDD end reaches the VDD rail right of the VSS rail.
+set xleft [expr {$xc(mrp) - max($ringx(mrp), $ringx(mrn)) - 0.27}]
+set xright [expr {$xd(mbp3) + 0.8}]
+set xres ""
+foreach name $diodes {
+    if {$xd($name) + 2 * $pad_offset + 2.2 >= $xright + 0.45} {
+        set xres [expr {$xd($name) + $pad_offset}]
+        break
+    }
+}
+if {$xres eq ""} {
+    error "the resistor's VDD riser runs into the VSS rail"
+}
+set xsupply [expr {$xres + $pad_offset + 2.2}]
+for {set index 1} {$index <= $strips} {incr index} {
+    set ystrip($index) [expr {$yres + ($strips + 1) / 2.0 * $strip_pitch - $index * $strip_pitch}]
+}
+
 # Placement
 foreach name [concat $pdevices $ndevices] {
     place $name $xc($name) $yc($name)
@@ -158,14 +221,20 @@ foreach name [concat $pdevices $ndevices] {
 foreach name $units {
     place unit $xc($name) $yunit
 }
+foreach name $row {
+    place leg $xc($name) $yleg
+}
+place res $xres $yres 90
 load $top -silent
 
 # Wells and rails
-set xleft [expr {$xc(mrp) - max($ringx(mrp), $ringx(mrn)) - 0.27}]
-set xright [expr {$xd(mbp2) + 0.8}]
 rect nwell $xleft [expr {$yvdd - $pheight - 0.27}] $xright [expr {$yvdd + 0.27}]
-rect metal1 $xleft [expr {$yvdd - 0.24}] $xright [expr {$yvdd + 0.24}]
+rect metal1 $xleft [expr {$yvdd - 0.24}] [expr {$xsupply + 0.13}] [expr {$yvdd + 0.24}]
 rect metal1 $xleft [expr {$yvss - 0.24}] $xright [expr {$yvss + 0.24}]
+
+# The resistor's guard ring stays 0.7 clear of the N row's rings, whose
+# contacts would otherwise fall between its own; metal1 joins it to the rail.
+rect metal1 [expr {$xres - $pad_offset}] [expr {$yres + $res_top - 0.115}] [expr {$xres + $pad_offset}] $yvss
 
 # Strap from a source or drain at x1 to the guard ring's side at x, then to a rail
 proc tie {x y x1 rail} {
@@ -179,14 +248,22 @@ foreach name [concat $pdevices $ndevices] {
 foreach name {mm1 mm3 mm2} {
     tie [expr {$xc($name) - $ringx(unit)}] $yunit [expr {$xc($name) - $length(unit) / 2.0 - 0.145}] $yvdd
 }
+tie [expr {$xc(copy) - $ringx(leg)}] $yleg [expr {$xc(copy) - $length(leg) / 2.0 - 0.145}] $yvss
 
-# Dummies off: gate, source and drain all on VDD
+# Dummies off: gate, source and drain all on their rail
 foreach name {dummy_left dummy_right} {
     foreach side {-1 1} {
         set x [expr {$xc($name) + $side * $ringx(unit)}]
         tie $x $yunit [expr {$xc($name) + $side * ($length(unit) / 2.0 + 0.145)}] $yvdd
     }
     rect metal1 [expr {$xc($name) - 0.13}] [expr {$yunit + $padtop(unit)}] [expr {$xc($name) + 0.13}] $yvdd
+}
+foreach name {leg_left leg_right} {
+    foreach side {-1 1} {
+        set x [expr {$xc($name) + $side * $ringx(leg)}]
+        tie $x $yleg [expr {$xc($name) + $side * ($length(leg) / 2.0 + 0.145)}] $yvss
+    }
+    rect metal1 [expr {$xc($name) - 0.13}] $yvss [expr {$xc($name) + 0.13}] [expr {$yleg + $padbottom(leg)}]
 }
 
 # Unused gate contacts, grown to metal1's minimum area
@@ -202,6 +279,12 @@ foreach name {mm1 mm3 mm2} {
 foreach name $ndevices {
     grow $xc($name) [expr {$yc($name) + $padbottom($name)}]
 }
+foreach name [concat $diodes copy] {
+    grow $xc($name) [expr {$yleg + $padbottom(leg)}]
+}
+foreach name {leg_left leg_right} {
+    grow $xc($name) [expr {$yleg + $padtop(leg)}]
+}
 
 # Drains out to the right of each device
 proc drain {name y l} {
@@ -214,9 +297,12 @@ foreach name [concat $pdevices $ndevices] {
 foreach name {mm1 mm3 mm2} {
     drain $name $yunit $length(unit)
 }
+foreach name [concat $diodes copy] {
+    drain $name $yleg $length(leg)
+}
 
 # Inverter columns: drains and gates joined across the channel
-foreach {p n} {mrp mrn mip min mbp1 mbn1 mbp2 mbn2} {
+foreach {p n} {mrp mrn mbp1 mbn1 mbp2 mbn2 mbp3 mbn3} {
     rect metal1 [expr {$xd($p) - 0.13}] [expr {$yc($n) - 0.13}] [expr {$xd($p) + 0.13}] [expr {$yc($p) + 0.13}]
     rect metal1 [expr {$xc($p) - 0.13}] [expr {$yc($n) + $padtop($n)}] [expr {$xc($p) + 0.13}] [expr {$yc($p) + $padbottom($p)}]
 }
@@ -230,47 +316,92 @@ foreach name {mm1 mm2} {
     rect metal1 [expr {$xd($name) - 0.13}] [expr {$ybar - 0.13}] [expr {$xd($name) + 0.13}] [expr {$yunit + 0.13}]
 }
 
-# Output drain down to LOAD in metal2, under the bar
+# Output drain down to TRIG_A in metal3, over the bar and the tracks above TRIG_A
+set xdrop [expr {$xd(mm3) + 0.55}]
 rect metal1 [expr {$xd(mm3) - 0.13}] [expr {$yunit - 0.16}] [expr {$xd(mm3) + 0.13}] [expr {$yunit + 0.16}]
-cut $xd(mm3) $yunit
-rect metal2 [expr {$xd(mm3) - 0.13}] $track(LOAD) [expr {$xd(mm3) + 0.13}] [expr {$yunit + 0.16}]
-rect metal1 [expr {$xd(mm3) - 0.13}] [expr {$track(LOAD) - 0.2}] [expr {$xd(mm3) + 0.13}] [expr {$track(LOAD) + 0.2}]
-cut $xd(mm3) $track(LOAD)
+cut via1 $xd(mm3) $yunit
+rect metal2 [expr {$xd(mm3) - 0.13}] [expr {$yunit - 0.25}] [expr {$xdrop + 0.25}] [expr {$yunit + 0.25}]
+cut via2 $xdrop $yunit
+rect metal3 [expr {$xdrop - 0.3}] [expr {$track(TRIG_A) - 0.3}] [expr {$xdrop + 0.3}] [expr {$yunit + 0.3}]
+rect metal2 [expr {$xdrop - 0.25}] [expr {$track(TRIG_A) - 0.25}] [expr {$xdrop + 0.25}] [expr {$track(TRIG_A) + 0.25}]
+cut via2 $xdrop $track(TRIG_A)
 
-# Diode load, gate to drain
-rect metal1 [expr {$xc(ml) - 0.13}] [expr {$yc(ml) + $padtop(ml) - 0.13}] [expr {$xd(ml) + 0.13}] [expr {$yc(ml) + $padtop(ml) + 0.13}]
+# Diode units: gates and drains on the REF bar above the row
+rect metal1 [expr {$xc(d1) - 0.13}] [expr {$yref - 0.13}] [expr {$xc(copy) + 0.13}] [expr {$yref + 0.13}]
+foreach name [concat $diodes copy] {
+    rect metal1 [expr {$xc($name) - 0.13}] [expr {$yleg + $padtop(leg)}] [expr {$xc($name) + 0.13}] [expr {$yref + 0.13}]
+}
+foreach name $diodes {
+    rect metal1 [expr {$xd($name) - 0.13}] [expr {$yleg - 0.13}] [expr {$xd($name) + 0.13}] [expr {$yref + 0.13}]
+}
+
+# Diode units' sources up to REFS in metal2, across the REF bar
+foreach name $diodes {
+    set x [expr {$xc($name) - $length(leg) / 2.0 - 0.145}]
+    rect metal1 [expr {$x - 0.13}] [expr {$yleg - 0.3}] [expr {$x + 0.13}] [expr {$yleg + 0.3}]
+    cut via1 $x $yleg
+    rect metal2 [expr {$x - 0.13}] [expr {$yleg - 0.16}] [expr {$x + 0.13}] [expr {$track(REFS) + 0.15}]
+}
 
 # Stubs from single devices to their tracks
 proc stub {x y0 y1} {
     set end [expr {$y1 > $y0 ? $y1 + 0.16 : $y1 - 0.16}]
     rect metal1 [expr {$x - 0.13}] [expr {min($y0, $end)}] [expr {$x + 0.13}] [expr {max($y0, $end)}]
-    cut $x $y1
+    cut via1 $x $y1
 }
 stub $xd(mm2) $ybar $track(MIRIN)
 stub $xc(ms) [expr {$yc(ms) + $padtop(ms)}] $track(RAIL)
 stub $xd(ms) $yc(ms) $track(MIRIN)
-stub $xd(ml) $yc(ml) $track(LOAD)
-cut $xc(mrp) $track(VGATE)
-cut $xd(mrp) $track(RAIL)
-cut $xc(mip) $track(LOAD)
-cut $xd(mip) $track(TRIG_A)
-cut $xc(mbp1) $track(TRIG_A)
-cut $xd(mbp1) $track(TRIG_B)
-cut $xc(mbp2) $track(TRIG_B)
-cut $xd(mbp2) $track(TRIG_N)
+stub $xc(mg) [expr {$yc(mg) + $padtop(mg)}] $track(RAIL)
+stub $xd(mg) $yc(mg) $track(REFS)
+stub $xd(copy) $yleg $track(TRIG_A)
+stub $xc(mh) [expr {$yc(mh) + $padtop(mh)}] $track(VGATE)
+stub $xd(mh) $yc(mh) $track(TRIG_A)
+cut via1 $xc(mrp) $track(VGATE)
+cut via1 $xd(mrp) $track(RAIL)
+cut via1 $xc(mbp1) $track(TRIG_A)
+cut via1 $xd(mbp1) $track(TRIG_B)
+cut via1 $xc(mbp2) $track(TRIG_B)
+cut via1 $xd(mbp2) $track(TRIG_C)
+cut via1 $xc(mbp3) $track(TRIG_C)
+cut via1 $xd(mbp3) $track(TRIG_N)
 
 # Tracks in metal2
 proc track {net x0 x1} {
     global track
     rect metal2 [expr {$x0 - 0.3}] [expr {$track($net) - 0.15}] [expr {$x1 + 0.3}] [expr {$track($net) + 0.15}]
 }
-track VGATE [expr {$xleft + 0.3}] $xc(mrp)
+track VGATE [expr {$xleft + 0.3}] $xc(mh)
 track RAIL $xd(mrp) $xc(ms)
+track REFS $xd(mg) [expr {$xc(d$legs) - $length(leg) / 2.0 - 0.145}]
 track MIRIN [expr {min($xd(ms), $xd(mm2))}] [expr {max($xd(ms), $xd(mm2))}]
-track LOAD [expr {min($xd(ml), $xd(mm3))}] $xc(mip)
-track TRIG_A $xd(mip) $xc(mbp1)
+track TRIG_A [expr {min($xdrop, $xd(copy))}] $xc(mbp1)
 track TRIG_B $xd(mbp1) $xc(mbp2)
-track TRIG_N $xd(mbp2) [expr {$xright - 0.3}]
+track TRIG_C $xd(mbp2) $xc(mbp3)
+track TRIG_N $xd(mbp3) [expr {$xright - 0.3}]
+
+# Resistor strips in series, joined at alternate ends
+proc strip_pad {index side} {
+    global xres ystrip pad_offset
+    return [list [expr {$xres + $side * $pad_offset}] $ystrip($index)]
+}
+for {set index 1} {$index < $strips} {incr index} {
+    set side [expr {$index % 2 ? 1 : -1}]
+    set x [expr {$xres + $side * $pad_offset}]
+    rect metal1 [expr {$x - 1.05}] [expr {$ystrip([expr {$index + 1}]) - 0.125}] [expr {$x + 1.05}] [expr {$ystrip($index) + 0.125}]
+}
+
+# REF end, up in metal2 to the REF bar at a diode unit's drain stub
+lassign [strip_pad 1 -1] x y
+rect metal1 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
+cut via1 $x $y
+rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$yref + 0.16}]
+cut via1 $x $yref
+
+# VDD end, out to the right and up to the VDD rail
+lassign [strip_pad $strips 1] x y
+rect metal1 [expr {$x - 1.0}] [expr {$y - 0.13}] [expr {$xsupply + 0.13}] [expr {$y + 0.13}]
+rect metal1 [expr {$xsupply - 0.13}] [expr {$y - 0.13}] [expr {$xsupply + 0.13}] [expr {$yvdd + 0.24}]
 
 # Ports
 proc pin {name index layer x0 y0 x1 y1} {
