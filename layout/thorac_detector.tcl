@@ -317,20 +317,27 @@ foreach name {mm1 mm2} {
 }
 
 # Output drain down to TRIG_A in metal3, over the bar and the tracks above TRIG_A
-set xdrop [expr {$xd(mm3) + 0.55}]
-rect metal1 [expr {$xd(mm3) - 0.13}] [expr {$yunit - 0.16}] [expr {$xd(mm3) + 0.13}] [expr {$yunit + 0.16}]
-cut via1 $xd(mm3) $yunit
-rect metal2 [expr {$xd(mm3) - 0.13}] [expr {$yunit - 0.25}] [expr {$xdrop + 0.25}] [expr {$yunit + 0.25}]
-cut via2 $xdrop $yunit
-rect metal3 [expr {$xdrop - 0.3}] [expr {$track(TRIG_A) - 0.3}] [expr {$xdrop + 0.3}] [expr {$yunit + 0.3}]
-rect metal2 [expr {$xdrop - 0.25}] [expr {$track(TRIG_A) - 0.25}] [expr {$xdrop + 0.25}] [expr {$track(TRIG_A) + 0.25}]
-cut via2 $xdrop $track(TRIG_A)
+proc drop {name} {
+    global xd yunit track xdrop
+    set xdrop($name) [expr {$xd($name) + 0.55}]
+    set x $xdrop($name)
+    rect metal1 [expr {$xd($name) - 0.13}] [expr {$yunit - 0.16}] [expr {$xd($name) + 0.13}] [expr {$yunit + 0.16}]
+    cut via1 $xd($name) $yunit
+    rect metal2 [expr {$xd($name) - 0.13}] [expr {$yunit - 0.25}] [expr {$x + 0.25}] [expr {$yunit + 0.25}]
+    cut via2 $x $yunit
+    rect metal3 [expr {$x - 0.3}] [expr {$track(TRIG_A) - 0.3}] [expr {$x + 0.3}] [expr {$yunit + 0.3}]
+    rect metal2 [expr {$x - 0.25}] [expr {$track(TRIG_A) - 0.25}] [expr {$x + 0.25}] [expr {$track(TRIG_A) + 0.25}]
+    cut via2 $x $track(TRIG_A)
+}
+drop mm3
 
-# Diode units: gates and drains on the REF bar above the row
+# Reference row: diode units' and copy's gates on the REF bar above the row
 rect metal1 [expr {$xc(d1) - 0.13}] [expr {$yref - 0.13}] [expr {$xc(copy) + 0.13}] [expr {$yref + 0.13}]
 foreach name [concat $diodes copy] {
     rect metal1 [expr {$xc($name) - 0.13}] [expr {$yleg + $padtop(leg)}] [expr {$xc($name) + 0.13}] [expr {$yref + 0.13}]
 }
+
+# Diode load, drains to the REF bar
 foreach name $diodes {
     rect metal1 [expr {$xd($name) - 0.13}] [expr {$yleg - 0.13}] [expr {$xd($name) + 0.13}] [expr {$yref + 0.13}]
 }
@@ -375,7 +382,7 @@ track VGATE [expr {$xleft + 0.3}] $xc(mh)
 track RAIL $xd(mrp) $xc(ms)
 track REFS $xd(mg) [expr {$xc(d$legs) - $length(leg) / 2.0 - 0.145}]
 track MIRIN [expr {min($xd(ms), $xd(mm2))}] [expr {max($xd(ms), $xd(mm2))}]
-track TRIG_A [expr {min($xdrop, $xd(copy))}] $xc(mbp1)
+track TRIG_A [expr {min($xdrop(mm3), $xd(copy))}] $xc(mbp1)
 track TRIG_B $xd(mbp1) $xc(mbp2)
 track TRIG_C $xd(mbp2) $xc(mbp3)
 track TRIG_N $xd(mbp3) [expr {$xright - 0.3}]
