@@ -130,9 +130,10 @@ set cursor [column 0.4 mrp mrn]
 set cursor [single $cursor mg]
 set cursor [single $cursor ms]
 
-# Reference row beside the sensing device, in its orientation: a dummy,
-# the twenty diode units, the pull-down copy and a dummy. The copy sits at
-# the end so that its drain leaves clear of the REF bar.
+# Reference row beside the sensing device, in its orientation: a dummy, the
+# twenty diode units, the pull-down copy and a dummy. The copy is matched to
+# the diode units and carries a twentieth of their current. It sits at the end
+# so that its drain leaves clear of the REF bar.
 set row {leg_left}
 for {set index 1} {$index <= $legs} {incr index} {
     lappend row d$index
@@ -154,7 +155,8 @@ set cursor [column $cursor mbp1 mbn1]
 set cursor [column $cursor mbp2 mbn2]
 set cursor [column $cursor mbp3 mbn3]
 
-# pfet mirror row above the reference row: dummy, input, output, input, dummy
+# pfet mirror row above the reference row: dummy, input, output, input, dummy.
+# The output unit sits on the centroid of the two input units it matches.
 set units {dummy_left mm1 mm3 mm2 dummy_right}
 set pitch [expr {2 * $ringx(unit) + 1.2}]
 set index 0
