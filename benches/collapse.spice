@@ -25,7 +25,7 @@ XDUT AC_P AC_N VDD 0 RST EN thorac_por
 
 .control
 save v(vdd) v(rst) v(en)
-tran 20n $&stop 0 50n uic
+tran 20n $&stop 0 20n uic
 wrdata collapse.txt v(vdd) v(rst) v(en)
 .endc
 .end

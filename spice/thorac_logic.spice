@@ -76,8 +76,8 @@ XB3N EN_O_B EN_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=
 XB4P1 EN_N1 SHDN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB4P2 EN EN_O_B EN_N1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB4N1 EN EN_O_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 8/0.5 empties 100 fF in under 1 us with 0.4 V of gate drive at ss_cold
-XB4N2 EN SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 16/0.5 empties 100 fF in under 1 us with 0.35 V of gate drive at sf_cold
+XB4N2 EN SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * estimated wire loads
 CW1 RST_N1 VSS 0.5f
