@@ -38,6 +38,13 @@ XL2P2 EN_I EN_B EN_I_N1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XL2N1 EN_I SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL2N2 EN_I EN_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* EN_I can't stay above the supply
+* A supply that falls faster than the pull-ups can follow leaves EN_I charged,
+* and the latch would come back set. This diode-connected lvt nfet drains EN_I
+* into VDD once it stands a few tenths over it, and at zero drive leaks less
+* than the lvt pull-downs it is set against.
+XL3 EN_I EN_I VDD VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * power-up bias: gate capacitance holds EN_I to VSS and EN_B to VDD
 * about 8 fF each, three times the latch's own node capacitance
 XCPU1 VSS EN_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -78,6 +85,9 @@ XB4P2 EN EN_O_B EN_N1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XB4N1 EN EN_O_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 16/0.5 empties 100 fF in under 1 us with 0.35 V of gate drive at sf_cold
 XB4N2 EN SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* EN can't stay above the supply either; same diode, sized for the 100 fF load
+XB5 EN EN VDD VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * estimated wire loads
 CW1 RST_N1 VSS 0.5f

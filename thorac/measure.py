@@ -352,6 +352,45 @@ def brownout_delay(trace, windows, threshold):
     return worst
 
 
+def outrun_figures(trace):
+    """Figures of a supply collapse followed by a fresh rise.
+
+    The collapse is the first fall of the supply through BROWNOUT_VDD, and
+    the rise begins where the supply next climbs back to VALID_VDD from
+    under it. Returns (outran, faults, overlap): outran is True when enable
+    was still high at the collapse; faults lists breaches on the rise (no
+    enable rise, or no reset rise before the first one); overlap runs in
+    seconds from that enable rise to the fall of the first reset pulse
+    before it, None without one.
+    """
+    time, vdd = trace.time, trace["vdd"]
+    falls = [t for t, direction in crossings(time, vdd, BROWNOUT_VDD) if direction < 0]
+    if not falls:
+        raise MeasureError(f"the supply never falls through {BROWNOUT_VDD} V")
+    collapse = falls[0]
+    outran = level_at(trace, "en", collapse) is True
+
+    floor = next((index for index, t in enumerate(time) if t > collapse and vdd[index] < VALID_VDD), None)
+    if floor is None:
+        raise MeasureError(f"the supply never falls under {VALID_VDD} V after the collapse")
+    back = next((index for index in range(floor, len(time)) if vdd[index] >= VALID_VDD), None)
+    if back is None:
+        raise MeasureError(f"the supply never climbs back to {VALID_VDD} V")
+
+    merged = [event for event in _merged(trace) if event[0] >= time[back]]
+    enable = next((at for at, kind, direction, _ in merged if kind == "en" and direction > 0), None)
+    if enable is None:
+        return outran, ["enable never rises after the collapse"], None
+    resets = [at for at, kind, direction, _ in merged if kind == "rst" and direction > 0 and at < enable]
+    if not resets:
+        return outran, [f"enable rose at {enable * 1e6:.2f} us with no reset before it"], None
+    fall = next((at for at, kind, direction, _ in merged if kind == "rst" and direction < 0 and at > resets[0]),
+                None)
+    if fall is None:
+        raise MeasureError("reset never fell")
+    return outran, [], fall - enable
+
+
 def burst_windows(count, burst, gap):
     return [(k * (burst + gap), k * (burst + gap) + burst, (k + 1) * (burst + gap))
             for k in range(count)]
@@ -370,7 +409,7 @@ def print_cycles(trace, windows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["turnon", "yield", "step", "abort", "bursts", "collapse", "valley", "idle"])
+    parser.add_argument("bench", choices=["turnon", "yield", "step", "abort", "bursts", "collapse", "outrun", "valley", "idle"])
     parser.add_argument("--vsd", type=float, help="collapse: also print the brown-out delay from this supply")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -439,6 +478,16 @@ def main(argv=None):
             print_cycles(trace, windows)
             if options.vsd is not None:
                 print(f"delay_us = {brownout_delay(trace, windows, options.vsd):.3f}")
+        elif options.bench == "outrun":
+            trace = read_wrdata(path("outrun.txt"), logic)
+            outran, faults, overlap = outrun_figures(trace)
+            for fault in faults:
+                print(f"note: {fault}", file=sys.stderr)
+            print(f"outran = {1 if outran else 0}")
+            print(f"sequence_ok = {0 if faults else 1}")
+            if overlap is None:
+                raise MeasureError("no enable rise after a reset rise")
+            print(f"overlap_ns = {overlap * 1e9:.2f}")
         elif options.bench == "valley":
             trace = read_wrdata(path("valley.txt"), logic)
             faults = sequence_faults(trace)
