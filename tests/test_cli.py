@@ -263,6 +263,57 @@ def test_collapse_missing_file(tmp_path, capsys):
     assert "collapse.txt: no such file" in err
 
 
+# Collapse that outruns the brown-out path
+
+# ramp to 1.8 V, hold, fall at 0.18 V/us from 60 us, rest at zero, climb at 8 mV/us from 100 us
+OUTRUN = [(0, 0.0), (20 * US, 1.8), (60 * US, 1.8), (70 * US, 0.0), (100 * US, 0.0), (300 * US, 1.6)]
+
+
+def test_outrun(tmp_path, capsys):
+    waves.write(tmp_path / "outrun.txt", OUTRUN, rst=[(3 * US, 6 * US), (150 * US, 152 * US)],
+                en=[(7 * US, 69.5 * US), (151 * US, None)])
+
+    status, figures, err = run(capsys, "outrun", "--dir", str(tmp_path))
+
+    assert status == 0
+    assert figures == [("outran", "1"), ("sequence_ok", "1"), ("overlap_ns", "1000.00")]
+    assert err == ""
+
+
+def test_outrun_swapped_edges(tmp_path, capsys):
+    waves.write(tmp_path / "outrun.txt", OUTRUN, rst=[(3 * US, 6 * US), (151 * US, 152 * US)],
+                en=[(7 * US, 69.5 * US), (150 * US, None)])
+
+    status, figures, err = run(capsys, "outrun", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == [("outran", "1"), ("sequence_ok", "0")]
+    assert err == ("note: enable rose at 150.00 us with no reset before it\n"
+                   "measure outrun: no enable rise after a reset rise\n")
+
+
+def test_outrun_missing_file(tmp_path, capsys):
+    status, figures, err = run(capsys, "outrun", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == []
+    assert "outrun.txt: no such file" in err
+
+
+def test_outrun_garbled(tmp_path, capsys):
+    path = waves.write(tmp_path / "outrun.txt", OUTRUN, rst=[(3 * US, 6 * US), (150 * US, 152 * US)],
+                       en=[(7 * US, 69.5 * US), (151 * US, None)])
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].rsplit(" ", 1)[0] + " high"
+    path.write_text("\n".join(lines) + "\n")
+
+    status, figures, err = run(capsys, "outrun", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == []
+    assert "outrun.txt:6: not a number" in err
+
+
 # Valley
 
 VALLEY = [(0, 0.0), (0.9 * MS, 1.8), (2 * MS, 1.2), (3 * MS, 0.9), (4 * MS, 1.5)]

@@ -4,8 +4,8 @@ import pytest
 
 import waves
 from thorac.measure import (MeasureError, aborted_resets, brownout, brownout_delay, burst_windows, collapse_windows,
-                            idle_current, least_overlap, overlaps, read_wrdata, rearms, sequence_faults, step_figures,
-                            step_time, turn_on)
+                            idle_current, least_overlap, outrun_figures, overlaps, read_wrdata, rearms, sequence_faults,
+                            step_figures, step_time, turn_on)
 from waves import MS, US
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -351,6 +351,85 @@ def test_brownout_delay_without_fall():
 
     with pytest.raises(MeasureError, match="enable does not fall"):
         brownout_delay(trace, collapse_windows(trace), 0.45)
+
+
+# Collapse that outruns the brown-out path
+
+def outrun(en_fall=69.5 * US, rst=((150 * US, 152 * US),), en_rise=151 * US, supply=None):
+    """Ramp to 1.8 V by 20 us, hold to 60 us, fall at 0.18 V/us to zero at
+    70 us, rest, then climb at 8 mV/us from 100 us. The supply passes 0.25 V
+    on the fall at 68.61 us and 0.2 V on the climb at 125 us. Reset pulses
+    from 3 us to 6 us and enable rises at 7 us on the ramp."""
+    if supply is None:
+        supply = [(0, 0.0), (20 * US, 1.8), (60 * US, 1.8), (70 * US, 0.0), (100 * US, 0.0), (300 * US, 1.6)]
+    en = [(7 * US, en_fall)] if en_rise is None or en_fall is None else [(7 * US, en_fall), (en_rise, None)]
+    return waves.trace(supply, rst=[(3 * US, 6 * US)] + list(rst), en=en)
+
+
+def test_outrun_known():
+    outran, faults, overlap = outrun_figures(outrun())
+
+    assert outran is True
+    assert faults == []
+    assert overlap == pytest.approx(1 * US, abs=1e-12)
+
+
+def test_outrun_enable_fell_in_time():
+    # the supply is at 0.9 V at 65 us
+    outran, faults, _ = outrun_figures(outrun(en_fall=65 * US))
+
+    assert outran is False
+    assert faults == []
+
+
+def test_outrun_swapped_edges():
+    outran, faults, overlap = outrun_figures(outrun(rst=[(151 * US, 152 * US)], en_rise=150 * US))
+
+    assert outran is True
+    assert faults == ["enable rose at 150.00 us with no reset before it"]
+    assert overlap is None
+
+
+def test_outrun_reset_ends_first():
+    _, faults, overlap = outrun_figures(outrun(rst=[(148 * US, 150.5 * US)]))
+
+    assert faults == []
+    assert overlap == pytest.approx(-0.5 * US, abs=1e-12)
+
+
+@pytest.mark.parametrize("pulses, overlap", [
+    ([(140 * US, 141 * US), (150 * US, 152 * US)], -10 * US),
+    ([(150 * US, 152 * US), (140 * US, 141 * US)], -10 * US),
+    ([(140 * US, 152 * US)], 1 * US),
+])
+def test_outrun_overlap_from_first_pulse(pulses, overlap):
+    assert outrun_figures(outrun(rst=pulses))[2] == pytest.approx(overlap, abs=1e-12)
+
+
+def test_outrun_enable_comes_back_set():
+    # enable is high through the floor, so it is high again at 0.2 V and never rises
+    _, faults, overlap = outrun_figures(outrun(en_fall=None))
+
+    assert faults == ["enable never rises after the collapse"]
+    assert overlap is None
+
+
+def test_outrun_reset_only_on_the_fall():
+    # a reset while the supply collapses does not count for the next rise
+    _, faults, _ = outrun_figures(outrun(rst=[(66 * US, 67 * US)]))
+
+    assert faults == ["enable rose at 151.00 us with no reset before it"]
+
+
+@pytest.mark.parametrize("supply, message", [
+    ([(0, 0.0), (20 * US, 1.8), (300 * US, 1.8)], "never falls through 0.25 V"),
+    ([(0, 0.0), (20 * US, 1.8), (60 * US, 1.8), (70 * US, 0.22), (100 * US, 0.22), (300 * US, 1.6)],
+     "never falls under 0.2 V after the collapse"),
+    ([(0, 0.0), (20 * US, 1.8), (60 * US, 1.8), (70 * US, 0.0), (300 * US, 0.1)], "never climbs back to 0.2 V"),
+])
+def test_outrun_supply_errors(supply, message):
+    with pytest.raises(MeasureError, match=message):
+        outrun_figures(outrun(supply=supply, rst=(), en_rise=None))
 
 
 # Idle current
