@@ -212,8 +212,9 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
                                + (1.0 - set) * (1.0 - clear) * (`STEP(V(enable) - 0.5, 0.1) - V(enable))
                                - 10.0 * clear * V(enable)) / tau_enable);
 
-        // outputs, driven from the supply; each switches as its state passes 50 %
-        I(RST, VSS) <+ (V(RST, VSS) - vdd * `STEP(V(reset) - 0.5, 0.02)) / rout;
+        // outputs, driven from the supply; each switches as its state passes 50 %,
+        // and SHDN holds both low
+        I(RST, VSS) <+ (V(RST, VSS) - vdd * `STEP(V(reset) - 0.5, 0.02) * `STEP(V(armed) - 0.5, 0.02)) / rout;
         I(EN, VSS) <+ (V(EN, VSS) - vdd * `STEP(en_share - 0.5, 0.02)) / rout;
 
         // supply current: idle, and the detector's branch while the rail is on

@@ -75,8 +75,19 @@ XD3N START CLEAR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=
 * second stage drives 100 fF with edges near 1 ns at 1.8 V
 XB1P RST_B RST_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB1N RST_B RST_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB2P RST RST_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RST is a NOR of RST_B and SHDN, so it is held low while the supply is under
+* V_sd. At fs_hot under 0.3 V a 0.15 um standard pfet at zero gate drive leaks
+* about three times what a 0.15 um lvt nfet passes fully driven, so the gates
+* before RST lose their levels there, and RST rose over half the supply from
+* 0.20 to 0.28 V on every rise and at 0.27 V on every fall. The clamp is an lvt
+* nfet 0.5 um long, the strongest length, on SHDN, which is decided by a
+* resistor against nfets; the second pfet in series cuts the leakage it fights.
+* pfets 3 um each, so that the pair still drives 100 fF as one 1.5 um device
+XB2P1 RST_N2 SHDN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XB2P2 RST RST_B RST_N2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XB2N RST RST_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp: 2/0.5 passes 1.8 nA at 0.25 V at fs_hot, where one 3/0.15 pfet leaks 2.6 nA
+XB2N2 RST SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB3P EN_O_B EN_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB3N EN_O_B EN_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * SHDN also pulls EN low directly, because the latch is slow to clear near 0.3 V
@@ -108,6 +119,7 @@ CW15 START VSS 2f
 CW16 RST_B VSS 1f
 CW17 EN_O_B VSS 1f
 CW18 RST VSS 2f
+CW21 RST_N2 VSS 1f
 CW19 EN VSS 2f
 CW20 EN_N1 VSS 1f
 .ends thorac_logic

@@ -9,11 +9,13 @@
 XR1 VDD SHDN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1100
 
 * comparison stack, gates on the supply
-* Two lvt 0.42/0.5 in series set V_sd and halve its mismatch against one device.
-XMS SHDN VDD SHDN_N1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2 SHDN_N1 VDD SHDN_N2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* stack cut, seven times the stack's width so that it barely moves V_sd
-XMK SHDN_N2 LAG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Two lvt 1.5/0.5 in series set V_sd and halve its mismatch against one device.
+* 1.5 um, not 0.42, puts V_sd 80 mV or more under the trip at ff_hot, where
+* both are lowest (0.42 um left 46 mV), and keeps V_sd over 0.30 V there.
+XMS SHDN VDD SHDN_N1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS2 SHDN_N1 VDD SHDN_N2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* stack cut, near five times the stack's width so that it barely moves V_sd
+XMK SHDN_N2 LAG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * step kick
 * LAG follows VDD through 4 MOhm into 50 fF, so it trails a fast step by about
