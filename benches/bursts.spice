@@ -1,6 +1,10 @@
 * Thorac brown-out and re-arm on three 1 kHz bursts
 .include spice/thorac_por.spice
 
+* largest time step, 20 ns wherever RST or EN can switch
+.param max_step=20n
+.csparam tmax={max_step}
+
 * standard harvester, two cycles on and 2 ms off, three times
 .param frequency=1k
 BH HP HN V = {vdd} * sin(2 * pi * frequency * time) * (u(2m - time) + u(time - 4m) * u(6m - time) + u(time - 8m) * u(10m - time))
@@ -20,7 +24,7 @@ XDUT AC_P AC_N VDD 0 RST EN thorac_por
 
 .control
 save v(vdd) v(rst) v(en)
-tran 20n 12m 0 20n uic
+tran 20n 12m 0 $&tmax uic
 wrdata bursts.txt v(vdd) v(rst) v(en)
 .endc
 .end

@@ -1,6 +1,10 @@
 * Thorac brown-out on an exponential supply collapse, three times
 .include spice/thorac_por.spice
 
+* largest time step, 20 ns wherever RST or EN can switch
+.param max_step=20n
+.csparam tmax={max_step}
+
 * Each cycle ramps the supply to {vdd} in 100 us, holds it until 300 us, then
 * lets it fall exponentially with time constant tau to zero, and rests at
 * zero until the next cycle. The storage is fed through 10 Ohm, so VDD
@@ -25,7 +29,7 @@ XDUT AC_P AC_N VDD 0 RST EN thorac_por
 
 .control
 save v(vdd) v(rst) v(en)
-tran 20n $&stop 0 20n uic
+tran 20n $&stop 0 $&tmax uic
 wrdata collapse.txt v(vdd) v(rst) v(en)
 .endc
 .end

@@ -1,6 +1,10 @@
 * Thorac turn-on voltage on the first rising half-cycle, 60 Hz and 1 kHz
 .include spice/thorac_por.spice
 
+* largest time step, 20 ns wherever RST or EN can switch
+.param max_step=20n
+.csparam tmax={max_step}
+
 * standard harvester: floating sine, 1 kOhm and 10 uF in series
 VH HP HN sin(0 {vdd} {frequency})
 .param frequency=1k
@@ -19,11 +23,11 @@ XDUT AC_P AC_N VDD 0 RST EN thorac_por
 
 .control
 save v(vdd) v(rst) v(en)
-tran 10n 0.35m 0 20n uic
+tran 10n 0.35m 0 $&tmax uic
 wrdata turnon_1k.txt v(vdd) v(rst) v(en)
 alterparam frequency=60
 reset
-tran 20n 5m 0 20n uic
+tran 20n 5m 0 $&tmax uic
 wrdata turnon_60.txt v(vdd) v(rst) v(en)
 .endc
 .end

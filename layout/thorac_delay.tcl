@@ -63,8 +63,8 @@ proc place {name x y {orient 0}} {
 # only the one facing the routing channel is wired.
 set pfet {topc 1 botc 1 viagt 100}
 set nfet {topc 1 botc 1 viagb 100}
-array set l {msw 1 mip 0.15 mp1 0.15 mp2 1 cpu1 1 min 0.15 mcl 0.15 mn1 0.5 mn2 0.15 cpu2 1}
-array set w {msw 4 mip 0.42 mp1 0.42 mp2 1 cpu1 1 min 1 mcl 2 mn1 0.84 mn2 0.42 cpu2 1}
+array set l {msw 1 mip 0.15 mp1 0.15 mp2 1 cpu1 1 min 0.15 mcl 0.15 mn1 0.5 mn2 0.5 cpu2 1}
+array set w {msw 4 mip 0.42 mp1 0.42 mp2 1 cpu1 1 min 1 mcl 2 mn1 0.84 mn2 0.84 cpu2 1}
 
 set ring(msw)  [device msw sky130_fd_pr__pfet_01v8_lvt w $w(msw) l $l(msw) nf 2 {*}$pfet]
 set ring(mip)  [device mip sky130_fd_pr__pfet_01v8 w $w(mip) l $l(mip) {*}$pfet]

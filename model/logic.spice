@@ -27,11 +27,12 @@ save v(trig_n) v(done) v(rst) v(en)
 let index = 0
 
 * slow supplies
+* EN takes over 100 us to follow DONE at 0.4 V at ss_cold, so each run goes on 300 us past it
 foreach level 0.4 0.45 0.5 0.55
   alterparam supply=$level
   alterparam edge=100u
   reset
-  tran 20n 200u 0 20n uic
+  tran 20n 400u 0 20n uic
   let half = $level / 2
   meas tran t_rst trig v(trig_n) val=half fall=1 targ v(rst) val=half rise=1
   meas tran t_en trig v(done) val=half rise=1 targ v(en) val=half rise=1

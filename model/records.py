@@ -19,7 +19,7 @@ SPICEINIT = os.path.join(ROOT, "build", "model", "spice")
 RUNS = os.path.join(ROOT, "build", "records")
 DOC = os.path.join(ROOT, "doc", "records")
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot", "sf_cold"]
 FREQUENCIES = [20, 40, 60, 100, 200, 400, 600, 1000, 1500, 2000]
 PEAKS = [1.62, 1.98]
 TAUS = [1e-3, 200e-6, 50e-6, 25e-6, 10e-6]
@@ -404,16 +404,14 @@ def tau_label(tau):
 
 
 def transistor_table():
-    """The brown-out delays on the transistors, from the design notes."""
-    title = "## Brown-out delay against the collapse rate"
-    with open(os.path.join(ROOT, "doc", "design_notes.md")) as handle:
+    """The brown-out delays on the transistors, from the record of `make brownout-record`."""
+    path = os.path.join(DOC, "brownout_transistors.md")
+    if not os.path.exists(path):
+        raise RecordError(f"{path}: no such file; run `make brownout-record` first")
+    with open(path) as handle:
         text = handle.read()
-    if title not in text:
-        raise RecordError(f"the design notes have no section '{title[3:]}'")
     rows, names = {}, None
-    for line in text.split(title, 1)[1].splitlines():
-        if line.startswith("## "):
-            break
+    for line in text.splitlines():
         if not line.startswith("|"):
             continue
         cells = [part.strip() for part in line.strip().strip("|").split("|")]
@@ -422,7 +420,7 @@ def transistor_table():
         elif not set(cells[0]) <= set("-"):
             rows[cells[0]] = dict(zip(names, cells))
     if set(rows) != set(CORNERS):
-        raise RecordError(f"the design notes' brown-out table has corners {sorted(rows)}")
+        raise RecordError(f"{path}: the table has corners {sorted(rows)}, expected {sorted(CORNERS)}")
     return rows
 
 
@@ -454,13 +452,13 @@ def brownout_record(cases, corners):
 
     label = tau_label(BROWNOUT_CHECK)
     lines += ["", "## Check against the transistors", "",
-              f"The design notes (Brown-out delay against the collapse rate) give the transistors' delays "
+              f"The transistor record (brownout_transistors.md) gives the transistors' delays "
               "from `make brownout-record`, with the extracted detector and delay and V_sd from the "
               f"shutdown bench. At {label} the same deck as above was also run on the transistors here, "
               "from the model's V_sd, with the blocks as the model bench simulated them.",
               "",
-              "| Corner | V_sd, design notes (V) | Design notes | Transistors here | Model | "
-              "Model minus design notes | Model minus transistors here | VDD at EN fall, model / transistors here (V) |",
+              "| Corner | V_sd, transistor record (V) | Transistor record | Transistors here | Model | "
+              "Model minus transistor record | Model minus transistors here | VDD at EN fall, model / transistors here (V) |",
               "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         model_case, transistor_case = pair(cases, corner, f"{BROWNOUT_CHECK * 1e6:g}us")
@@ -484,8 +482,8 @@ def brownout_record(cases, corners):
         lines += ["", f"At {label} the model's delay is {min(ratios):.0%} to {max(ratios):.0%} of the "
                   "transistors' here."]
 
-    # every time constant against the design notes
-    lines += ["", "The model's delay minus the design notes' at every time constant:", "",
+    # every time constant against the transistor record
+    lines += ["", "The model's delay minus the transistor record's at every time constant:", "",
               "| Corner | " + " | ".join(tau_label(tau) for tau in TAUS) + " |",
               "|---|" + "---|" * len(TAUS)]
     for corner in CORNERS:
@@ -496,7 +494,7 @@ def brownout_record(cases, corners):
             if model is not None and number(noted) is not None:
                 row.append(f"{model - number(noted):+.3f} us")
             else:
-                row.append(f"model {cell(model, fault, 'us', 3)}, design notes {noted}")
+                row.append(f"model {cell(model, fault, 'us', 3)}, transistor record {noted}")
         lines.append(f"| {corner} | " + " | ".join(row) + " |")
     lines += ["", "![Model and transistors at the check point](check_brownout.png)",
               "", "![Brown-out delay against the collapse time constant](brownout_delay.png)", ""]
@@ -522,7 +520,7 @@ def plot_brownout(found, table):
         noted = [(tau * 1e6, number(table[corner][tau_label(tau)])) for tau in TAUS]
         noted = [(tau, delay) for tau, delay in noted if delay is not None]
         axes.plot([p[0] for p in noted], [p[1] for p in noted], marker="x", linestyle="--",
-                  color=line.get_color(), label=f"{corner}, transistors (design notes)")
+                  color=line.get_color(), label=f"{corner}, transistors (make brownout-record)")
     axes.set_xscale("log")
     axes.set_yscale("log")
     axes.set_xlabel("Collapse time constant (us)")

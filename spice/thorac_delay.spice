@@ -28,7 +28,10 @@ XMCL RAMP CLEAR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 XMP1 RAMP_B RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN1 RAMP_B RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP2 DONE RAMP_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2 DONE RAMP_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DONE's pull-down is 0.84/0.5 for the same reason. At fs_hot and 0.4 V a
+* 0.42/0.15 device passed 1.5 nA against the pfet's 6.5 nA of leakage, and
+* DONE stood high with START low; 0.84/0.5 passes 27 nA there.
+XMN2 DONE RAMP_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * power-up bias: RAMP_B leans high and DONE low on a fast supply step
 * about 8 fF each, a few times the node's own capacitance
