@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through its budgets without simulation, and fixed. The failing-case figures are from that review, not from runs. A second review of the plan and the specification later added three cases (rows 7 to 9), also by reading. A review of the first circuit, with short simulations on the landed netlists, added rows 10 to 15. Each row gives the failing case, how bad it was, what we changed and which run now covers it. The runs are rows of ``signoff run signoff/thorac.toml`` (``make test``), with the detector and the delay extracted from their layouts and the other blocks as schematics, unless a row says otherwise.
+The plan was reviewed before any circuit was drawn, by working concrete cases through its budgets without simulation, and fixed. The failing-case figures are from that review, not from runs. A second review of the plan and the specification later added three cases (rows 7 to 9), also by reading. A review of the first circuit, with short simulations on the landed netlists, added rows 10 to 15. A third review ran the drawn macro at the kit's skewed process corners, and its findings are in the second table, under that review's own numbers. Each row gives the failing case, how bad it was, what we changed and which run now covers it. The fixes and figures in the first table are those of their time. The third round replaced some of them (the detector's diode load and skewed inverter and the shutdown detector's SENSE_B stage are gone), and its own table gives the present figures. The runs are rows of ``signoff run signoff/thorac.toml`` (``make test``), with the detector and the delay extracted from their layouts and the other blocks as schematics, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,53 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - installs more than is used
      - CI installs pytest alone.
      - ``.ci/run``
+
+Third round: the kit's skewed corners
+-------------------------------------
+
+A third review ran the landed macro at the kit's fs and sf sections, where nfets and pfets move in opposite directions. It found that several decisions set an nfet against a pfet near threshold, and each of those moved with the skew. The fixes follow one rule: every decision compares an nfet with an nfet, or a device with a resistor. fs_hot and sf_cold are now locked corners, so every row that names no corners runs at five. The numbers below are the review's own (12 to 18), which overlap the numbers of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The detector's trip was an N/P ratio. Once the mirror saturated, TRIG_A fell only when the inverter's standard nfet beat the lvt pfet with about 0.12 V of drive. DC trip 0.84 to 0.87 V in the fs section and 0.27 to 0.35 V in sf, turn-on 0.874 V at fs_hot.
+     - breaks turn_on
+     - Half the sensing current pulls TRIG_A up against one unit of an nfet mirror whose reference current is set by a 2.6 MOhm res_xhigh_po into twenty diode units. TRIG_A drives three inverters to TRIG_N.
+     - trip_dc at every corner (0.4167 to 0.6420 V, ``signoff run signoff/thorac_detector.toml``, extracted detector); turn_on at every corner (0.422 to 0.698 V)
+   * - 13
+     - The brown-out path died where pfets are weak. At sf_cold SHDN's lvt pfet pull-up passed no more than the nfets' leakage, SHDN stayed near 0 V and EN was 0.389 V when VDD passed 0.25 V.
+     - breaks collapse_sequence and collapse_fall
+     - SHDN is now the resistor-pulled sense node itself, so it rises with the supply below V_sd at every corner and drives only nfets that empty EN and clear the latch. The step kick cuts the comparison stack with an nfet on a lagging copy of VDD instead of a pfet-driven node.
+     - collapse rows at every corner (collapse_fall 0.312 V at worst, ff_hot, and 0.332 V at sf_cold); ``make brownout-record`` at five corners (1.9 to 3.8 us at 25 us, worst at sf_cold)
+   * - 14
+     - V_sd lay above the trip at sf, and RST rose on a falling supply and was still high at 0.25 V in every gap.
+     - breaks the function at sf_hot
+     - The fix of row 12 keeps the trip at 0.59 V or more in sf. The margin bench prints the trip minus V_sd, and the shutdown stack was widened until it was 80 mV at ff_hot, the closest corner. The same failure then showed at fs_hot, where the gates before RST lose their levels under 0.3 V, so SHDN now also holds RST low.
+     - trip_margin at every corner (0.080 V at ff_hot to 0.209 V at sf_cold, at least 0.05 V); bursts sequence_ok at every corner
+   * - 15
+     - Chain delay 27.2 us at ss_cold, against 20 us, and the chain bench ran only at the tt level.
+     - erodes turn_on margin
+     - The new detector compares currents at TRIG_A with the reference branch already on, and its first two inverters use lvt nfets. The chain bench runs 30 mV over each corner's own trip.
+     - chain bench at each corner's own trip: chain_delay_tt (at most 5 us) and chain_delay (at most 20 us), 2.55 us at tt and 6.24 us at worst, sf_cold
+   * - 16
+     - The rectifier's comparator drew 104 nA at rest from 1.8 V at tt, against the plan's 20 nA, and the macro drew 6.4 uA at rest at fs_hot.
+     - budget miss
+     - The comparator's bias is taken from the bridge's raw node, so nothing flows with the harvester at rest. The bridge's pfets are 1 um long, because 0.35 um leaked 5.7 uA at fs_hot.
+     - reverse_current at every corner (0.50 uA at fs_hot, 0.59 uA at worst, ff_hot); ``make idle-record`` at every corner (0.262 uA at tt, 0.598 uA at fs_hot, 0.635 uA at worst, ff_hot); with the harvester's peak held as DC the rectifier draws 25 nA from VDD and 17 nA from the harvester at tt (model bench's block currents)
+   * - 17
+     - Benches stepped over resets at 0.1 us, which read enables with no reset and negative overlaps at fs.
+     - benches measure the wrong thing
+     - Every bench steps at most 20 ns wherever RST or EN can switch. Halving the step at tt moved no figure beyond its resolution (design notes, Time step).
+     - every bench that reads RST or EN; turnon, bursts and collapse at tt with 10 ns steps (``signoff sim signoff/thorac.toml BENCH --corner tt --at max_step=10n,20n``)
+   * - 18
+     - A collapse faster than the brown-out path left EN_I and EN near mid-supply at the floor, and the latch could come back set with no reset.
+     - breaks the port contract
+     - A diode-connected lvt nfet drains EN_I into VDD, and another drains EN, once either stands a few tenths over the supply.
+     - outrun bench at every corner (rows outrun_outran, outrun_sequence and reset_overlap_outrun, 115 ns of overlap at least, fs_hot)

@@ -148,8 +148,14 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
                 hi = rect_row(v, d0, d1, d2, d3, d4, d5, d6, d7);
                 x0 = ln(0.3); x1 = ln(0.6);
             end
+            // Under the smallest drop of the table the current falls in proportion to
+            // the drop. Extrapolating the first segment instead ran away wherever the
+            // comparator makes the current at 30 mV larger than at 100 mV (sf_cold).
             share = (x - x0) / (x1 - x0);
-            rectifier = exp(min(lo + share * (hi - lo), 0.0));
+            if (share < 0.0)
+                rectifier = exp(min(lo + (x - x0), 0.0));
+            else
+                rectifier = exp(min(lo + share * (hi - lo), 0.0));
         end
     endfunction
 

@@ -2,8 +2,9 @@
 .subckt thorac_logic VDD TRIG_N DONE SHDN RST EN VGATE START CLEAR VSS
 
 * Every gate pairs nfet_01v8_lvt with the standard pfet_01v8. Their subthreshold
-* currents match within a factor of 2 near 0.3 V, where the lvt pfet leaks as much
-* at zero gate drive as the lvt nfet conducts fully driven.
+* currents match within a factor of 2 near 0.3 V at tt, where the lvt pfet leaks
+* as much at zero gate drive as the lvt nfet conducts fully driven. At fs_hot
+* under 0.3 V the pfets' leakage wins, so SHDN holds both outputs low there.
 * Minimum inverters unless noted. A stage that rises on the way from the trip
 * to EN gets a pfet of 1 um, because pfet_01v8 is four times weaker than the
 * lvt nfet at 0.5 V.

@@ -2,7 +2,7 @@
 
 Thorac gives a reset pulse and then an enable each time the rectified supply of a vibration harvester rises through about 0.5 V, and it drops the enable and re-arms when the supply collapses. It is meant for self-timed logic that runs straight from the harvester's storage capacitor with no regulator. The macro contains the full-wave rectifier, so the harvester connects to it directly and the storage capacitor and the logic connect to its VDD pin.
 
-The trip is set by the threshold of an NMOS transistor, not by an RC time constant, so it moves only a little with the harvester's frequency (47 mV from 60 Hz to 1 kHz at tt, `make test`, extracted detector and delay, schematic rest). The design carries the power-on reset of Wenck et al., "Scaling Self-Timed Systems Powered by Mechanical Vibration Energy Harvesting", Section 2.2, from 180 nm to SKY130.
+The trip is set by the threshold of an NMOS transistor, not by an RC time constant, so it moves only a little with the harvester's frequency (41 mV from 60 Hz to 1 kHz at tt, `make test`, extracted detector and delay, schematic rest). The detector compares the current of a minimum nfet with a current set by a resistor into nfet diodes, so the trip follows the NMOS threshold in the kit's skewed process sections too. The design carries the power-on reset of Wenck et al., "Scaling Self-Timed Systems Powered by Mechanical Vibration Energy Harvesting", Section 2.2, from 180 nm to SKY130.
 
 ## Pins
 
@@ -14,7 +14,7 @@ The trip is set by the threshold of an NMOS transistor, not by an RC time consta
 | RST | output | reset, high from the trip until after EN has risen |
 | EN | output | enable, high in NORMAL |
 
-RST and EN swing from VSS to VDD and are specified with 100 fF each. A signal is high or low against half of VDD. Below 0.2 V nothing has a logic level, and the outputs stay under 10 mV before the turn-on and under 20 mV while a collapsing supply passes below 0.2 V (turnon and collapse benches of `make test`, waveforms read, extracted detector and delay, schematic rest).
+RST and EN swing from VSS to VDD and are specified with 100 fF each. A signal is high or low against half of VDD. Below 0.2 V nothing has a logic level. There the outputs stay under 0.11 V on a rising supply (RST at fs_hot, 60 Hz) and under 0.06 V while a 25 us collapse passes (turnon and collapse benches of `make test`, waveforms read, extracted detector and delay, schematic rest). A collapse that outruns the brown-out path can leave EN up to 0.54 V over a dead supply (outrun bench at ss_cold), and SHDN clears it as the supply returns, before the next reset.
 
 The macro has been characterised with the standard harvester of the specification: a floating sine between AC_P and AC_N through 1 kOhm and 10 uF in series, peaks of 1.62 V to 1.98 V, a 10 nF storage capacitor and a 20 kOhm load on VDD, from 0 C to 70 C.
 
@@ -41,11 +41,11 @@ The macro is a three-state machine.
 
 On a rising supply the detector's output TRIG_N falls as VDD crosses the trip, and RST rises. RST starts the enable delay, a res_xhigh_po resistor charging a MIM capacitor. When the capacitor crosses its threshold, DONE sets the EN latch and EN rises. VGATE is taken from the EN output two inverters later. It switches the detector's sensing branch off, holds the delay capacitor empty and ends RST, so RST always falls after EN has risen. On a harvester half-cycle the turn-on voltage (VDD at the EN rise) is the DC trip plus the rise of the supply while the chain from the detector to EN responds, which is why it is higher at 1 kHz than at 60 Hz.
 
-In NORMAL only the shutdown detector watches the supply, and the macro draws its idle current. When VDD falls below the shutdown threshold V_sd, SHDN rises, pulls EN low directly and clears the latch. The macro is then back in INITIAL with the detector armed, and the next rise of the supply gives a fresh reset before EN. If V_sd happens to lie above the trip, as in some mismatch samples, RST still comes first and EN waits for SHDN to release.
+In NORMAL only the shutdown detector watches the supply, and the macro draws its idle current. When VDD falls below the shutdown threshold V_sd, SHDN rises, pulls EN and RST low directly and clears the latch. SHDN is the node that a resistor pulls up against two nfets in series, so below V_sd it follows the supply at every corner, and it drives only nfets that empty EN and RST. The macro is then back in INITIAL with the detector armed, and the next rise of the supply gives a fresh reset before EN. If V_sd happens to lie above the trip, as in some mismatch samples, RST still comes first and EN waits for SHDN to release.
 
-RST stays high until after EN has risen, so the two overlap on every turn-on. On a harvester half-cycle at tt RST falls 0.57 us after EN rises at 1 kHz and 1.2 us after it at 60 Hz, and after a fast supply step 0.8 to 1.5 ns after it (turnon and step benches, `make plots` and `make test`, extracted detector and delay, schematic rest). Logic on VDD must therefore take RST as dominant. Both outputs swing to VDD, which is only about 0.5 to 0.7 V while RST is high (EN rises at 0.516 to 0.702 V over the corners, turnon bench of `make test`, extracted detector and delay, schematic rest).
+RST stays high until after EN has risen, so the two overlap on every turn-on. On a harvester half-cycle at tt RST falls 0.54 us after EN rises at 1 kHz and 1.0 us after it at 60 Hz, at least 115 ns after it at every corner (fs_hot), and after a fast supply step 0.9 to 1.7 ns after it (turnon and step benches of `make test`, extracted detector and delay, schematic rest). Logic on VDD must therefore take RST as dominant. Both outputs swing to VDD, which is only about 0.5 to 0.7 V while RST is high (EN rises at 0.422 to 0.698 V over the corners, turnon bench of `make test`, extracted detector and delay, schematic rest).
 
-A fast supply step (10 ns to the full supply) is too fast for the shutdown detector's resistor, so a coupling capacitor in the shutdown detector (the step kick) holds SHDN high for a few hundred ns. The latch also wakes cleared by design. After a step RST rises first and EN follows within 0.32 us at every corner and crossing (step bench, `make test`, extracted detector and delay, schematic rest).
+A fast supply step (10 ns to the full supply) is too fast for the shutdown detector's resistor, so a lagging copy of VDD in the shutdown detector (the step kick) cuts its nfet stack and holds SHDN high for about 200 ns, and EN and RST stay low meanwhile. The latch also wakes cleared by design. When the kick ends RST rises, and EN follows after the enable delay at the full supply, so the reset lasts 37 ns at ff_hot and up to 59 ns at ss_cold, and EN is high within 0.27 us of the step at every corner and crossing (step bench, `make test`, extracted detector and delay, schematic rest).
 
 ![Turn-on on the first half-cycle at tt](turnon.png)
 
@@ -53,7 +53,7 @@ A fast supply step (10 ns to the full supply) is too fast for the shutdown detec
 
 ![Three 1 kHz bursts at tt](bursts.png)
 
-*Three bursts of two 1 kHz cycles with 2 ms gaps at tt; EN falls at 0.427 V in each gap and the macro re-arms (`make plots`, from `signoff sim signoff/thorac.toml bursts --corner tt`, extracted detector and delay, schematic rest).*
+*Three bursts of two 1 kHz cycles with 2 ms gaps at tt; EN falls at 0.396 V in each gap and the macro re-arms (`make plots`, from `signoff sim signoff/thorac.toml bursts --corner tt`, extracted detector and delay, schematic rest).*
 
 ![Response to a supply step](step.png)
 
@@ -61,85 +61,97 @@ A fast supply step (10 ns to the full supply) is too fast for the shutdown detec
 
 ### Valleys under V_sd
 
-When the load is heavy enough for the supply to fall below V_sd between the half-cycles of a 1 kHz harvester, the macro treats every valley as a brown-out. EN falls in each valley and the next half-cycle gives a full reset before EN rises again, so the logic sees a clean reset twice per cycle. At ss_cold with a 16.5 kOhm load (harvester peak 1.62 V, valleys down to 0.337 V), EN falls at 0.473 V in each valley. On the next half-cycle RST rises at 0.683 V for 1.5 us and EN follows 0.9 us later at 0.691 V, so EN is high for about 0.37 ms of each 0.5 ms half-cycle (`signoff sim signoff/thorac.toml valley --corner ss_cold`, extracted detector and delay). The valley bench holds this sequence at tt in CI. The integrator must therefore size the storage capacitor so that the supply stays above V_sd (0.50 V at ss_cold) between half-cycles if EN must stay high for the whole burst.
+When the load is heavy enough for the supply to fall below V_sd between the half-cycles of a 1 kHz harvester, the macro treats every valley as a brown-out. EN falls in each valley and the next half-cycle gives a full reset before EN rises again, so the logic sees a clean reset twice per cycle. At ss_cold with a 16.5 kOhm load (harvester peak 1.62 V, valleys down to 0.315 V), EN falls at 0.436 V in each valley. On the next half-cycle RST rises at 0.683 V for 1.4 us and EN follows 0.7 us after RST's rise at 0.689 V, so EN is high for about 0.38 ms of each 0.5 ms half-cycle (`signoff sim signoff/thorac.toml valley --corner ss_cold`, extracted detector and delay, schematic rest, waveform read). The valley bench holds this sequence at tt in CI. The integrator must therefore size the storage capacitor so that the supply stays above V_sd (0.46 V at ss_cold) between half-cycles if EN must stay high for the whole burst.
 
 ### Brown-out delay
 
-The brown-out delay runs from VDD falling through V_sd to EN falling through half of VDD. It grows as the collapse slows, but the supply then moves little in that time. At ss_cold a collapse with a 10 us time constant outruns the brown-out path, and EN is still high when VDD passes 0.25 V.
+The brown-out delay runs from VDD falling through V_sd to EN falling through half of VDD. It grows as the collapse slows, but the supply then moves little in that time. At 1 ms the supply falls about 0.4 mV/us as it passes V_sd, so the spread in that column is at most 10 mV of supply, and a negative figure means that EN fell within a millivolt over V_sd.
 
 | Corner | V_sd (V) | 1 ms | 200 us | 50 us | 25 us | 10 us |
 |---|---|---|---|---|---|---|
-| tt | 0.437 | 7.01 us | 4.57 us | 2.72 us | 2.07 us | 1.56 us |
-| ss_cold | 0.495 | 15.43 us | 8.44 us | 4.36 us | 3.45 us | EN high at 0.25 V |
-| ff_hot | 0.354 | 2.76 us | 1.80 us | 1.22 us | 1.01 us | 0.82 us |
+| tt | 0.406 | -0.92 us | 5.18 us | 3.67 us | 2.93 us | 2.40 us |
+| ss_cold | 0.459 | 16.00 us | 9.47 us | 4.90 us | 3.72 us | 3.55 us |
+| ff_hot | 0.337 | 3.71 us | 3.25 us | 2.30 us | 1.92 us | 1.57 us |
+| fs_hot | 0.413 | 24.34 us | 7.35 us | 3.27 us | 2.37 us | 1.74 us |
+| sf_cold | 0.387 | 0.06 us | 7.39 us | 4.79 us | 3.83 us | 3.67 us |
 
-The columns are the time constant of an exponential collapse from the harvester's peak. The table comes from `make brownout-record` on the extracted detector and delay with the other blocks as schematics. The Verilog-A model gives the same record within 0.2 us at a 25 us collapse (`make records-brownout`), but it lets EN fall on the 10 us collapse at ss_cold, so the model must not be used to judge collapses that fast.
+The columns are the time constant of an exponential collapse from the harvester's peak. The table comes from `make brownout-record` (doc/records/brownout_transistors.md) on the extracted detector and delay with the other blocks as schematics. The path keeps up with a 10 us collapse at every corner. A much faster collapse (the outrun bench uses a 1 us time constant) outruns it, and the macro then relies on the drain diodes and on SHDN at the next rise. MODEL_BROWNOUT
 
 ## Electrical characteristics
 
-Each figure below is the worst over the corners that its row names, from the last `make test` run. tt is 1.8 V, 27 C, typical; ss_cold is 1.62 V, 0 C, slow devices with passives high; ff_hot is 1.98 V, 70 C, fast devices with passives low. The voltage of a corner is the harvester's peak. "Extracted detector and delay, schematic rest" means that the detector and the enable delay were simulated from their extracted layouts (capacitance only) and the rectifier, the shutdown detector and the logic from their schematics with junction areas and estimated wire loads. "Model" means the Verilog-A model, fitted at that corner by the model bench.
+Each figure below is the worst over the corners that its row names, from the last `make test` run. tt is 1.8 V, 27 C, typical; ss_cold is 1.62 V, 0 C, slow devices with passives high; ff_hot is 1.98 V, 70 C, fast devices with passives low; fs_hot is 1.98 V, 70 C, the kit's fs section (slow nfets, fast pfets) with passives low; sf_cold is 1.62 V, 0 C, the sf section with passives high. The voltage of a corner is the harvester's peak. "Extracted detector and delay, schematic rest" means that the detector and the enable delay were simulated from their extracted layouts (capacitance only) and the rectifier, the shutdown detector and the logic from their schematics with junction areas and estimated wire loads. "Model" means the Verilog-A model, fitted at that corner by the model bench.
 
 <!-- characteristics: generated by `make datasheet` (doc/datasheet_table.py) from signoff's spec/table.md and the configurations; do not edit -->
 | Parameter | Limit | Worst | Unit | Corner | All corners | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
 | Reset then enable on every burst, typical corner (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Reset then enable on every burst, every corner (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Enable turn-on voltage at 60 Hz and 1 kHz, core extracted | at least 0.3, at most 0.8 | 0.7016 | V | ss_cold | 0.5155 to 0.7016 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Turn-on shift from 60 Hz to 1 kHz | at most 0.15 | 0.0474 | V | tt | 0.0474 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Turn-on shift from 60 Hz to 1 kHz (stretch) | at most 0.06 | 0.0474 | V | tt | 0.0474 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic (stretch) |
+| Enable turn-on voltage at 60 Hz and 1 kHz, core extracted | at least 0.3, at most 0.8 | 0.6979 | V | ss_cold | 0.4224 to 0.6979 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Turn-on shift from 60 Hz to 1 kHz | at most 0.15 | 0.0407 | V | tt | 0.0407 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Turn-on shift from 60 Hz to 1 kHz (stretch) | at most 0.06 | 0.0407 | V | tt | 0.0407 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic (stretch) |
 | Share of samples that assert reset, then enable, below 1.05 V on a 1 kHz rising half-cycle | at least 0.98 | 1 |  | ss_cold, mean of 100 samples | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Enable delay after a supply step, core extracted | at most 1 | 0.3031 | us | ss_cold | 0.3031 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Reset pulse width after a supply step, core extracted | at least 20 | 175.69 | ns | ff_hot | 175.69 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Supply at which enable falls, lowest of three 1 kHz bursts | at least 0.25 | 0.3512 | V | ff_hot | 0.3512 to 0.4746 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Enable delay after a supply step, core extracted | at most 1 | 0.2679 | us | ss_cold | 0.2679 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Reset pulse width after a supply step, core extracted | at least 20 | 37.22 | ns | ff_hot | 37.22 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Supply at which enable falls, lowest of three 1 kHz bursts | at least 0.25 | 0.3316 | V | ff_hot | 0.3316 to 0.4379 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Bursts, of three, on which the macro re-arms and enables again | at least 3 | 3 |  | tt | 3 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Whole-macro current after enable, 1.8 V DC | at most 1 | 0.4022 | uA | tt | 0.4022 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Whole-macro current after enable, 1.8 V DC (stretch) | at most 0.5 | 0.4022 | uA | tt | 0.4022 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic (stretch) |
-| Model turn-on against the extracted core, worst of 60 Hz and 1 kHz | at most 0.04 | 0.0068 | V | ss_cold | 0.0011 to 0.0068 | model against extracted detector and delay | `signoff run signoff/thorac.toml` | met on the schematic |
+| Whole-macro current after enable, 1.8 V DC | at most 1 | 0.2618 | uA | tt | 0.2618 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Whole-macro current after enable, 1.8 V DC (stretch) | at most 0.5 | 0.2618 | uA | tt | 0.2618 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic (stretch) |
+| Model turn-on against the extracted core, worst of 60 Hz and 1 kHz | at most 0.04 | 0.0081 | V | sf_cold | 0.0007 to 0.0081 | model against extracted detector and delay | `signoff run signoff/thorac.toml` | met on the schematic |
 | Detector stays tripped from 0.9 V to 2 V (1 = yes) | at least 1 | 1 |  | tt temp=0 | 1 | extracted detector | `signoff run signoff/thorac.toml` | met |
-| Enable delay after a supply step, at the crossings | at most 1 | 0.3081 | us | ss_cold temp=0 vdd=1.98 | 0.172 to 0.3081 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Enable delay after a supply step, at the crossings | at most 1 | 0.2714 | us | ss_cold temp=70 vdd=1.62 | 0.1423 to 0.2714 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Reset before every enable when 1 kHz valleys dip under V_sd (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Enables in 6 ms of valleys; more than one shows that the valleys reach V_sd | at least 2 | 12 |  | tt | 12 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 175.63 | ns | ff_hot | 175.63 to 296.82 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Enable delay at 0.55 V over the delay at 1.98 V, same corner | at most 30 | 15.58 |  | ss_cold | 2.8771 to 15.58 | extracted delay | `signoff run signoff/thorac.toml` | met |
-| Reset pulse width after a step that follows a dip just after a reset began | at least 20 | 155.25 | ns | tt | 155.25 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Current drawn from a 1.8 V supply with the harvester at rest | at most 1 | 0.67558 | uA | ff_hot | 0.25469 to 0.67558 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Detector current with the sensing rail on, 1.98 V | at most 50 | 39.835 | uA | ff_hot | 22.432 to 39.835 | extracted detector | `signoff run signoff/thorac.toml` | met |
+| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 37.21 | ns | ff_hot | 37.21 to 58.54 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Enable delay at 0.55 V over the delay at 1.98 V, same corner | at most 30 | 20.785 |  | sf_cold | 2.945 to 20.785 | extracted delay | `signoff run signoff/thorac.toml` | met |
+| Reset pulse width after a step that follows a dip just after a reset began | at least 20 | 44.27 | ns | tt | 44.27 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Current drawn from a 1.8 V supply with the harvester at rest | at most 1 | 0.58635 | uA | ff_hot | 0.17372 to 0.58635 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector current with the sensing rail on, 1.98 V | at most 50 | 23.978 | uA | ff_hot | 14.851 to 23.978 | extracted detector | `signoff run signoff/thorac.toml` | met |
 | Reset then enable, and enable low at 0.25 V, on three exponential collapses of 25 us (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Supply at which enable falls, lowest of three exponential collapses of 25 us | at least 0.25 | 0.3403 | V | ff_hot | 0.3403 to 0.4313 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Supply at which enable falls, lowest of three exponential collapses of 25 us | at least 0.25 | 0.3122 | V | ff_hot | 0.3122 to 0.3957 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Collapses, of three, after which the macro re-arms and enables again | at least 3 | 3 |  | tt | 3 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | One exponential collapse of 25 us, every mismatch sample (1 = yes) | at least 1 | 1 |  | ss_cold cycles=1 sample 1 | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Supply at which enable falls on one exponential collapse of 25 us, every mismatch sample | at least 0.25 | 0.4068 | V | ss_cold cycles=1 sample 26 | 0.4068 to 0.4703 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Time from EN's rise to RST's fall on the first half-cycle, 60 Hz and 1 kHz | at least 0 | 102.64 | ns | ff_hot | 102.64 to 1900.8 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Time from EN's rise to RST's fall after a supply step | at least 0 | 0.79 | ns | ff_hot | 0.79 to 1.47 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Time from EN's rise to RST's fall after a supply step with the enable latch forced set | at least 0 | 0.79 | ns | ff_hot | 0.79 to 1.46 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Time from EN's rise to RST's fall, least of three 1 kHz bursts | at least 0 | 36.47 | ns | ff_hot | 36.47 to 567.82 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Detector DC trip in the fitted model, typical | at least 0.48, at most 0.55 | 0.5035 | V | tt | 0.5035 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
-| Detector DC trip in the fitted model, slow and cold | at least 0.57, at most 0.68 | 0.5766 | V | ss_cold | 0.5766 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
-| Detector DC trip in the fitted model, fast and hot | at least 0.4 | 0.5248 | V | ff_hot | 0.5248 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
+| Supply at which enable falls on one exponential collapse of 25 us, every mismatch sample | at least 0.25 | 0.3818 | V | ss_cold cycles=1 sample 2 | 0.3818 to 0.4099 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Time from EN's rise to RST's fall on the first half-cycle, 60 Hz and 1 kHz | at least 0 | 114.69 | ns | fs_hot | 114.69 to 2872.1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Time from EN's rise to RST's fall after a supply step | at least 0 | 0.91 | ns | ff_hot | 0.91 to 1.71 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Time from EN's rise to RST's fall after a supply step with the enable latch forced set | at least 0 | 0.92 | ns | ff_hot | 0.92 to 1.71 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Time from EN's rise to RST's fall, least of three 1 kHz bursts | at least 0 | 115.31 | ns | fs_hot | 115.31 to 1083.2 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip in the fitted model, typical | at least 0.48, at most 0.55 | 0.53 | V | tt | 0.53 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip in the fitted model, slow and cold | at least 0.57, at most 0.68 | 0.6408 | V | ss_cold | 0.6408 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip in the fitted model, fast and hot | at least 0.4 | 0.4163 | V | ff_hot | 0.4163 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip in the fitted model, fs section, hot | at least 0.4, at most 0.68 | 0.5894 | V | fs_hot | 0.5894 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip in the fitted model, sf section, cold | at least 0.4, at most 0.68 | 0.5942 | V | sf_cold | 0.5942 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
+| Delay from a supply step to 30 mV over the DC trip to EN, typical | at most 5 | 2.5503 | us | tt | 2.5503 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Delay from a supply step to 30 mV over the DC trip to EN | at most 20 | 6.2351 | us | sf_cold | 1.3241 to 6.2351 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip on a slow rise minus V_sd on a slow fall | at least 0.05 | 0.079666 | V | ff_hot | 0.079666 to 0.20856 | extracted detector, schematic shutdown | `signoff run signoff/thorac.toml` | met on the schematic |
+| Enable still high when a fast collapse passes 0.25 V, so the bench outruns the brown-out path (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Reset then enable on the harvester's next rise after a collapse that outruns the brown-out path (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Time from EN's rise to RST's fall on the rise after a collapse that outruns the brown-out path | at least 0 | 114.53 | ns | fs_hot | 114.53 to 1082.6 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Detector stays tripped from 0.9 V to 2 V (1 = yes) | at least 1 | 1 |  | ss_cold_low | 1 | extracted detector | `signoff run signoff/thorac_crossings.toml` | met |
-| V_sd on a slow falling supply, at least 0.30 V | at least 0.3 | 0.33825 | V | ff_hot_passives_high | 0.33825 to 0.50924 | schematic shutdown | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
-| Enable delay at 0.55 V over the delay at 1.98 V, same corner | at most 30 | 22.385 |  | ss_cold_passives_low | 2.5422 to 22.385 | extracted delay | `signoff run signoff/thorac_crossings.toml` | met |
-| Rectifier drop at 100 uA from a DC input | at most 0.15 | 0.12977 | V | ff_hot_low | 0.11059 to 0.12977 | schematic rectifier | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
-| Enable delay after a supply step | at most 1 | 0.3172 | us | ff_hot_passives_high | 0.172 to 0.3172 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
-| Reset pulse width after a supply step | at least 20 | 167.59 | ns | ff_hot_low | 167.59 to 313.93 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
-| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 167.56 | ns | ff_hot_low | 167.56 to 313.86 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
-| Time from EN's rise to RST's fall after a supply step | at least 0 | 0.79 | ns | ff_hot_passives_high | 0.79 to 1.47 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
+| V_sd on a slow falling supply, at least 0.30 V | at least 0.3 | 0.32185 | V | ff_hot_passives_high | 0.32185 to 0.47136 | schematic shutdown | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
+| Enable delay at 0.55 V over the delay at 1.98 V, same corner | at most 30 | 22.307 |  | ss_cold_passives_low | 2.6073 to 22.307 | extracted delay | `signoff run signoff/thorac_crossings.toml` | met |
+| Rectifier drop at 100 uA from a DC input | at most 0.15 | 0.11854 | V | ff_hot_low | 0.10821 to 0.11854 | schematic rectifier | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
+| Enable delay after a supply step | at most 1 | 0.2679 | us | ss_cold_low | 0.1593 to 0.2679 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
+| Reset pulse width after a supply step | at least 20 | 37.04 | ns | ss_cold_passives_low | 37.04 to 61.1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
+| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 37.06 | ns | ss_cold_passives_low | 37.06 to 61.11 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
+| Time from EN's rise to RST's fall after a supply step | at least 0 | 0.92 | ns | ff_hot_passives_high | 0.92 to 1.71 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
 | Reset then enable, and enable low at 0.25 V, on one exponential collapse of 25 us (1 = yes) | at least 1 | 1 |  | ss_cold_low cycles=1 | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
-| Supply at which enable falls on one exponential collapse of 25 us | at least 0.25 | 0.3218 | V | ff_hot_passives_high cycles=1 | 0.3218 to 0.4543 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
-| Supply at which TRIG_N falls through half the supply on a 0.1 mV/us rising ramp | at least 0.4, at most 0.68 | 0.58267 | V | ss_cold | 0.50437 to 0.58267 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
-| Detector noise referred to the supply at the DC trip, rms estimate from .noise | at most 5 | 1.4732 | mV | tt | 0.4564 to 1.4732 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
-| Delay from the supply's midpoint to DONE's, after a 10 ns supply step | at least 20, at most 500 | 34.168 | ns | ff_hot | 34.168 to 56.683 | extracted delay | `signoff run signoff/thorac_delay.toml` | met |
+| Supply at which enable falls on one exponential collapse of 25 us | at least 0.25 | 0.2925 | V | ff_hot_passives_high cycles=1 | 0.2925 to 0.417 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
+| Supply at which TRIG_N falls through half the supply on a 0.1 mV/us rising ramp | at least 0.4, at most 0.68 | 0.41673 | V | ff_hot | 0.41673 to 0.64197 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
+| Detector noise referred to the supply at the DC trip, rms estimate from .noise | at most 5 | 0.31139 | mV | fs_hot | 0.082804 to 0.31139 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
+| Delay from the supply's midpoint to DONE's, after a 10 ns supply step | at least 20, at most 500 | 34.378 | ns | ff_hot | 34.378 to 57.519 | extracted delay | `signoff run signoff/thorac_delay.toml` | met |
 <!-- end of characteristics -->
 
 ### Idle current
 
 | Corner | Current after enable, DC supply |
 |---|---|
-| tt | 0.402 uA |
-| ss_cold | 0.281 uA |
-| ff_hot | 3.19 uA |
+| tt | 0.262 uA |
+| ss_cold | 0.195 uA |
+| ff_hot | 0.635 uA |
+| fs_hot | 0.598 uA |
+| sf_cold | 0.195 uA |
 
-The idle bench holds the harvester's peak as DC across AC_P and AC_N through 1 kOhm and averages the current over the last 1 ms of 3 ms after EN (`signoff sim signoff/thorac.toml idle --corner CORNER`, extracted detector and delay, schematic rest; `make test` gives the same 0.402 uA at tt). The specification holds it at tt only. At ff_hot most of it is junction and subthreshold leakage at 70 C. About 0.22 uA at tt flows through the shutdown detector's 8 MOhm pull-up and about 0.18 uA through the rectifier's comparator (the model bench's block currents at tt).
+The idle bench holds the harvester's peak as DC across AC_P and AC_N through 1 kOhm and averages the current over the last 1 ms of 3 ms after EN (`make idle-record`, doc/records/idle_current.md, extracted detector and delay, schematic rest; `make test` gives the same 0.262 uA at tt). The specification holds it at tt only. At ff_hot and fs_hot most of the rest is junction and subthreshold leakage at 70 C. About 0.22 uA at tt flows through the shutdown detector's 8 MOhm pull-up, and the rectifier draws 25 nA from VDD and its comparator 17 nA from the harvester (the model bench's block currents at tt).
 
 ## Behavioural model
 
@@ -157,7 +169,7 @@ Its parameters come from simulations of the blocks at one corner, which the mode
 | delay_d0 to delay_d9 | enable delay block from START to DONE, at the same supplies |
 | idle_i, sense_i, sense_power | block currents in NORMAL, and the detector's current with its sensing branch on at 0.55 V and 1.98 V |
 
-The detector's trip and SHDN's release each have a lag of time constant tau * exp(-overdrive / slope), which crosses 50 % on a ramp of rate r at an overdrive of slope * ln(1 + r * tau * ln 2 / slope), and the bench solves this for the three ramps. The model's turn-on agrees with the transistors' within 6.8 mV (1.4 mV at tt, 6.8 mV at ss_cold and 1.1 mV at ff_hot), and it runs the turn-on bench 48 to 55 times faster (the model bench in `make test` times both runs of the turnon deck at each corner, extracted detector and delay, schematic rest).
+The detector's trip and SHDN's release each have a lag of time constant tau * exp(-overdrive / slope), which crosses 50 % on a ramp of rate r at an overdrive of slope * ln(1 + r * tau * ln 2 / slope), and the bench solves this for the three ramps. The model's turn-on agrees with the transistors' within 8.1 mV (1.4 mV at tt, 1.9 mV at ss_cold, 0.7 mV at ff_hot, 2.0 mV at fs_hot and 8.1 mV at sf_cold), and it runs the turn-on bench 56 to 82 times faster (the model bench in `make test` times both runs of the turnon deck at each corner, extracted detector and delay, schematic rest).
 
 The model carries no mismatch and no temperature of its own, and it is fitted to the corner that made its parameters. It does not model the step kick, so it is not meant for supply steps faster than about 1 us.
 
@@ -171,7 +183,7 @@ Records too long for CI run on the model (`make records`): the turn-on voltage a
 
 | Block | Area | Plot |
 |---|---|---|
-| thorac_detector | 479 um2 | ![thorac_detector](thorac_detector_layout.png) |
+| thorac_detector | 1938 um2 | ![thorac_detector](thorac_detector_layout.png) |
 | thorac_delay | 844 um2 | ![thorac_delay](thorac_delay_layout.png) |
 
 The detector and the enable delay are drawn from the PDK's device generators by Magic scripts (`make layout`), and both pass DRC in KLayout and Magic and match their schematics in LVS (`signoff run signoff/thorac_detector.toml` and `signoff/thorac_delay.toml`). The rectifier, the shutdown detector and the logic are not drawn yet, so the macro has no total area.
@@ -179,6 +191,6 @@ The detector and the enable delay are drawn from the PDK's device generators by 
 ## Caveats
 
 - ngspice drops res_xhigh_po's temperature coefficient, so the drift of the enable delay, the shutdown detector's current and the rectifier's comparator with temperature is not simulated. The resistors' corner spread (passives high and low) is simulated.
-- The detector's trip noise is an estimate from a small-signal `.noise` analysis at the DC trip: the output noise at TRIG_N divided by the DC gain from VDD, 1.47 mV at tt, 0.46 mV at ss_cold and 1.16 mV at ff_hot, rms (`signoff sim signoff/thorac_detector.toml trip_noise --corner CORNER`, extracted detector). ngspice's devices are silent in a transient run, so no bench shows this noise on a ramp.
-- Mismatch moves the turn-on more than noise does. Over 100 samples at ss_cold on a 1 kHz half-cycle the turn-on has a mean of 0.724 V and a sigma of 62 mV, and the highest is 0.981 V (yield bench, `make test`, extracted detector and delay, schematic rest).
+- The detector's trip noise is an estimate from a small-signal `.noise` analysis at the DC trip: the output noise at TRIG_N divided by the DC gain from VDD, 0.29 mV at tt, 0.30 mV at ss_cold, 0.27 mV at ff_hot, 0.31 mV at fs_hot and 0.08 mV at sf_cold, rms (`signoff sim signoff/thorac_detector.toml trip_noise --corner CORNER`, extracted detector). ngspice's devices are silent in a transient run, so no bench shows this noise on a ramp.
+- Mismatch moves the turn-on more than noise does. Over 100 samples at ss_cold on a 1 kHz half-cycle the turn-on has a mean of 0.703 V and a sigma of 36 mV, and the highest is 0.800 V (yield bench, `make test`, extracted detector and delay, schematic rest).
 - The areas cover the drawn blocks only.

@@ -4,19 +4,20 @@
 
 The turn-on on a rising half-cycle is the DC trip plus the rise of the supply while the chain from the detector to EN responds. The enable delay after a fast step must still give a reset of at least 20 ns. The figures below simulate the extracted detector and delay with the other blocks as schematics.
 
-| Quantity | Figure | Run |
-|---|---|---|
-| Trip of the detector, 0.1 mV/us rise | 0.502 V (0 C), 0.504 V (27 C) and 0.515 V (70 C) at tt, 0.583 V at ss_cold, 0.489 V (0 C) to 0.525 V (70 C) at ff_hot | `signoff sim signoff/thorac.toml trip --corner CORNER --at temp=T` |
-| V_sd, 0.1 mV/us fall | 0.437 V tt, 0.495 V ss_cold, 0.354 V ff_hot | `signoff sim signoff/thorac.toml shutdown --corner CORNER` (schematic) |
-| Supply step to 30 mV over the DC trip, to RST | 2.6 us | `signoff sim signoff/thorac.toml chain --corner tt` |
-| Same step, to EN (the chain delay) | 3.5 us | same run |
-| Enable delay block at 0.55 V | 211 ns tt, 833 ns ss_cold, 100 ns ff_hot | `signoff sim signoff/thorac.toml delay --corner CORNER` |
-| Enable delay block at 1.98 V | 43 ns tt, 53 ns ss_cold, 35 ns ff_hot | same runs |
-| Enable after a 1.98 V step, whole macro, ff_hot | 0.175 us, with a reset of 176 ns | `make test` |
+| Quantity | tt | ss_cold | ff_hot | fs_hot | sf_cold | Run |
+|---|---|---|---|---|---|---|
+| Trip of the detector, 0.1 mV/us rise | 0.5307 V | 0.6420 V | 0.4167 V | 0.5897 V | 0.5952 V | margin bench |
+| V_sd, 0.1 mV/us fall (schematic) | 0.4061 V | 0.4592 V | 0.3371 V | 0.4129 V | 0.3866 V | margin bench |
+| Supply step to 30 mV over the DC trip, to RST | 1.97 us | 2.56 us | 1.16 us | 1.12 us | 4.51 us | chain bench |
+| Same step, to EN (the chain delay) | 2.55 us | 3.34 us | 1.50 us | 1.32 us | 6.24 us | chain bench |
+| Enable delay block at 0.55 V | 216 ns | 842 ns | 103 ns | 165 ns | 1000 ns | delay bench |
+| Enable delay block at 1.98 V | 43 ns | 54 ns | 35 ns | 38 ns | 48 ns | delay bench |
+| Enable after a step to the corner's peak, whole macro | 0.199 us | 0.268 us | 0.147 us | 0.159 us | 0.240 us | step bench |
+| Reset after that step | 45.8 ns | 58.5 ns | 37.2 ns | 39.6 ns | 51.9 ns | step bench |
 
-The chain delay is within the plan's 5 us at tt. The turn-on shift from 60 Hz to 1 kHz is 47 mV at tt, inside the 60 mV stretch, and the 1 kHz turn-on at ss_cold is 0.702 V (`make test`). Over 100 mismatch samples at ss_cold the turn-on has a mean of 0.724 V and a sigma of 62 mV, and the highest is 0.981 V (`make test`, yield samples), within the plan's 0.75 V and 0.13 V.
+Every figure is from `make test` (`signoff run signoff/thorac.toml`). The chain delay is within the plan's 5 us at tt and 20 us elsewhere. The turn-on shift from 60 Hz to 1 kHz is 40.7 mV at tt, inside the 60 mV stretch, and the highest 1 kHz turn-on is 0.698 V, at ss_cold. Over 100 mismatch samples at ss_cold the turn-on has a mean of 0.703 V and a sigma of 36 mV, and the highest is 0.800 V (yield samples), within the plan's 0.75 V and 0.13 V.
 
-A signoff row compares only figures of one corner, so the row enable_delay_ratio holds the ratio of the delay at 0.55 V to the delay at 1.98 V at each corner (15.6 at worst, at ss_cold). The delay block alone gives 35 ns at ff_hot, over the plan's 30 ns. The reset width after a step is set by the step kick in the shutdown detector, not by the delay, and is 176 ns at ff_hot.
+A signoff row compares only figures of one corner, so the row enable_delay_ratio holds the ratio of the delay at 0.55 V to the delay at 1.98 V at each corner (20.8 at worst, at sf_cold). The delay block alone gives 35 ns at ff_hot, over the plan's 30 ns. After a step SHDN holds RST low while the step kick lasts, so the reset width is the enable delay at the full supply, 37 ns at ff_hot (Skewed process corners, below).
 
 ## Failures and fixes
 
@@ -60,6 +61,8 @@ The idle current at ff_hot is 3.19 uA (`signoff sim signoff/thorac.toml idle --c
 
 ## Brown-out path and reset overlap
 
+This section and the next describe the circuit before the skewed corners were locked, with SHDN driven through pfets and the detector's diode load and skewed inverter. The present shutdown detector and detector are described under Skewed process corners, and their figures replace the ones here.
+
 The second review found that EN fell too late on a fast collapse and that RST could end before EN rose. The collapse bench enables the macro from a supply through 10 Ohm into 10 nF with the harvester pins at rest, then lets the supply fall exponentially with a 25 us time constant, three times. Its rows hold the sequence, the supply at the EN fall (at least 0.25 V) and the re-arms at every corner, and one collapse over 30 mismatch samples at ss_cold. The overlap (EN's rise to RST's fall) is printed by the turnon, step and bursts benches and held at 0 or more at every corner.
 
 **SHDN never rose at ss_cold on a 25 us collapse.** SENSE rose on time, but SENSE_B fell slowly and SHDN stayed at -0.1 V while VDD fell through 0.3 V, so EN was still 0.39 V when VDD reached 0.28 V (collapse deck with inner nodes at ss_cold, scratch). At 0.4 V, ss and 0 C a standard pfet passes under 1 nA/um, and the lvt nfet at 0.15 um passes 0.87 nA/um against 6.2 nA/um at 0.5 um and 7.5 nA/um at 1 um, because of its reverse short-channel effect (device sweeps, scratch deck). The SHDN pull-ups are now lvt pfets 1 um long (their leakage at ff_hot is 1.9 nA/um against 92 nA/um at 0.35 um), and SENSE_B's pull-down, EN's pull-down on SHDN and the latch's clear device are lvt nfets 0.5 um long. EN is now empty before the supply dies and stays under 20 mV while VDD is below 0.2 V, where it had floated at 0.14 to 0.21 V (collapse traces of `make test`).
@@ -96,15 +99,87 @@ Attempt 2 makes the inverter only 2.7 times the sensing device's area, under the
 
 ## Brown-out delay against the collapse rate
 
-The brown-out delay runs from VDD falling through V_sd (the shutdown bench's DC figure at the corner) to EN falling through half the supply, on one exponential collapse from the harvester peak. The table below was made by `make brownout-record` (doc/brownout_record.sh), on the extracted detector and delay with the other blocks as schematics.
+The brown-out delay runs from VDD falling through V_sd (the shutdown bench's DC figure at the corner) to EN falling through half the supply, on one exponential collapse from the harvester peak. `make brownout-record` (doc/brownout_record.sh) writes it to doc/records/brownout_transistors.md, on the extracted detector and delay with the other blocks as schematics. The last run, with the present circuit, gave:
 
 | Corner | V_sd (V) | 1 ms | 200 us | 50 us | 25 us | 10 us |
 |---|---|---|---|---|---|---|
-| tt | 0.43673 | 7.011 us | 4.569 us | 2.718 us | 2.074 us | 1.563 us |
-| ss_cold | 0.49511 | 15.428 us | 8.439 us | 4.362 us | 3.447 us | EN high at 0.25 V |
-| ff_hot | 0.35434 | 2.764 us | 1.802 us | 1.219 us | 1.011 us | 0.815 us |
+| tt | 0.40608 | -0.915 us | 5.179 us | 3.673 us | 2.928 us | 2.399 us |
+| ss_cold | 0.45919 | 16.004 us | 9.469 us | 4.904 us | 3.722 us | 3.550 us |
+| ff_hot | 0.33705 | 3.711 us | 3.251 us | 2.300 us | 1.918 us | 1.566 us |
+| fs_hot | 0.41294 | 24.339 us | 7.348 us | 3.268 us | 2.374 us | 1.743 us |
+| sf_cold | 0.38659 | 0.056 us | 7.394 us | 4.791 us | 3.832 us | 3.671 us |
 
-The plan's budget of 5 us at a 25 us time constant holds at every corner. On slow collapses the delay is long in time but short in voltage: at 1 ms the supply falls only about 8 mV in 15 us at ss_cold. At ss_cold a 10 us collapse outruns the brown-out path, and EN is still high when VDD passes 0.25 V. VDD then takes only 7 us from V_sd to 0.25 V, while the path needs about 3.5 us at a slower collapse and has less supply the faster it falls. The specification's bursts and the review's 25 us case are met, so the 10 us case is a limit that the datasheet must state, not a row.
+The plan's budget of 5 us at a 25 us time constant holds at every corner, 3.8 us at worst (sf_cold). On slow collapses the delay is long in time but short in voltage. At 1 ms the supply falls about 0.4 mV/us as it passes V_sd, so the spread from -0.9 us to 24 us there is 10 mV of supply at most, and a negative delay means that EN fell within a millivolt over the shutdown bench's V_sd, which is taken on a slower ramp with a lighter load on SHDN. With SHDN as the sense node the path now also keeps up with a 10 us collapse at every corner, where EN had stayed high to 0.25 V at ss_cold with the earlier pfet-driven SHDN (3.447 us at 25 us on that circuit).
+
+## Skewed process corners
+
+The kit's fs and sf sections move the nfets and pfets in opposite directions. At 0.5 V and 27 C a 1 um nfet_01v8 in fs passes about a tenth of its tt current and a pfet_01v8 about 16 times its tt current, and sf is the reverse. Every decision that set an nfet against a pfet near threshold moved with that skew, so the fixes below follow one rule: a decision compares an nfet with an nfet, or a device with a resistor. fs_hot (1.98 V, 70 C, passives low) and sf_cold (1.62 V, 0 C, passives high) are locked corners, and every row that names no corners runs at all five.
+
+**The detector's trip followed the N/P ratio.** Once the mirror saturated, LOAD sat about 0.12 V under VDD, and TRIG_A fell only when the inverter's standard nfet beat the lvt pfet with that drive. The DC trip was 0.84 to 0.87 V in fs and 0.27 to 0.35 V in sf (third review round). The detector now compares two currents at TRIG_A. Half the sensing current, through the 2:1 mirror of long lvt pfets, pulls TRIG_A up. One unit of an nfet mirror pulls it down with a twentieth of a reference current, set by 2.6 MOhm of res_xhigh_po into twenty diode-connected lvt nfets. The reference branch hangs from the sensing rail through an nfet switch, so it is off while enabled. Three inverters follow, the first two with lvt nfets so that they switch at 0.4 V in fs, and the last with a standard nfet, whose low leakage keeps TRIG_N high at 0.2 V in sf. In the sf section the mirror pair sets the floor of the trip, because it needs about 0.55 V to carry the trip current and the sensing device then drops into triode.
+
+| Corner | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| DC trip (V) | 0.5307 | 0.6420 | 0.4167 | 0.5897 | 0.5952 |
+| V_sd (V) | 0.4061 | 0.4592 | 0.3371 | 0.4129 | 0.3866 |
+| Trip minus V_sd (V) | 0.1246 | 0.1828 | 0.0797 | 0.1767 | 0.2086 |
+
+The trips come from `signoff run signoff/thorac_detector.toml` (extracted detector), and V_sd and the margin from the margin bench in `make test` (extracted detector, schematic shutdown detector), whose own trips agree with the first within 0.4 mV.
+
+**The brown-out path died at sf_cold.** SHDN rose through an lvt pfet whose 0.35 V of drive passed no more than the lvt nfets' leakage on SHDN, so SHDN stayed near 0 V and EN was 0.389 V when VDD passed 0.25 V (third review round). SHDN is now the resistor-pulled sense node itself. Below V_sd the comparison stack is off and the 8 MOhm resistor holds SHDN at VDD on a falling or a rising supply, and SHDN drives only nfets (EN's pull-down, the latch's clear and RST's clamp) and the series pfets that it cuts. The step kick no longer drives SHDN through an inverter, whose pfet also lost to nfet leakage near 0.4 V in sf and cut the stack on a slow rise. A lagging copy of VDD (LAG, 4 MOhm into 50 fF) now drives an nfet in series with the stack and a pfet from SHDN to VDD, so SHDN is held high for about 200 ns after a fast step. EN's pull-down on SHDN went from 8/0.5 to 16/0.5, so that it empties 100 fF in under 1 us with 0.35 V of drive at sf_cold.
+
+**V_sd came within 46 mV of the trip at ff_hot.** With SHDN as the sense node the stack of two lvt 0.42/0.5 devices put V_sd 46 mV under the trip at ff_hot, where both are lowest, against our row trip_margin of at least 50 mV (margin bench at ff_hot). A wider stack lowers V_sd, and a wider stack cut moves it less. Four attempts and the kept sizes, each on the margin bench at five corners (extracted detector, schematic shutdown detector); we noted V_sd at ff_hot only for the last two:
+
+| Stack (two in series) | Stack cut | Margin at ff_hot | V_sd at ff_hot |
+|---|---|---|---|
+| 0.42/0.5 | 3/0.5 | 45.9 mV | not noted |
+| 0.84/0.5 | 3/0.5 | 51.5 mV | not noted |
+| 1/0.5 | 6/0.5 | 60.5 mV | not noted |
+| 2/0.5 | 8/0.5 | 93.2 mV | 0.323 V |
+| 1.5/0.5, kept | 7/0.5 | 79.7 mV | 0.337 V |
+
+We kept 1.5 um, which leaves V_sd over 0.30 V at ff_hot with room for the crossings row on V_sd (at least 0.30 V at ff_hot with passives high).
+
+**RST rose on a dying supply at fs_hot.** With the new detector and shutdown path the bursts at fs_hot failed their sequence. RST rose over half the supply from 0.20 to 0.28 V on every rise and at 0.27 V on every fall, and was still high when VDD passed 0.25 V in the gaps (bursts bench at fs_hot, and a scratch copy with VGATE and RST_I saved). Below about 0.3 V at fs_hot a 0.15 um standard pfet at zero drive leaks about three times what a 0.15 um lvt nfet passes fully driven (0.86 nA against 0.25 nA at 0.25 V, device sweeps in a scratch deck), so the gates before RST lose their levels there. A pfet 0.35 um long leaks only 59 fA, but its on-current at 0.5 V is about 30 times smaller than at 0.15 um, so long pfets everywhere would make the turn-on path far too slow. RST's output stage is now a NOR of RST_B and SHDN: SHDN, decided by a resistor against nfets, holds RST low through a 2/0.5 lvt nfet and cuts its pull-up with a second series pfet. All five corners now pass the bursts with EN falling at 0.33 V or more.
+
+**The reset after a step got shorter.** The clamp also holds RST low while the step kick holds SHDN high, so after a fast step RST now rises only when the kick lets go and lasts for the enable delay at the full supply. At ff_hot the reset after a 1.98 V step went from 176 ns to 37 ns, against the specification's 20 ns (`make test`), and the lowest at the crossings is 34.6 ns (ff, 0 C, 1.98 V). The abort bench's reset after the step that follows its dip went from 155 ns to 44 ns at tt for the same reason. We kept the clamp, because without it RST is not defined under 0.3 V at fs_hot.
+
+**DONE stood high at 0.4 V at fs_hot.** The model bench's characterisation of the enable delay read a negative delay at 0.4 and 0.45 V at fs_hot, because DONE was already at 0.38 V before START rose. DONE's pull-down, an lvt nfet 0.42/0.15 with full drive, passed 1.5 nA, and the lvt pfet 1/1 above it leaked 6.5 nA (device sweeps at fs_hot and 0.4 V, scratch deck). Below the trip this is harmless, since the latch sets only on DONE and RST together, but a sample whose trip lies near 0.45 V would get an enable within gate delays of RST. The pull-down is now an lvt nfet 0.84/0.5, like RAMP_B's, which passes 27 nA there, and the delay at 0.4 V at fs_hot is 0.85 us. The delay block's other figures moved by 2 to 5 % (same deck at the other supplies).
+
+**The latch came back set after a collapse faster than the brown-out path.** Held-out decks of the third review left EN_I and EN near mid-supply at the supply's floor, and whether the latch came back set depended on the time step. The outrun bench drives the supply from the full peak down exponentially with a 1 us time constant, so that EN is still high when VDD passes 0.25 V at every corner (row outrun_outran), then lets the standard harvester's next half-cycle bring it back. A diode-connected lvt nfet now drains EN_I into VDD once it stands a few tenths over the supply, and a wider one drains EN, so the latch forgets its state with the supply. At zero drive each leaks less than the lvt pull-downs it is set against. RST comes before EN on that rise at every corner (rows outrun_sequence and reset_overlap_outrun).
+
+**The rectifier leaked at fs_hot and drew 104 nA at rest.** The 20/0.35 lvt pfets of the bridge leaked 5.7 uA at fs_hot with the whole supply across the off device. They are now 40/1, which leak 89 nA and still conduct from 0.5 V at start-up, and the lvt nfets went from 10/0.15 to 16/0.35, which leak a hundredth as much at 70 C. The comparator's 16 MOhm branches drew about 0.1 uA each from VDD. Its bias now comes from the bridge's raw node through 64 MOhm into an nfet mirror, so nothing flows with the harvester at rest, and MC2 at four times MC1 opens the switch about 40 mV before RAW falls to VDD. Holding the harvester's peak as DC, the rectifier now draws 25 nA from VDD and 17 nA from the harvester at tt (model bench's block currents), against the plan's 20 nA, and the whole macro 0.262 uA at tt, down from 0.402 uA.
+
+**The logic's characterisation timed out at ss_cold.** The model bench waited 100 us after DONE for EN at each slow supply. At 0.4 V and ss_cold EN now takes 102 us, where it took 96 us without the two drain diodes and 100 us with the old 8/0.5 pull-down (scratch copies of the characterisation deck). The bench now waits 300 us. The detector never trips at 0.4 V at ss_cold (its trip there is 0.64 V), so the slow enable costs nothing on a rising supply.
+
+### Time step
+
+The benches that read RST or EN step at most 20 ns wherever either can switch. The turnon, bursts and collapse benches take the largest step as the parameter max_step (20 ns), and we ran each once at tt with 10 ns (`signoff sim signoff/thorac.toml BENCH --corner tt --at max_step=10n,20n`, extracted detector and delay, schematic rest):
+
+| Bench | Figure | 20 ns | 10 ns |
+|---|---|---|---|
+| turnon | turn-on at 60 Hz / 1 kHz | 0.5396 / 0.5803 V | 0.5396 / 0.5803 V |
+| turnon | shift | 40.7 mV | 40.7 mV |
+| turnon | least overlap | 542.39 ns | 542.36 ns |
+| bursts | sequence, re-arms | 1, 3 | 1, 3 |
+| bursts | lowest EN fall | 0.3957 V | 0.3957 V |
+| bursts | least overlap | 541.98 ns | 541.91 ns |
+| collapse | sequence, re-arms | 1, 3 | 1, 3 |
+| collapse | lowest EN fall | 0.3612 V | 0.3612 V |
+
+No figure moved by more than its last printed digit, except the overlaps, which moved by 0.07 ns against a 10 or 20 ns step, within the interpolation between samples.
+
+### Other skewed conditions
+
+Beyond the two locked skewed corners, we ran the benches that decide the sequence once at four more skewed conditions, from a scratch configuration that includes signoff/thorac.toml and adds these corners (`signoff sim SCRATCH turnon bursts step collapse outrun margin chain`, extracted detector and delay, schematic rest). Every row that names no corners was met at all four. The turn-on shift, which the specification holds at tt, was 62.4 mV in sf at 0 C and 1.98 V, over the 60 mV stretch. The step bench also ran at both supplies and both temperatures at each.
+
+| Condition | Turn-on 60 Hz / 1 kHz (V) | Trip minus V_sd (V) | Chain (us) | Bursts: lowest EN fall (V) | Collapse: lowest EN fall (V) | Outrun: RST before EN | Step: least reset (ns) |
+|---|---|---|---|---|---|---|---|
+| fs, 0 C, 1.62 V, passives high | 0.6661 / 0.7018 | 0.191 | 1.89 | 0.4483 | 0.4071 | yes | 61.1 |
+| sf, 70 C, 1.98 V, passives low | 0.4765 / 0.5139 | 0.144 | 2.20 | 0.3333 | 0.3070 | yes | 31.2 |
+| fs, 70 C, 1.62 V, passives high | 0.5783 / 0.6111 | 0.177 | 1.81 | 0.3829 | 0.3553 | yes | 61.1 |
+| sf, 0 C, 1.98 V, passives low | 0.6279 / 0.6903 | 0.213 | 4.82 | 0.3866 | 0.3520 | yes | 31.2 |
+
+The sequence held on every burst, collapse and outrun there, with at least 132 ns between EN's rise and RST's fall on a half-cycle and 0.97 ns after a step. Mismatch was not run at the skewed corners.
 
 ## The drawn blocks
 
@@ -151,3 +226,5 @@ At 0.5 V and tt the logic is slower than the delay block itself: TRIG_N to RST t
 **A record read "no enable" at 20 Hz, ff_hot.** The turn-on record first scaled its time step with the period, 1 us at 20 Hz, and stepped over the model's RST pulse of about 0.2 us, so no reset came before EN (`make records-turnon`, first version). Its step is now at most 0.1 us at every frequency.
 
 **The trip noise first read 4.4 mV.** That was the input-referred spectrum integrated to 100 MHz (trip_noise bench at tt, extracted detector), which grows without bound above the detector's bandwidth. The trip_noise bench now divides TRIG_N's integrated output noise by the DC gain from VDD.
+
+**The model's supply stuck at 0.40 V on a collapse at sf_cold.** With the new rectifier, the comparator opens the switch before RAW falls to VDD, so at sf_cold and 0.4 V the fitted table gave more current at a 30 mV drop than at 100 mV. The model extended its first segment to smaller and reverse drops along that slope, so with the harvester at rest it drove about 80 mA into VDD and held the supply at 0.40 V, over V_sd (`make records-brownout`, collapse decks at sf_cold on the model). Under the table's smallest drop the current now falls in proportion to the drop, and the same deck falls to zero with EN low at 0.25 V.
