@@ -75,7 +75,7 @@ The brown-out delay runs from VDD falling through V_sd to EN falling through hal
 | fs_hot | 0.413 | 24.34 us | 7.35 us | 3.27 us | 2.37 us | 1.74 us |
 | sf_cold | 0.387 | 0.06 us | 7.39 us | 4.79 us | 3.83 us | 3.67 us |
 
-The columns are the time constant of an exponential collapse from the harvester's peak. The table comes from `make brownout-record` (doc/records/brownout_transistors.md) on the extracted detector and delay with the other blocks as schematics. The path keeps up with a 10 us collapse at every corner. A much faster collapse (the outrun bench uses a 1 us time constant) outruns it, and the macro then relies on the drain diodes and on SHDN at the next rise. MODEL_BROWNOUT
+The columns are the time constant of an exponential collapse from the harvester's peak. The table comes from `make brownout-record` (doc/records/brownout_transistors.md) on the extracted detector and delay with the other blocks as schematics. The path keeps up with a 10 us collapse at every corner. A much faster collapse (the outrun bench uses a 1 us time constant) outruns it, and the macro then relies on the drain diodes and on SHDN at the next rise. The Verilog-A model's delays are 7 to 19 % longer than the transistors' at a 25 us collapse, and on a 10 us collapse at sf_cold it keeps EN high to 0.25 V where the transistors keep up (`make records-brownout`), so the model must not be used to judge collapses that fast.
 
 ## Electrical characteristics
 
@@ -177,7 +177,7 @@ Records too long for CI run on the model (`make records`): the turn-on voltage a
 
 ![Turn-on voltage against frequency, Verilog-A model](records/turnon_frequency.png)
 
-*Turn-on voltage against the harvester's frequency on the Verilog-A model fitted at each corner (`make records-turnon`). At tt and 200 Hz the transistors turn on at 0.531 V and the model at 0.534 V.*
+*Turn-on voltage against the harvester's frequency on the Verilog-A model fitted at each corner (`make records-turnon`). At tt and 200 Hz the transistors turn on at 0.553 V and the model at 0.556 V.*
 
 ## Layout
 

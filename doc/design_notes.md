@@ -209,19 +209,21 @@ The model bench characterises the five blocks at the corner on the same netlists
 
 | Corner | Turn-on 60 Hz, model / transistors | Turn-on 1 kHz, model / transistors | model.error_v | Speed-up |
 |---|---|---|---|---|
-| tt | 0.5168 / 0.5155 V | 0.5616 / 0.5630 V | 1.4 mV | 54.5 |
-| ss_cold | 0.6269 / 0.6201 V | 0.7019 / 0.7016 V | 6.8 mV | 47.9 |
-| ff_hot | 0.5259 / 0.5258 V | 0.5337 / 0.5348 V | 1.1 mV | 48.5 |
+| tt | 0.5406 / 0.5396 V | 0.5818 / 0.5803 V | 1.4 mV | 82.2 |
+| ss_cold | 0.6539 / 0.6520 V | 0.6993 / 0.6979 V | 1.9 mV | 77.8 |
+| ff_hot | 0.4231 / 0.4224 V | 0.4519 / 0.4523 V | 0.7 mV | 55.7 |
+| fs_hot | 0.5929 / 0.5926 V | 0.6262 / 0.6242 V | 2.0 mV | 66.3 |
+| sf_cold | 0.6185 / 0.6104 V | 0.6793 / 0.6734 V | 8.1 mV | 71.0 |
 
-The figures are the model bench's in `make test` (transistors: extracted detector and delay, schematic rest). The speed-up is the transistors' wall time over the model's for the same turnon deck in that run, each on one thread, while other benches shared the machine.
+The figures are the model bench's in `make test` (transistors: extracted detector and delay, schematic rest). The speed-up is the transistors' wall time over the model's for the same turnon deck in that run, each on one thread, while other benches shared the machine, so it varies from run to run (45 to 79 in the model fit of `make records`).
 
-At 0.5 V and tt the logic is slower than the delay block itself: TRIG_N to RST takes 0.71 us and DONE to EN 1.35 us, against 0.33 us from START to DONE (model bench's characterisation decks at tt, schematic logic and extracted delay). So the logic's delays belong in the model as much as the RC delay does.
+At 0.5 V and tt the logic is slower than the delay block itself: TRIG_N to RST takes 1.07 us and DONE to EN 1.53 us, against 0.34 us from START to DONE (model bench's characterisation decks at tt, schematic logic and extracted delay). So the logic's delays belong in the model as much as the RC delay does.
 
 **EN stalled at half the supply in the model.** The first latch had only a set and a clear term. Once EN rose far enough to raise VGATE, RST fell, the set term stopped, and EN stayed at 0.4 to 0.6 of VDD (model bench at ss_cold and ff_hot, waveforms plotted against the transistors'). The latch now regenerates to the nearer rail whenever it is neither set nor cleared.
 
 **The rectifier table missed the drops of a turn-on.** The first table held the rectifier's current against its input at drops of 30 to 300 mV. On a 1 kHz half-cycle at tt the drop from the harvester's pins to VDD is 0.5 to 0.7 V while VDD passes the trip (transistor turnon deck with AC_P and AC_N saved, extracted detector and delay, schematic rest), so the model extrapolated there and its VDD ran 75 mV ahead at 120 us. The table now holds the current against VDD (0 to 2 V) and the drop (30 to 600 mV), and from 80 to 200 us of that half-cycle the model's VDD stays within 22 mV of the transistors' (same decks at tt).
 
-**The model's brown-out came early.** With the shutdown detector's lag fitted like the detector's, on SHDN with a 4 fF load, the model's brown-out delay at a 25 us collapse was 50 to 74 % of the transistors', and its EN sagged over several us from V_sd on (`make records-brownout`, first version). Two things were wrong. SHDN drives the logic, and EN falls only once SHDN is well over half the supply, so the fall is now fitted to EN with the logic in NORMAL as the load. And the delay is not monotonic in the overdrive: a deeper drop helps the comparison but leaves less supply. On falling ramps of 1, 3, 10, 20, 30 and 50 mV/us at ss_cold, EN fell at 0.483, 0.472, 0.453, 0.428 and 0.391 V, and not at all on the last (scratch sweep of the characterisation deck, schematic shutdown detector and logic). The fall now reads its time constant from a table of the delay after drops of 5 to 200 mV under V_sd, which falls to a minimum near 50 mV and rises again. The outputs also switch as their states pass 50 %, so EN holds and then snaps as on the transistors. At 25 us the model's delay is now 95 to 99 % of the transistors' (`make records`, model against extracted detector and delay, schematic rest). It still lets EN fall 3.9 us after V_sd on a 10 us collapse at ss_cold, where the transistors keep EN high to 0.25 V.
+**The model's brown-out came early.** With the shutdown detector's lag fitted like the detector's, on SHDN with a 4 fF load, the model's brown-out delay at a 25 us collapse was 50 to 74 % of the transistors', and its EN sagged over several us from V_sd on (`make records-brownout`, first version). Two things were wrong. SHDN drives the logic, and EN falls only once SHDN is well over half the supply, so the fall is now fitted to EN with the logic in NORMAL as the load. And the delay is not monotonic in the overdrive: a deeper drop helps the comparison but leaves less supply. On falling ramps of 1, 3, 10, 20, 30 and 50 mV/us at ss_cold, EN fell at 0.483, 0.472, 0.453, 0.428 and 0.391 V, and not at all on the last (scratch sweep of the characterisation deck, schematic shutdown detector and logic). The fall now reads its time constant from a table of the delay after drops of 5 to 200 mV under V_sd, which falls to a minimum near 50 mV and rises again. The outputs also switch as their states pass 50 %, so EN holds and then snaps as on the transistors. At 25 us the model's delay is now 95 to 99 % of the transistors' (`make records`, model against extracted detector and delay, schematic rest). It still lets EN fall 3.9 us after V_sd on a 10 us collapse at ss_cold, where the transistors keep EN high to 0.25 V. With the present shutdown detector, whose SHDN is the resistor-pulled sense node, the model's delays at 25 us are 107 to 119 % of the transistors' at the five corners, and on a 10 us collapse at sf_cold the model keeps EN high to 0.25 V where the transistors keep up (`make records`, doc/records/brownout_delay.md). We have not refitted the brown-out table for the new path. The records are outside CI, and no row depends on the model's brown-out.
 
 **A record read "no enable" at 20 Hz, ff_hot.** The turn-on record first scaled its time step with the period, 1 us at 20 Hz, and stepped over the model's RST pulse of about 0.2 us, so no reset came before EN (`make records-turnon`, first version). Its step is now at most 0.1 us at every frequency.
 

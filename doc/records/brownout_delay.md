@@ -11,7 +11,7 @@ The brown-out delay runs from VDD falling through V_sd to EN falling through hal
 | ss_cold | 0.4606 | 24.729 us | 11.635 us | 5.901 us | 4.476 us | 4.849 us |
 | ff_hot | 0.3370 | 4.521 us | 3.547 us | 2.492 us | 2.037 us | 1.601 us |
 | fs_hot | 0.4046 | 4.773 us | 3.769 us | 2.569 us | 2.106 us | 1.668 us |
-| sf_cold | 0.3947 | the supply never falls through 0.25 V between 0.0003 s and 0.0128 s | the supply never falls through 0.25 V between 0.0003 s and 0.0032 s | the supply never falls through 0.25 V between 0.0003 s and 0.0014 s | the supply never falls through 0.25 V between 0.0003 s and 0.0011 s | the supply never falls through 0.25 V between 0.0003 s and 0.00092 s |
+| sf_cold | 0.3947 | 30.685 us | 14.123 us | 6.960 us | 5.184 us | 4.993 us, EN high at 0.25 V |
 
 ## Check against the transistors
 
@@ -23,9 +23,9 @@ The transistor record (brownout_transistors.md) gives the transistors' delays fr
 | ss_cold | 0.45919 | 3.722 us | 3.796 us | 4.476 us | +0.754 us | +0.680 us | 0.385 / 0.396 |
 | ff_hot | 0.33705 | 1.918 us | 1.911 us | 2.037 us | +0.119 us | +0.126 us | 0.311 / 0.312 |
 | fs_hot | 0.41294 | 2.374 us | 1.866 us | 2.106 us | -0.268 us | +0.240 us | 0.372 / 0.376 |
-| sf_cold | 0.38659 | 3.832 us | 4.353 us | the supply never falls through 0.25 V between 0.0003 s and 0.0011 s | none | none | none / 0.332 |
+| sf_cold | 0.38659 | 3.832 us | 4.353 us | 5.184 us | +1.352 us | +0.831 us | 0.321 / 0.332 |
 
-At 25 us the model's delay is 107% to 118% of the transistors' here.
+At 25 us the model's delay is 107% to 119% of the transistors' here.
 
 The model's delay minus the transistor record's at every time constant:
 
@@ -35,7 +35,7 @@ The model's delay minus the transistor record's at every time constant:
 | ss_cold | +8.725 us | +2.166 us | +0.997 us | +0.754 us | +1.299 us |
 | ff_hot | +0.810 us | +0.296 us | +0.192 us | +0.119 us | +0.035 us |
 | fs_hot | -19.566 us | -3.579 us | -0.699 us | -0.268 us | -0.075 us |
-| sf_cold | model the supply never falls through 0.25 V between 0.0003 s and 0.0128 s, transistor record 0.056 us | model the supply never falls through 0.25 V between 0.0003 s and 0.0032 s, transistor record 7.394 us | model the supply never falls through 0.25 V between 0.0003 s and 0.0014 s, transistor record 4.791 us | model the supply never falls through 0.25 V between 0.0003 s and 0.0011 s, transistor record 3.832 us | model the supply never falls through 0.25 V between 0.0003 s and 0.00092 s, transistor record 3.671 us |
+| sf_cold | +30.629 us | +6.729 us | +2.169 us | +1.352 us | +1.322 us |
 
 ![Model and transistors at the check point](check_brownout.png)
 

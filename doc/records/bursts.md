@@ -31,12 +31,12 @@ The harvester of the bursts bench runs two 1 kHz cycles and rests for 2 ms, thre
 | fs_hot | 1.98 | 1 | 0.623 | 0.626 | 0.397 | right |
 | fs_hot | 1.98 | 2 | 0.623 | 0.626 | 0.397 | right |
 | fs_hot | 1.98 | 3 | 0.623 | 0.626 | 0.397 | right |
-| sf_cold | 1.62 | 1 | 0.654 | 0.679 | no fall | wrong: the supply never falls through 0.25 V between 0.002 s and 0.004 s |
-| sf_cold | 1.62 | 2 | 0.649 | 0.673 | no fall | wrong: the supply never falls through 0.25 V between 0.006 s and 0.008 s |
-| sf_cold | 1.62 | 3 | 0.649 | 0.673 | no fall | wrong: the supply never falls through 0.25 V between 0.01 s and 0.012 s |
-| sf_cold | 1.98 | 1 | 0.661 | 0.690 | no fall | wrong: the supply never falls through 0.25 V between 0.002 s and 0.004 s |
-| sf_cold | 1.98 | 2 | 0.655 | 0.681 | no fall | wrong: the supply never falls through 0.25 V between 0.006 s and 0.008 s |
-| sf_cold | 1.98 | 3 | 0.655 | 0.681 | no fall | wrong: the supply never falls through 0.25 V between 0.01 s and 0.012 s |
+| sf_cold | 1.62 | 1 | 0.654 | 0.679 | 0.368 | right |
+| sf_cold | 1.62 | 2 | 0.654 | 0.679 | 0.368 | right |
+| sf_cold | 1.62 | 3 | 0.654 | 0.679 | 0.368 | right |
+| sf_cold | 1.98 | 1 | 0.661 | 0.690 | 0.368 | right |
+| sf_cold | 1.98 | 2 | 0.661 | 0.690 | 0.368 | right |
+| sf_cold | 1.98 | 3 | 0.661 | 0.690 | 0.368 | right |
 
 ## Check against the transistors
 
