@@ -21,7 +21,7 @@ A signoff row compares only figures of one corner, so the row enable_delay_ratio
 
 ## Failures and fixes
 
-Every figure in this section up to the rectifier's drop comes from the schematic of its time, before the detector and the delay were drawn. A figure marked scratch deck came from a short deck around one block or the top, at tt, with the kit's models; those decks are not committed.
+Every figure in this section comes from the circuit of its time, before the skewed corners were locked, and the ones up to the rectifier's drop from the schematic, before the detector and the delay were drawn. A figure marked scratch deck came from a short deck around one block or the top, at tt, with the kit's models; those decks are not committed.
 
 **60 Hz run was a 1 kHz run.** `alter @vh[sin] = [ 0 {vdd} 60 ]` in the control block was ignored without a message, so the second transient of the turn-on bench ran at 1 kHz again. The bench now uses a `frequency` parameter with `alterparam` and `reset`.
 
@@ -191,17 +191,17 @@ Magic extracts about 9.5 fF between the plates of the kit's MIM cell beside the 
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow, with the extracted detector and delay (`signoff sim signoff/thorac_crossings.toml trip shutdown delay rectifier step collapse -j 8`). Every block worked and met its rows there, and signoff/thorac_crossings.toml keeps these cases as rows, so CI runs them.
+Each block's shortest bench runs at the crossings that the specification's ranges allow, with the extracted detector and delay (`signoff run signoff/thorac_crossings.toml`, part of `make test`). Every block worked and met its rows there. The figures below are from the last `make test`.
 
 | Crossing | Trip (V) | V_sd (V) | Delay ratio | Rectifier drop (V) | Step enable (us) | Step reset (ns) | Overlap after step (ns) | EN fall on a 25 us collapse (V) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 0 C, 1.62 V | 0.583 | 0.495 | 15.6 | 0.123 | 0.303 | 297 | 1.47 | 0.431 |
-| ff, 70 C, 1.62 V | 0.525 | 0.354 | 2.9 | 0.130 | 0.172 | 168 | 1.03 | 0.340 |
-| ss, 70 C, 1.98 V | 0.579 | 0.429 | 4.7 | 0.118 | 0.301 | 296 | 1.09 | 0.401 |
-| ss, 0 C, 1.62 V, passives low | 0.583 | 0.509 | 22.4 | 0.123 | 0.175 | 169 | 1.46 | 0.454 |
-| ff, 70 C, 1.98 V, passives high | 0.525 | 0.338 | 2.5 | 0.111 | 0.317 | 314 | 0.79 | 0.322 |
+| ss, 0 C, 1.62 V | 0.642 | 0.459 | 15.6 | 0.108 | 0.268 | 58.5 | 1.71 | 0.396 |
+| ff, 70 C, 1.62 V | 0.417 | 0.337 | 2.9 | 0.119 | 0.160 | 38.4 | 1.21 | 0.312 |
+| ss, 70 C, 1.98 V | 0.561 | 0.385 | 4.8 | 0.112 | 0.249 | 58.3 | 1.27 | 0.347 |
+| ss, 0 C, 1.62 V, passives low | 0.653 | 0.471 | 22.3 | 0.109 | 0.159 | 37.0 | 1.71 | 0.417 |
+| ff, 70 C, 1.98 V, passives high | 0.402 | 0.322 | 2.6 | 0.108 | 0.249 | 61.1 | 0.92 | 0.293 |
 
-The passives move the delay and the step kick together, so the step's reset stays over 168 ns when the resistors and capacitors run fast against slow transistors.
+The passives move the delay and the step kick together. With the RST clamp the reset after a step is the enable delay at the full supply, so it is shortest where the resistors run low (37.0 ns with passives low at ss, 0 C). The lowest EN fall on a collapse, 0.293 V, is at ff, 70 C with passives high, where V_sd is lowest (0.322 V). The skewed conditions are in Skewed process corners, above.
 
 ## Behavioural model
 
