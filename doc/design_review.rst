@@ -125,8 +125,8 @@ A third review ran the landed macro at the kit's fs and sf sections, where nfets
    * - 16
      - The rectifier's comparator drew 104 nA at rest from 1.8 V at tt, against the plan's 20 nA, and the macro drew 6.4 uA at rest at fs_hot.
      - budget miss
-     - The comparator's bias is taken from the bridge's raw node, so nothing flows with the harvester at rest. The bridge's pfets are 1 um long, because 0.35 um leaked 5.7 uA at fs_hot.
-     - reverse_current at every corner (0.50 uA at fs_hot, 0.59 uA at worst, ff_hot); ``make idle-record`` at every corner (0.262 uA at tt, 0.598 uA at fs_hot, 0.635 uA at worst, ff_hot); with the harvester's peak held as DC the rectifier draws 25 nA from VDD and 17 nA from the harvester at tt (model bench's block currents)
+     - The comparator's bias is taken from the bridge's raw node, so nothing flows with the harvester at rest. The bridge's pfets are 1 um long, because 0.35 um leaked 5.8 uA at fs_hot (device operating point, scratch deck).
+     - reverse_current at every corner (0.50 uA at fs_hot, 0.59 uA at worst, ff_hot); ``make idle-record`` at every corner (0.262 uA at tt, 0.598 uA at fs_hot, 0.635 uA at worst, ff_hot); with the harvester's peak held as DC the rectifier draws 25 nA from VDD and 17 nA from the harvester at tt (model bench's block currents, schematic rectifier)
    * - 17
      - Benches stepped over resets at 0.1 us, which read enables with no reset and negative overlaps at fs.
      - benches measure the wrong thing

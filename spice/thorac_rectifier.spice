@@ -8,7 +8,7 @@ XMN1 AC_P AC_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 p
 XMN2 AC_N AC_P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * high side into the raw node RAW, wells on RAW
-* The off device sees the whole supply. A 20/0.35 lvt pfet leaked 5.7 uA there
+* The off device sees the whole supply. A 20/0.35 lvt pfet leaked 5.8 uA there
 * at fs_hot; 1 um long leaks 89 nA and still conducts from 0.5 V at start-up.
 XMP1 AC_P AC_N RAW RAW sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMP2 AC_N AC_P RAW RAW sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -30,6 +30,7 @@ XMC1 REF REF RAW RAW sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XMC2 BLOCK REF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * about 64 MOhm
 XRC1 REF MIRROR VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9400
+* 1:1 mirror, long and wide so that the pair matches at 17 nA
 XMM1 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMM2 BLOCK MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -21,7 +21,7 @@ CEN EN 0 100f
 
 NDUT AC_P AC_N VDD 0 RST EN thorac_model
 
-* half a period; the step grows with the period up to 0.1 us, because a
+* half a period; the step grows with the period up to 20 ns, because a
 * longer one can step over the short reset pulse at ff_hot
 .csparam stop={0.5 / frequency} step={min(20u / frequency, 20n)}
 

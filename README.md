@@ -92,7 +92,7 @@ The DC trip of the detector alone is 0.531 V at tt, 0.642 V at ss_cold, 0.417 V 
 
 On an exponential collapse with a 25 us time constant EN falls 1.9 us (ff_hot) to 3.8 us (sf_cold) after VDD passes V_sd, within the plan's 5 us, and the path keeps up with a 10 us collapse at every corner (`make brownout-record`, doc/records/brownout_transistors.md, extracted detector and delay, schematic rest). A collapse faster than the brown-out path leaves the latch charged over a dead supply, so drain diodes empty EN_I and EN into VDD and SHDN clears them as the supply returns, and the outrun bench holds RST before EN on the next rise at every corner.
 
-The rectifier blocks reverse current. A switch between the cross-coupled bridge and VDD, driven by a comparator of the two, opens once the harvester's voltage falls below VDD, so the storage capacitor holds between vibrations instead of draining back into the harvester. The comparator takes its bias from the bridge's output, so it draws nothing while the harvester rests, and about 17 nA from the harvester while the harvester's peak is held as DC (model bench's block currents at tt). The whole macro draws 0.262 uA after enable at tt, and from 0.195 uA (ss_cold, sf_cold) to 0.635 uA (ff_hot) over the five corners (`make idle-record`, doc/records/idle_current.md).
+The rectifier blocks reverse current. A switch between the cross-coupled bridge and VDD, driven by a comparator of the two, opens once the harvester's voltage falls below VDD, so the storage capacitor holds between vibrations instead of draining back into the harvester. The comparator takes its bias from the bridge's output, so it draws nothing while the harvester rests, and about 17 nA from the harvester while the harvester's peak is held as DC (model bench's block currents at tt, schematic rectifier). The whole macro draws 0.262 uA after enable at tt, and from 0.195 uA (ss_cold, sf_cold) to 0.635 uA (ff_hot) over the five corners (`make idle-record`, doc/records/idle_current.md, extracted detector and delay, schematic rest).
 
 ## Layout
 
@@ -144,19 +144,19 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | Change | Reason |
 |---|---|
 | The trip device is SKY130's minimum nfet_01v8 (the kit gives its threshold as about 0.74 V at tt) instead of the article's 0.44 V device | it is the kit's regular NMOS; half its current, compared with a reference current, puts the DC trip at 0.531 V at tt (`signoff run signoff/thorac_detector.toml`, extracted detector) |
-| The 2:1 mirror's output is compared with one unit of an nfet mirror, whose reference current is set by 2.6 MOhm of res_xhigh_po into twenty diode-connected lvt nfets, instead of driving a diode load and a skewed inverter | the diode load and inverter set an nfet against a pfet near threshold, so the trip followed the kit's N/P skew, 0.84 to 0.87 V in the fs section and 0.27 to 0.35 V in sf; against a resistor-set nfet current the DC trip stays within 0.42 to 0.64 V at all five corners (same run) |
+| The 2:1 mirror's output is compared with one unit of an nfet mirror, whose reference current is set by 2.6 MOhm of res_xhigh_po into twenty diode-connected lvt nfets, instead of driving a diode load and a skewed inverter | the diode load and inverter set an nfet against a pfet near threshold, so the trip followed the kit's N/P skew, 0.84 to 0.87 V in the fs section and 0.27 to 0.35 V in sf (design review, third round, extracted detector); against a resistor-set nfet current the DC trip stays within 0.42 to 0.64 V at all five corners (same run) |
 | The detector's mirror is made of long lvt pfets | the mirror limits the detector's current to 24 uA at 1.98 V, ff_hot (`make test`, extracted detector), where short devices drew 325 uA (operating point of the first schematic) |
 | Temperature range 0 to 70 C instead of 0 to 85 C | the specification's range |
-| The shutdown detector compares VDD against two lvt NMOS in series with a res_xhigh_po pull-up, and SHDN is that sense node itself | its current is set by the resistor (about 8 MOhm, so about 0.22 uA at 1.8 V) instead of by an inverter fed from a capacitor; and a SHDN driven through a pfet stalled at sf_cold, where the pfet's drive near 0.4 V was no more than the nfets' leakage and EN was still 0.389 V when VDD passed 0.25 V |
+| The shutdown detector compares VDD against two lvt NMOS in series with a res_xhigh_po pull-up, and SHDN is that sense node itself | its current is set by the resistor (about 8 MOhm, so about 0.22 uA at 1.8 V) instead of by an inverter fed from a capacitor; and a SHDN driven through a pfet stalled at sf_cold, where the pfet's drive near 0.4 V was no more than the nfets' leakage and EN was still 0.389 V when VDD passed 0.25 V (design review, third round, collapse bench, schematic shutdown detector) |
 | SHDN drives only nfets (EN's pull-down, the latch's clear and RST's clamp) and the series pfets that it cuts, and those nfets are lvt devices 0.5 um long | the brown-out then needs no pfet to overcome nfet leakage near 0.4 V, and the lvt nfet's reverse short-channel effect gives a 0.5 um device several times the current of a 0.15 um one there (device sweeps at 0.4 V, scratch decks on the kit's models) |
-| RST is a NOR of the reset and SHDN | under 0.3 V at fs_hot the gates before RST lose their levels, because a standard pfet at zero drive leaks more than an lvt nfet passes fully driven, and RST rose over half the supply between 0.20 and 0.28 V on every burst |
+| RST is a NOR of the reset and SHDN | under 0.3 V at fs_hot the gates before RST lose their levels, because a standard pfet at zero drive leaks more than an lvt nfet passes fully driven, and RST rose over half the supply between 0.20 and 0.28 V on every burst (bursts bench at fs_hot before the change, extracted detector and delay, schematic rest) |
 | Diode-connected lvt nfets drain EN_I and EN into VDD | a supply that falls faster than the brown-out path otherwise leaves the latch charged, and it can come back set with no reset |
 | VGATE, which ends RST, is taken from the EN output | RST then falls only after EN has risen, so the two overlap on every turn-on and step (0.91 ns at least, after a 1.98 V step at ff_hot, `make test`, extracted detector and delay) |
 | The enable delay is a resistor and a MIM capacitor behind a switch | subthreshold currents at 0.5 V are thousands of times smaller than after a 1.98 V step, so a transistor-current delay cannot be both short at the trip and 20 ns long after a step |
 | EN is held by a clear-dominant latch that wakes cleared, and SHDN also pulls EN low directly | a 60 Hz half-cycle lasts 8.3 ms, too long for charge on a capacitor; near 0.3 V the latch alone clears too slowly at ss_cold |
 | A lagging copy of VDD (4 MOhm into 50 fF) cuts the shutdown detector's stack for about 200 ns after a fast supply step, so SHDN stays high | the shutdown resistor is too slow to raise SHDN on a 10 ns step, so nothing else could clear a latch that woke set; the earlier kick, an inverter on a coupled node, had a pfet that lost to nfet leakage near 0.4 V at sf |
 | The delay capacitor is emptied whenever START is low | a reset cut short must not leave charge that shortens the next reset |
-| The rectifier's high side feeds VDD through a switch that a comparator opens when the harvester falls below VDD, and the comparator is biased from the bridge's output | a plain cross-coupled bridge conducts from a charged VDD back into the harvester, 1.36 mA at 1.8 V with the harvester at rest (reverse bench at tt on the schematic, before the switch); a bias from VDD cost 104 nA at rest, and from the bridge it costs nothing while the harvester rests |
+| The rectifier's high side feeds VDD through a switch that a comparator opens when the harvester falls below VDD, and the comparator is biased from the bridge's output | a plain cross-coupled bridge conducts from a charged VDD back into the harvester, 1.36 mA at 1.8 V with the harvester at rest (reverse bench at tt on the schematic, before the switch); a bias from VDD cost 104 nA at rest at tt (design review, third round, schematic rectifier), and from the bridge it costs nothing while the harvester rests |
 | The sensing rail is driven by an inverter and sits at VSS while enabled | a floating rail leaks up and turns the sensing branch back on |
 | The logic pairs nfet_01v8_lvt with the standard pfet_01v8 | a minimum lvt PMOS leaks as much at zero gate drive as the lvt NMOS conducts at 0.3 V, which loses the logic levels near the brown-out point |
 

@@ -151,7 +151,7 @@ Each figure below is the worst over the corners that its row names, from the las
 | fs_hot | 0.598 uA |
 | sf_cold | 0.195 uA |
 
-The idle bench holds the harvester's peak as DC across AC_P and AC_N through 1 kOhm and averages the current over the last 1 ms of 3 ms after EN (`make idle-record`, doc/records/idle_current.md, extracted detector and delay, schematic rest; `make test` gives the same 0.262 uA at tt). The specification holds it at tt only. At ff_hot and fs_hot most of the rest is junction and subthreshold leakage at 70 C. About 0.22 uA at tt flows through the shutdown detector's 8 MOhm pull-up, and the rectifier draws 25 nA from VDD and its comparator 17 nA from the harvester (the model bench's block currents at tt).
+The idle bench holds the harvester's peak as DC across AC_P and AC_N through 1 kOhm and averages the current over the last 1 ms of 3 ms after EN (`make idle-record`, doc/records/idle_current.md, extracted detector and delay, schematic rest; `make test` gives the same 0.262 uA at tt). The specification holds it at tt only. At ff_hot and fs_hot most of the rest is junction and subthreshold leakage at 70 C. About 0.22 uA at tt flows through the shutdown detector's 8 MOhm pull-up, and the rectifier draws 25 nA from VDD and its comparator 17 nA from the harvester (the model bench's block currents at tt, schematic rectifier and shutdown detector).
 
 ## Behavioural model
 

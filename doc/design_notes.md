@@ -139,15 +139,15 @@ The trips come from `signoff run signoff/thorac_detector.toml` (extracted detect
 
 We kept 1.5 um, which leaves V_sd over 0.30 V at ff_hot with room for the crossings row on V_sd (at least 0.30 V at ff_hot with passives high).
 
-**RST rose on a dying supply at fs_hot.** With the new detector and shutdown path the bursts at fs_hot failed their sequence. RST rose over half the supply from 0.20 to 0.28 V on every rise and at 0.27 V on every fall, and was still high when VDD passed 0.25 V in the gaps (bursts bench at fs_hot, and a scratch copy with VGATE and RST_I saved). Below about 0.3 V at fs_hot a 0.15 um standard pfet at zero drive leaks about three times what a 0.15 um lvt nfet passes fully driven (0.86 nA against 0.25 nA at 0.25 V, device sweeps in a scratch deck), so the gates before RST lose their levels there. A pfet 0.35 um long leaks only 59 fA, but its on-current at 0.5 V is about 30 times smaller than at 0.15 um, so long pfets everywhere would make the turn-on path far too slow. RST's output stage is now a NOR of RST_B and SHDN: SHDN, decided by a resistor against nfets, holds RST low through a 2/0.5 lvt nfet and cuts its pull-up with a second series pfet. All five corners now pass the bursts with EN falling at 0.33 V or more.
+**RST rose on a dying supply at fs_hot.** With the new detector and shutdown path the bursts at fs_hot failed their sequence. RST rose over half the supply from 0.20 to 0.28 V on every rise and at 0.27 V on every fall, and was still high when VDD passed 0.25 V in the gaps (bursts bench at fs_hot, and a scratch copy with VGATE and RST_I saved). Below about 0.3 V at fs_hot a 0.15 um standard pfet at zero drive leaks about three times what a 0.15 um lvt nfet passes fully driven (0.86 nA against 0.25 nA at 0.25 V, device sweeps in a scratch deck), so the gates before RST lose their levels there. A pfet 0.35 um long leaks only 59 fA, but its on-current at 0.5 V is about 30 times smaller than at 0.15 um, so long pfets everywhere would make the turn-on path far too slow. RST's output stage is now a NOR of RST_B and SHDN: SHDN, decided by a resistor against nfets, holds RST low through a 2/0.5 lvt nfet and cuts its pull-up with a second series pfet. All five corners now pass the bursts with EN falling at 0.33 V or more (`make test`, extracted detector and delay, schematic rest).
 
 **The reset after a step got shorter.** The clamp also holds RST low while the step kick holds SHDN high, so after a fast step RST now rises only when the kick lets go and lasts for the enable delay at the full supply. At ff_hot the reset after a 1.98 V step went from 176 ns to 37 ns, against the specification's 20 ns (`make test`), and the lowest at the crossings is 34.6 ns (ff, 0 C, 1.98 V). The abort bench's reset after the step that follows its dip went from 155 ns to 44 ns at tt for the same reason. We kept the clamp, because without it RST is not defined under 0.3 V at fs_hot.
 
-**DONE stood high at 0.4 V at fs_hot.** The model bench's characterisation of the enable delay read a negative delay at 0.4 and 0.45 V at fs_hot, because DONE was already at 0.38 V before START rose. DONE's pull-down, an lvt nfet 0.42/0.15 with full drive, passed 1.5 nA, and the lvt pfet 1/1 above it leaked 6.5 nA (device sweeps at fs_hot and 0.4 V, scratch deck). Below the trip this is harmless, since the latch sets only on DONE and RST together, but a sample whose trip lies near 0.45 V would get an enable within gate delays of RST. The pull-down is now an lvt nfet 0.84/0.5, like RAMP_B's, which passes 27 nA there, and the delay at 0.4 V at fs_hot is 0.85 us. The delay block's other figures moved by 2 to 5 % (same deck at the other supplies).
+**DONE stood high at 0.4 V at fs_hot.** The model bench's characterisation of the enable delay read a negative delay at 0.4 and 0.45 V at fs_hot, because DONE was already at 0.38 V before START rose. DONE's pull-down, an lvt nfet 0.42/0.15 with full drive, passed 1.5 nA, and the lvt pfet 1/1 above it leaked 6.5 nA (device sweeps at fs_hot and 0.4 V, scratch deck). Below the trip this is harmless, since the latch sets only on DONE and RST together, but a sample whose trip lies near 0.45 V would get an enable within gate delays of RST. The pull-down is now an lvt nfet 0.84/0.5, like RAMP_B's, which passes 27 nA there, and the delay at 0.4 V at fs_hot is 0.85 us. DONE now sits at 10 mV until START rises (same deck with the extracted delay's pull-down resized, START, CLEAR, RAMP, RAMP_B and DONE plotted). The delay block's other figures moved by 2 to 5 % (same deck at the other supplies).
 
 **The latch came back set after a collapse faster than the brown-out path.** Held-out decks of the third review left EN_I and EN near mid-supply at the supply's floor, and whether the latch came back set depended on the time step. The outrun bench drives the supply from the full peak down exponentially with a 1 us time constant, so that EN is still high when VDD passes 0.25 V at every corner (row outrun_outran), then lets the standard harvester's next half-cycle bring it back. A diode-connected lvt nfet now drains EN_I into VDD once it stands a few tenths over the supply, and a wider one drains EN, so the latch forgets its state with the supply. At zero drive each leaks less than the lvt pull-downs it is set against. RST comes before EN on that rise at every corner (rows outrun_sequence and reset_overlap_outrun).
 
-**The rectifier leaked at fs_hot and drew 104 nA at rest.** The 20/0.35 lvt pfets of the bridge leaked 5.7 uA at fs_hot with the whole supply across the off device. They are now 40/1, which leak 89 nA and still conduct from 0.5 V at start-up, and the lvt nfets went from 10/0.15 to 16/0.35, which leak a hundredth as much at 70 C. The comparator's 16 MOhm branches drew about 0.1 uA each from VDD. Its bias now comes from the bridge's raw node through 64 MOhm into an nfet mirror, so nothing flows with the harvester at rest, and MC2 at four times MC1 opens the switch about 40 mV before RAW falls to VDD. Holding the harvester's peak as DC, the rectifier now draws 25 nA from VDD and 17 nA from the harvester at tt (model bench's block currents), against the plan's 20 nA, and the whole macro 0.262 uA at tt, down from 0.402 uA.
+**The rectifier leaked at fs_hot and drew 104 nA at rest.** The 20/0.35 lvt pfets of the bridge leaked 5.8 uA at fs_hot with the whole supply across the off device. They are now 40/1, which leak 89 nA (device operating points at fs_hot, 1.98 V and 70 C, scratch deck) and still conduct from 0.5 V at start-up, and the lvt nfets went from 10/0.15 to 16/0.35, which leak a hundredth as much at 70 C. The comparator's 16 MOhm branches drew about 0.1 uA each from VDD. Its bias now comes from the bridge's raw node through 64 MOhm into an nfet mirror, so nothing flows with the harvester at rest, and MC2 at four times MC1 opens the switch about 40 mV before RAW falls to VDD. Holding the harvester's peak as DC, the rectifier now draws 25 nA from VDD and 17 nA from the harvester at tt (model bench's block currents, schematic rectifier), against the plan's 20 nA, and the whole macro 0.262 uA at tt, down from 0.402 uA (idle bench in `make test`, extracted detector and delay, schematic rest).
 
 **The logic's characterisation timed out at ss_cold.** The model bench waited 100 us after DONE for EN at each slow supply. At 0.4 V and ss_cold EN now takes 102 us, where it took 96 us without the two drain diodes and 100 us with the old 8/0.5 pull-down (scratch copies of the characterisation deck). The bench now waits 300 us. The detector never trips at 0.4 V at ss_cold (its trip there is 0.64 V), so the slow enable costs nothing on a rising supply.
 
@@ -191,7 +191,7 @@ Magic extracts about 9.5 fF between the plates of the kit's MIM cell beside the 
 
 ## Crossings
 
-Each block's shortest bench runs at the crossings that the specification's ranges allow, with the extracted detector and delay (`signoff run signoff/thorac_crossings.toml`, part of `make test`). Every block worked and met its rows there. The figures below are from the last `make test`.
+Each block's shortest bench runs at the crossings that the specification's ranges allow, with the extracted detector and delay and the other blocks as schematics (`signoff run signoff/thorac_crossings.toml`, part of `make test`). Every block worked and met its rows there. The figures below are from the last `make test`.
 
 | Crossing | Trip (V) | V_sd (V) | Delay ratio | Rectifier drop (V) | Step enable (us) | Step reset (ns) | Overlap after step (ns) | EN fall on a 25 us collapse (V) |
 |---|---|---|---|---|---|---|---|---|
