@@ -30,13 +30,18 @@ XS2N SET SET_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.
 XL1P1 EN_B_N1 SET VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XL1P2 EN_B EN_I EN_B_N1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XL1N1 EN_B SET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL1N2 EN_B EN_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Standard nfet: after a dip to 0.15 V, EN_I is left floating near 0.4 V. An
+* lvt device here still held EN_B low on that charge, and the latch came back
+* set as the supply recovered. The standard threshold lets EN_B rise.
+XL1N2 EN_B EN_I VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * EN_I side pull-up half as strong
 XL2P1 EN_I_N1 SHDN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XL2P2 EN_I EN_B EN_I_N1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * clear-dominant: SHDN must overpower a set in progress
-* 0.5 um long for current near 0.4 V, as in the EN pull-down
-XL2N1 EN_I SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.5 um long for current near 0.4 V, as in the EN pull-down; 4 um, because it
+* must empty EN_I's leftover charge within a few us with SHDN at 0.2 to 0.3 V
+* while the supply recovers from a dip (1 um left the latch set at sf_cold)
+XL2N1 EN_I SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL2N2 EN_I EN_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * EN_I can't stay above the supply
@@ -47,9 +52,10 @@ XL2N2 EN_I EN_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0
 XL3 EN_I EN_I VDD VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-up bias: gate capacitance holds EN_I to VSS and EN_B to VDD
-* about 8 fF each, three times the latch's own node capacitance
-XCPU1 VSS EN_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCPU2 VDD EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* About 25 fF and 65 fF. They must also win against EN_I's leftover charge when
+* the supply comes back from a dip; 8 fF each did not at sf_cold.
+XCPU1 VSS EN_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCPU2 VDD EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VGATE, two inverters after the EN output
 * VGATE ends RST, so it is taken from EN itself: RST then cannot fall before
@@ -61,14 +67,13 @@ XV2P VGATE VG_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XV2N VGATE VG_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * delay control
-* START only while reset is high and SHDN low; CLEAR is its complement, so the
-* capacitor is emptied as soon as a reset is cut short
-XD1P SHDN_B SHDN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD1N SHDN_B SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD2P1 CLEAR RST_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD2P2 CLEAR SHDN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD2N1 CLEAR RST_I CLEAR_N1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XD2N2 CLEAR_N1 SHDN_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* CLEAR is the complement of the RST output, so the delay starts only once RST
+* is asserted at the pin, and DONE can never come before RST, whatever the
+* supply did before. Decoding SHDN here as well put START's threshold apart
+* from RST's clamp, and on a slow SHDN fall after a kick DONE set the latch
+* while RST was still held low.
+XD2P CLEAR RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD2N CLEAR RST VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD3P START CLEAR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD3N START CLEAR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -90,7 +95,8 @@ XB2N RST RST_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 * clamp: 2/0.5 passes 1.8 nA at 0.25 V at fs_hot, where one 3/0.15 pfet leaks 2.6 nA
 XB2N2 RST SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB3P EN_O_B EN_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB3N EN_O_B EN_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* standard nfet, so that a half-resolved latch after a dip gives no EN pulse
+XB3N EN_O_B EN_I VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * SHDN also pulls EN low directly, because the latch is slow to clear near 0.3 V
 XB4P1 EN_N1 SHDN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB4P2 EN EN_O_B EN_N1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -113,9 +119,7 @@ CW8 EN_I_N1 VSS 0.5f
 CW9 EN_I VSS 2f
 CW10 VG_B VSS 1f
 CW11 VGATE VSS 2f
-CW12 SHDN_B VSS 1f
 CW13 CLEAR VSS 2f
-CW14 CLEAR_N1 VSS 0.5f
 CW15 START VSS 2f
 CW16 RST_B VSS 1f
 CW17 EN_O_B VSS 1f

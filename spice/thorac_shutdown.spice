@@ -9,21 +9,34 @@
 XR1 VDD SHDN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1100
 
 * comparison stack, gates on the supply
-* Two lvt 1.5/0.5 in series set V_sd and halve its mismatch against one device.
-* 1.5 um, not 0.42, puts V_sd 80 mV or more under the trip at ff_hot, where
-* both are lowest (0.42 um left 46 mV), and keeps V_sd over 0.30 V there.
-XMS SHDN VDD SHDN_N1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMS2 SHDN_N1 VDD SHDN_N2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* stack cut, near five times the stack's width so that it barely moves V_sd
+* Two lvt devices in series halve V_sd's mismatch against one. Alone they set
+* the release on a rising supply; 0.6/1.5 is weak enough to put it 26 to 37 mV
+* over the falling V_sd, which the stack and the feedback device set together.
+XMS SHDN VDD SHDN_N1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMS2 SHDN_N1 VDD SHDN_N2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* stack cut, wide so that it barely moves V_sd
 XMK SHDN_N2 LAG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
+* hysteresis
+* While SHDN is low, FB sits at VDD and the feedback device adds to the stack,
+* so the supply must fall further before SHDN rises. Once SHDN rises, the 16/0.5
+* device pulls FB down against its own resistor and the feedback lets go, which
+* regenerates. FB is decided by an nfet against a resistor, as SHDN is, because
+* an inverter there set a pfet against an nfet near 0.4 V. In NORMAL the 16/0.5
+* device is off and the resistor carries no current. The feedback device goes
+* through the stack cut, so the step kick cuts it too.
+XMF SHDN FB SHDN_N2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRF VDD FB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1100
+XMFB FB SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 * step kick
-* LAG follows VDD through 4 MOhm into 50 fF, so it trails a fast step by about
-* 200 ns and a 1 kHz half-cycle by a few mV. While it trails, the stack is cut
-* and the pfet holds SHDN at VDD. An inverter on a coupled node did this
-* before, but its pfet lost to the nfet's leakage at sf near 0.4 V and cut the
-* stack on a slow rise.
-XRK VDD LAG VSS sky130_fd_pr__res_xhigh_po w=0.35 l=590
+* LAG follows VDD through 10 MOhm into 50 fF, so it trails a fast step by about
+* 0.5 us and a 1 kHz half-cycle by about 5 mV. 4 MOhm closed the window halfway
+* up a 0.5 us recovery from a dip, before SHDN had cleared the latch. While
+* LAG trails, the stack is cut and the pfet holds SHDN at VDD. An inverter on a
+* coupled node did this before, but its pfet lost to the nfet's leakage at sf
+* near 0.4 V and cut the stack on a slow rise.
+XRK VDD LAG VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1475
 * bottom plate on VSS
 XCK LAG VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMP SHDN LAG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,5 +45,6 @@ XMP SHDN LAG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 CW1 SHDN_N1 VSS 0.5f
 CW2 SHDN_N2 VSS 0.5f
 CW3 LAG VSS 1f
-CW4 SHDN VSS 2f
+CW4 SHDN VSS 3f
+CW5 FB VSS 2f
 .ends thorac_shutdown
