@@ -30,13 +30,14 @@ XRF VDD FB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1100
 XMFB FB SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * step kick
-* LAG follows VDD through 10 MOhm into 50 fF, so it trails a fast step by about
-* 0.5 us and a 1 kHz half-cycle by about 5 mV. 4 MOhm closed the window halfway
-* up a 0.5 us recovery from a dip, before SHDN had cleared the latch. While
+* LAG follows VDD through 8 MOhm into 50 fF, so it trails a fast step by about
+* 0.4 us and a 1 kHz half-cycle by about 4 mV. 4 MOhm closed the window halfway
+* up a 0.5 us recovery from a dip, before SHDN had cleared the latch, and
+* 10 MOhm took the enable after a 1.98 V step at ss, 70 C to 0.97 us. While
 * LAG trails, the stack is cut and the pfet holds SHDN at VDD. An inverter on a
 * coupled node did this before, but its pfet lost to the nfet's leakage at sf
 * near 0.4 V and cut the stack on a slow rise.
-XRK VDD LAG VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1475
+XRK VDD LAG VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1180
 * bottom plate on VSS
 XCK LAG VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMP SHDN LAG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
