@@ -314,6 +314,129 @@ def test_outrun_garbled(tmp_path, capsys):
     assert "outrun.txt:6: not a number" in err
 
 
+# Slow dips
+
+def write_plan(tmp_path, text="dips 2\n"):
+    (tmp_path / "dip_plan.txt").write_text(text)
+
+
+def test_dip(capsys):
+    status, figures, err = run(capsys, "dip", "--dir", case("dip"))
+
+    assert status == 0
+    assert figures == [("sequence_ok", "1"), ("brownouts", "1")]
+    assert err == ""
+
+
+def test_dip_enable_without_reset(tmp_path, capsys):
+    waves.write(tmp_path / "dip.txt", *waves.dips(falls=(0.42, 0.47), resets={1}))
+    write_plan(tmp_path)
+
+    status, figures, err = run(capsys, "dip", "--dir", str(tmp_path))
+
+    assert status == 0
+    assert figures == [("sequence_ok", "0"), ("brownouts", "2")]
+    assert err == "note: dip 1: enable rose at 137.14 us with no reset before it\n"
+
+
+def test_dip_count_differs(tmp_path, capsys):
+    copy(tmp_path, "dip", "dip.txt")
+    write_plan(tmp_path, "dips 5\n")
+
+    status, figures, err = run(capsys, "dip", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == []
+    assert err == "measure dip: 2 dips in the trace, expected 5\n"
+
+
+@pytest.mark.parametrize("name", ["dip.txt", "dip_plan.txt"])
+def test_dip_missing_file(tmp_path, capsys, name):
+    for other in {"dip.txt", "dip_plan.txt"} - {name}:
+        copy(tmp_path, "dip", other)
+
+    status, figures, err = run(capsys, "dip", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == []
+    assert f"{name}: no such file" in err
+
+
+@pytest.mark.parametrize("text, message", [
+    ("dips two\n", "dip_plan.txt:1: not a number: 'dips two'"),
+    ("dips 2 3\n", "dip_plan.txt:1: expected a name and a value: 'dips 2 3'"),
+    ("floors 2\n", "dip_plan.txt: no dip count"),
+    ("dips 2.5\n", "dip_plan.txt: 2.5 is not a count of dips"),
+    ("dips 0\n", "dip_plan.txt: 0 is not a count of dips"),
+    ("", "dip_plan.txt: no dip count"),
+])
+def test_dip_garbled_plan(tmp_path, capsys, text, message):
+    copy(tmp_path, "dip", "dip.txt")
+    write_plan(tmp_path, text)
+
+    status, figures, err = run(capsys, "dip", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == []
+    assert message in err
+
+
+def test_dip_garbled_trace(tmp_path, capsys):
+    copy(tmp_path, "dip", "dip_plan.txt")
+    lines = open(os.path.join(case("dip"), "dip.txt")).read().splitlines()
+    lines[7] = " ".join(lines[7].split()[:5])
+    (tmp_path / "dip.txt").write_text("\n".join(lines) + "\n")
+
+    status, figures, err = run(capsys, "dip", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == []
+    assert "dip.txt:8: 5 fields, expected 6" in err
+
+
+# Fast dips
+
+def test_fastdip(capsys):
+    status, figures, err = run(capsys, "fastdip", "--dir", case("fastdip"))
+
+    assert status == 0
+    assert figures == [("sequence_ok", "1"), ("breached", "0")]
+    assert err == ""
+
+
+def test_fastdip_enable_kept(tmp_path, capsys):
+    waves.write(tmp_path / "fastdip.txt", *waves.fastdips(kept={0, 3}))
+
+    status, figures, err = run(capsys, "fastdip", "--dir", str(tmp_path))
+
+    assert status == 0
+    assert figures == [("sequence_ok", "0"), ("breached", "2")]
+    assert err == ("note: dip 1: enable is high at 63.00 us as the supply returns\n"
+                   "note: dip 1: enable never rises after the supply returns\n"
+                   "note: dip 4: enable is high at 191.00 us as the supply returns\n"
+                   "note: dip 4: enable never rises after the supply returns\n")
+
+
+def test_fastdip_missing_file(tmp_path, capsys):
+    status, figures, err = run(capsys, "fastdip", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == []
+    assert "fastdip.txt: no such file" in err
+
+
+def test_fastdip_garbled(tmp_path, capsys):
+    lines = open(os.path.join(case("fastdip"), "fastdip.txt")).read().splitlines()
+    lines[9] = lines[9].rsplit(" ", 1)[0] + " x"
+    (tmp_path / "fastdip.txt").write_text("\n".join(lines) + "\n")
+
+    status, figures, err = run(capsys, "fastdip", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == []
+    assert "fastdip.txt:10: not a number" in err
+
+
 # Valley
 
 VALLEY = [(0, 0.0), (0.9 * MS, 1.8), (2 * MS, 1.2), (3 * MS, 0.9), (4 * MS, 1.5)]

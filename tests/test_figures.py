@@ -4,9 +4,9 @@ import pytest
 
 import waves
 from thorac.measure import (MeasureError, aborted_resets, brownout, brownout_delay, burst_windows, collapse_windows,
-                            idle_current, least_overlap, outrun_figures, overlaps, read_wrdata, rearms, sequence_faults,
-                            step_figures, step_time, turn_on)
-from waves import MS, US
+                            dip_results, fastdip_faults, idle_current, least_overlap, outrun_figures, overlaps,
+                            read_wrdata, rearms, sequence_faults, step_figures, step_time, turn_on)
+from waves import MS, US, dip_down, dip_up, fast_starts
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 WINDOWS = burst_windows(3, 2 * MS, 2 * MS)
@@ -430,6 +430,160 @@ def test_outrun_reset_only_on_the_fall():
 def test_outrun_supply_errors(supply, message):
     with pytest.raises(MeasureError, match=message):
         outrun_figures(outrun(supply=supply, rst=(), en_rise=None))
+
+
+# Slow dips
+
+def test_dips_known():
+    trace = read_wrdata(os.path.join(CASES, "dip", "dip.txt"), ["vdd", "rst", "en"])
+
+    opening, found = dip_results(trace, 2)
+    assert opening == []
+    assert [dip.floor for dip in found] == [pytest.approx(0.40), pytest.approx(0.45)]
+    assert [dip.fell for dip in found] == [True, False]
+    assert [dip.faults for dip in found] == [[], []]
+    assert found[0].start == pytest.approx(60 * US + 0.018 / 1.4 * 50 * US)
+    assert found[1].stop == pytest.approx(380 * US)
+
+
+@pytest.mark.parametrize("falls, fell", [((0.42, None), [True, False]), ((None, 0.47), [False, True])])
+def test_dips_enable_without_reset(falls, fell):
+    number = fell.index(True)
+    trace = waves.trace(*waves.dips(falls=falls, resets=()))
+
+    opening, found = dip_results(trace, 2)
+    assert opening == []
+    assert [dip.fell for dip in found] == fell
+    rise = dip_up(number, (0.40, 0.45)[number], 0.6)
+    assert found[number].faults == [f"dip {number + 1}: enable rose at {rise * 1e6:.2f} us with no reset before it"]
+    assert found[1 - number].faults == []
+
+
+@pytest.mark.parametrize("number", [0, 1])
+def test_dips_enable_low_after_hold(number):
+    # enable falls in one dip and never comes back
+    floors = (0.40, 0.45)
+    supply, rst, _ = waves.dips(falls=(None, None))
+    en = [(7.5 * US, dip_down(number, floors[number], 0.5))]
+    opening, found = dip_results(waves.trace(supply, rst, en), 2)
+
+    assert opening == []
+    assert found[number].faults == [f"dip {number + 1}: enable is not high at the end of its hold"]
+    assert found[number].fell
+    if number == 0:
+        assert found[1].faults == ["dip 2: enable is not high at the end of its hold"]
+
+
+def test_dips_enable_held():
+    supply, rst, en = waves.dips(falls=(None, None))
+    opening, found = dip_results(waves.trace(supply, rst, en), 2)
+
+    assert opening == []
+    assert [dip.fell for dip in found] == [False, False]
+    assert [dip.faults for dip in found] == [[], []]
+
+
+def test_dips_power_up_without_reset():
+    supply, rst, en = waves.dips()
+    opening, found = dip_results(waves.trace(supply, rst[1:], en), 2)
+
+    assert opening == ["enable rose at 7.50 us with no reset before it"]
+    assert [dip.faults for dip in found] == [[], []]
+
+
+def test_dips_not_enabled_before_first():
+    supply, rst, en = waves.dips()
+    en[0] = (62 * US, en[0][1])
+
+    opening, _ = dip_results(waves.trace(supply, rst, en), 2)
+    assert opening == ["enable is not high when the first dip begins"]
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_dips_wrong_count(count):
+    with pytest.raises(MeasureError, match=f"2 dips in the trace, expected {count}"):
+        dip_results(waves.trace(*waves.dips()), count)
+
+
+def test_dips_trace_ends_inside_dip():
+    supply, rst, en = waves.dips()
+    supply[-2:] = [(supply[-3][0] + 10 * US, 1.0)]
+
+    with pytest.raises(MeasureError, match="inside a dip"):
+        dip_results(waves.trace(supply, rst, en), 2)
+
+
+# Fast dips
+
+def fast(**options):
+    return waves.trace(*waves.fastdips(**options))
+
+
+def test_fastdip_known():
+    trace = read_wrdata(os.path.join(CASES, "fastdip", "fastdip.txt"), ["vdd", "rst", "en"])
+
+    assert fastdip_faults(trace, 4) == [[], [], [], [], []]
+
+
+@pytest.mark.parametrize("number", [0, 3])
+def test_fastdip_enable_without_reset(number):
+    back = fast_starts()[0][number] + (1.0 + (2, 5, 10, 20)[number]) * US
+
+    found = fastdip_faults(fast(unreset={number}), 4)
+    assert found[number + 1] == [f"dip {number + 1}: enable rose at {(back + 0.3 * US) * 1e6:.2f} us "
+                                 "with no reset before it"]
+    assert sum(1 for faults in found if faults) == 1
+
+
+@pytest.mark.parametrize("number", [0, 3])
+def test_fastdip_enable_high_through_dip(number):
+    # enable never shows an edge: it is high before the dip and high again after it
+    back = fast_starts()[0][number] + (1.0 + (2, 5, 10, 20)[number]) * US
+
+    found = fastdip_faults(fast(kept={number}), 4)
+    assert found[number + 1] == [f"dip {number + 1}: enable is high at {back * 1e6:.2f} us as the supply returns",
+                                 f"dip {number + 1}: enable never rises after the supply returns"]
+    assert sum(1 for faults in found if faults) == 1
+
+
+def test_fastdip_enable_high_on_return_then_reset():
+    # enable is still high as the supply comes back, then falls and is set again after a reset
+    supply, rst, en = waves.fastdips()
+    start = fast_starts()[0][1]
+    en[1] = (en[1][0], start + 6.1 * US)
+
+    found = fastdip_faults(waves.trace(supply, rst, en), 4)
+    assert found[2] == [f"dip 2: enable is high at {(start + 6.0 * US) * 1e6:.2f} us as the supply returns"]
+
+
+def test_fastdip_second_enable_without_reset():
+    supply, rst, en = waves.fastdips()
+    start = fast_starts()[0][2]
+    en[3:4] = [(en[3][0], start + 20 * US), (start + 22 * US, en[3][1])]
+
+    found = fastdip_faults(waves.trace(supply, rst, en), 4)
+    assert found[3] == [f"dip 3: enable rose at {(start + 22 * US) * 1e6:.2f} us with no reset before it"]
+
+
+def test_fastdip_enable_never_back():
+    supply, rst, en = waves.fastdips()
+    en[-1] = (en[-1][0] + 100 * US, None)
+
+    found = fastdip_faults(waves.trace(supply, rst, en), 4)
+    assert found[4] == ["dip 4: enable never rises after the supply returns"]
+
+
+def test_fastdip_power_up_without_reset():
+    supply, rst, en = waves.fastdips()
+
+    found = fastdip_faults(waves.trace(supply, rst[1:], en), 4)
+    assert found[0] == ["power-up: enable rose at 7.50 us with no reset before it"]
+
+
+@pytest.mark.parametrize("widths", [(2 * US, 5 * US, 10 * US), (2 * US, 5 * US, 10 * US, 20 * US, 20 * US)])
+def test_fastdip_wrong_count(widths):
+    with pytest.raises(MeasureError, match=f"{len(widths) + 1} times, expected 5"):
+        fastdip_faults(fast(widths=widths), 4)
 
 
 # Idle current

@@ -1,6 +1,7 @@
 """Waveform figures of the Thorac benches, read from ngspice wrdata files."""
 
 import argparse
+import collections
 import math
 import os
 import sys
@@ -127,6 +128,27 @@ def _merged(trace):
     return sorted(merged)
 
 
+def unreset_enables(events):
+    """Times of the enable rises in `events` (from _merged) that have no
+    reset rise since the previous enable fall or the first event."""
+    found = []
+    reset_seen = False
+    for at, kind, direction, vdd in events:
+        if kind == "rst" and direction > 0:
+            reset_seen = True
+        elif kind == "en" and direction < 0:
+            reset_seen = False
+        elif kind == "en" and direction > 0:
+            if not reset_seen:
+                found.append(at)
+            reset_seen = False
+    return found
+
+
+def _unreset(at):
+    return f"enable rose at {at * 1e6:.2f} us with no reset before it"
+
+
 def sequence_faults(trace, bursts=()):
     """Breaches of the reset-then-enable sequence; an empty list means it held.
 
@@ -135,17 +157,7 @@ def sequence_faults(trace, bursts=()):
     the supply's peak in the burst, and both must be low when the supply
     falls through BROWNOUT_VDD in the gap that follows.
     """
-    faults = []
-    reset_seen = False
-    for at, kind, direction, vdd in _merged(trace):
-        if kind == "rst" and direction > 0:
-            reset_seen = True
-        elif kind == "en" and direction < 0:
-            reset_seen = False
-        elif kind == "en" and direction > 0:
-            if not reset_seen:
-                faults.append(f"enable rose at {at * 1e6:.2f} us with no reset before it")
-            reset_seen = False
+    faults = [_unreset(at) for at in unreset_enables(_merged(trace))]
     for number, (start, stop, gap_stop) in enumerate(bursts, 1):
         peak = burst_peak(trace, start, stop)
         if level_at(trace, "rst", peak) is not False:
@@ -352,43 +364,157 @@ def brownout_delay(trace, windows, threshold):
     return worst
 
 
+def returns(trace):
+    """Sample indices at which the supply climbs back to VALID_VDD from under it."""
+    vdd = trace["vdd"]
+    return [index for index in range(1, len(vdd)) if vdd[index] >= VALID_VDD > vdd[index - 1]]
+
+
+def recovery(trace, start, stop=None, after="the collapse"):
+    """Breaches of reset-then-enable on a supply that is back over VALID_VDD
+    from `start` (a time) until `stop`, and the overlap of the first enable.
+
+    Enable must rise, and each enable rise needs a reset rise since `start`
+    or since the previous enable fall. Returns (faults, overlap): overlap
+    runs in seconds from the first enable rise to the fall of the first reset
+    pulse before it, None without one.
+    """
+    merged = _merged(trace)
+    events = [event for event in merged if event[0] >= start and (stop is None or event[0] < stop)]
+    enables = [at for at, kind, direction, _ in events if kind == "en" and direction > 0]
+    if not enables:
+        return [f"enable never rises after {after}"], None
+    faults = [_unreset(at) for at in unreset_enables(events)]
+    resets = [at for at, kind, direction, _ in events if kind == "rst" and direction > 0 and at < enables[0]]
+    if not resets:
+        return faults, None
+    fall = next((at for at, kind, direction, _ in merged if kind == "rst" and direction < 0 and at > resets[0]),
+                None)
+    if fall is None:
+        raise MeasureError("reset never fell")
+    return faults, fall - enables[0]
+
+
 def outrun_figures(trace):
     """Figures of a supply collapse followed by a fresh rise.
 
     The collapse is the first fall of the supply through BROWNOUT_VDD, and
     the rise begins where the supply next climbs back to VALID_VDD from
     under it. Returns (outran, faults, overlap): outran is True when enable
-    was still high at the collapse; faults lists breaches on the rise (no
-    enable rise, or no reset rise before the first one); overlap runs in
-    seconds from that enable rise to the fall of the first reset pulse
-    before it, None without one.
+    was still high at the collapse; faults and overlap are those of
+    recovery() over the rest of the trace.
     """
-    time, vdd = trace.time, trace["vdd"]
-    falls = [t for t, direction in crossings(time, vdd, BROWNOUT_VDD) if direction < 0]
+    time = trace.time
+    falls = [t for t, direction in crossings(time, trace["vdd"], BROWNOUT_VDD) if direction < 0]
     if not falls:
         raise MeasureError(f"the supply never falls through {BROWNOUT_VDD} V")
     collapse = falls[0]
     outran = level_at(trace, "en", collapse) is True
 
-    floor = next((index for index, t in enumerate(time) if t > collapse and vdd[index] < VALID_VDD), None)
-    if floor is None:
+    if not any(t > collapse and v < VALID_VDD for t, v in zip(time, trace["vdd"])):
         raise MeasureError(f"the supply never falls under {VALID_VDD} V after the collapse")
-    back = next((index for index in range(floor, len(time)) if vdd[index] >= VALID_VDD), None)
+    back = next((index for index in returns(trace) if time[index] > collapse), None)
     if back is None:
         raise MeasureError(f"the supply never climbs back to {VALID_VDD} V")
+    faults, overlap = recovery(trace, time[back])
+    return outran, faults, overlap
 
-    merged = [event for event in _merged(trace) if event[0] >= time[back]]
-    enable = next((at for at, kind, direction, _ in merged if kind == "en" and direction > 0), None)
-    if enable is None:
-        return outran, ["enable never rises after the collapse"], None
-    resets = [at for at, kind, direction, _ in merged if kind == "rst" and direction > 0 and at < enable]
-    if not resets:
-        return outran, [f"enable rose at {enable * 1e6:.2f} us with no reset before it"], None
-    fall = next((at for at, kind, direction, _ in merged if kind == "rst" and direction < 0 and at > resets[0]),
-                None)
-    if fall is None:
-        raise MeasureError("reset never fell")
-    return outran, [], fall - enable
+
+def fastdip_faults(trace, count):
+    """Breaches of each recovery of a supply that dips under VALID_VDD.
+
+    The first recovery is the power-up, then one follows each of `count`
+    dips. On each, enable must be low at the first sample back over
+    VALID_VDD, since an enable that is still high there kept its state
+    through the dip, and recovery() must find no breach until the supply
+    next falls under VALID_VDD. Returns one list of faults per recovery.
+    """
+    time, vdd = trace.time, trace["vdd"]
+    backs = returns(trace)
+    if len(backs) != count + 1:
+        raise MeasureError(f"the supply climbs back to {VALID_VDD} V {len(backs)} times, "
+                           f"expected {count + 1} (the power-up and {count} dips)")
+    found = []
+    for number, back in enumerate(backs):
+        drop = next((index for index in range(back, len(time)) if vdd[index] < VALID_VDD), None)
+        stop = None if drop is None else time[drop]
+        faults = []
+        if level_at(trace, "en", time[back]) is True:
+            faults.append(f"enable is high at {time[back] * 1e6:.2f} us as the supply returns")
+        faults += recovery(trace, time[back], stop, after="the supply returns")[0]
+        label = "power-up" if number == 0 else f"dip {number}"
+        found.append([f"{label}: {fault}" for fault in faults])
+    return found
+
+
+# a dip begins where the supply falls this far under its hold level
+DIP_START = 0.99
+
+
+Dip = collections.namedtuple("Dip", "start stop floor fell faults")
+
+
+def dip_results(trace, count):
+    """The power-up's faults and a Dip for each of `count` dips from a held supply.
+
+    A dip runs from the supply's fall through DIP_START of its highest value
+    to the next such fall, or to the end of the trace, which must lie back at
+    the hold level. Every enable rise needs a reset rise since the previous
+    enable fall, and enable must be high at the end of each hold: where the
+    first dip begins and at the end of each dip. A dip's floor is the lowest
+    supply in it, and fell is True when enable falls in it.
+    """
+    time, vdd = trace.time, trace["vdd"]
+    level = DIP_START * max(vdd)
+    starts = [t for t, direction in crossings(time, vdd, level) if direction < 0]
+    if len(starts) != count:
+        raise MeasureError(f"{len(starts)} dips in the trace, expected {count}")
+    if vdd[-1] < level:
+        raise MeasureError(f"the trace ends at {vdd[-1]:.4f} V, inside a dip")
+    stops = starts[1:] + [time[-1]]
+
+    unreset = unreset_enables(_merged(trace))
+    falls = [at for at, direction, _ in edges(trace, "en") if direction < 0]
+    opening = [_unreset(at) for at in unreset if at < starts[0]]
+    if level_at(trace, "en", starts[0]) is not True:
+        opening.append("enable is not high when the first dip begins")
+    found = []
+    for number, (start, stop) in enumerate(zip(starts, stops), 1):
+        bound = math.inf if number == count else stop
+        faults = [f"dip {number}: " + _unreset(at) for at in unreset if start <= at < bound]
+        if level_at(trace, "en", stop) is not True:
+            faults.append(f"dip {number}: enable is not high at the end of its hold")
+        floor = min(v for t, v in zip(time, vdd) if start <= t <= stop)
+        found.append(Dip(start, stop, floor, any(start <= at < bound for at in falls), faults))
+    return opening, found
+
+
+def read_plan(path):
+    """The `name value` lines that a bench writes beside its waveforms."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    plan = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected a name and a value: {line.strip()!r}")
+            try:
+                plan[fields[0]] = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}")
+    return plan
+
+
+def dip_count(path):
+    count = read_plan(path).get("dips")
+    if count is None:
+        raise MeasureError(f"{path}: no dip count")
+    if count != int(count) or count < 1:
+        raise MeasureError(f"{path}: {count:g} is not a count of dips")
+    return int(count)
 
 
 def burst_windows(count, burst, gap):
@@ -407,9 +533,14 @@ def print_cycles(trace, windows):
     print(f"rearms = {rearms(trace, windows)}")
 
 
+# dips in the fast-dip bench, after its power-up
+FAST_DIPS = 4
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["turnon", "yield", "step", "abort", "bursts", "collapse", "outrun", "valley", "idle"])
+    parser.add_argument("bench", choices=["turnon", "yield", "step", "abort", "bursts", "collapse", "outrun", "dip",
+                                          "fastdip", "valley", "idle"])
     parser.add_argument("--vsd", type=float, help="collapse: also print the brown-out delay from this supply")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -488,6 +619,21 @@ def main(argv=None):
             if overlap is None:
                 raise MeasureError("no enable rise after a reset rise")
             print(f"overlap_ns = {overlap * 1e9:.2f}")
+        elif options.bench == "dip":
+            trace = read_wrdata(path("dip.txt"), logic)
+            opening, found = dip_results(trace, dip_count(path("dip_plan.txt")))
+            faults = opening + [fault for dip in found for fault in dip.faults]
+            for fault in faults:
+                print(f"note: {fault}", file=sys.stderr)
+            print(f"sequence_ok = {0 if faults else 1}")
+            print(f"brownouts = {sum(1 for dip in found if dip.fell)}")
+        elif options.bench == "fastdip":
+            trace = read_wrdata(path("fastdip.txt"), logic)
+            found = fastdip_faults(trace, FAST_DIPS)
+            for fault in (fault for faults in found for fault in faults):
+                print(f"note: {fault}", file=sys.stderr)
+            print(f"sequence_ok = {0 if any(found) else 1}")
+            print(f"breached = {sum(1 for faults in found[1:] if faults)}")
         elif options.bench == "valley":
             trace = read_wrdata(path("valley.txt"), logic)
             faults = sequence_faults(trace)
