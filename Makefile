@@ -7,7 +7,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODEL_FIT = build/model/fitted
 RECORDS = turnon bursts brownout
 
-.PHONY: all turnon test pytest layout plots waves brownout-record idle-record records plot-tools $(RECORDS:%=records-%) signoff datasheet pending clean
+.PHONY: all turnon test pytest layout plots waves brownout-record idle-record dip-record records plot-tools $(RECORDS:%=records-%) signoff datasheet pending clean
 
 # whole circuit at tt on the standard harvester
 all: turnon
@@ -60,6 +60,10 @@ brownout-record: layout
 # idle current at every corner (about 3 minutes); the rows hold it at tt only
 idle-record: layout
 	bash doc/idle_record.sh
+
+# slow dips swept across V_sd and its release at every corner (took 7 minutes, two runs at a time)
+dip-record: layout
+	bash doc/dip_record.sh
 
 # records too long for CI, on the Verilog-A model fitted at each corner (doc/records/)
 records: $(MODEL_FIT) plot-tools
