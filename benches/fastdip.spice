@@ -1,8 +1,10 @@
 * Thorac on short deep supply dips with fast recoveries
 .include spice/thorac_por.spice
 
-* largest time step, 20 ns wherever RST or EN can switch
-.param max_step=20n
+* Largest time step 5 ns. At 20 ns a recovery at sf_cold read an enable with
+* no reset that was gone at 5 and 2 ns: the latch flipped within one step
+* while SHDN fell from 1.1 to 0.5 V after the kick.
+.param max_step=5n
 .csparam tmax={max_step}
 
 * supply
