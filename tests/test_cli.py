@@ -61,6 +61,17 @@ def test_turnon_swapped_columns(tmp_path, capsys):
     assert err == "measure turnon: turnon_1k.txt: no enable rise after a reset rise\n"
 
 
+def test_turnon_cut_before_reset_falls(tmp_path, capsys):
+    copy(tmp_path, "turnon", "turnon_1k.txt")
+    waves.write(tmp_path / "turnon_60.txt", [(0, 0.0), (2 * MS, 1.0)], rst=[(1.0 * MS, None)], en=[(1.5 * MS, None)])
+
+    status, figures, err = run(capsys, "turnon", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == [("von", "0.5600")]
+    assert err == "measure turnon: reset never fell\n"
+
+
 def test_turnon_missing_file(tmp_path, capsys):
     copy(tmp_path, "turnon", "turnon_1k.txt")
 
@@ -216,6 +227,20 @@ def test_bursts_missing_reset(tmp_path, capsys):
     assert err == "note: enable rose at 8500.00 us with no reset before it\n"
 
 
+@pytest.mark.parametrize("end, supply", [(10.76 * MS, "0.240"), (10.5 * MS, "0.500")])
+def test_bursts_cut_short(tmp_path, capsys, end, supply):
+    # the last gap sinks from 1.0 V at 10 ms to zero at 11 ms
+    points, rst, en = waves.bursts()
+    points = [point for point in points if point[0] < end] + [(end, waves.interpolate(points, end))]
+    waves.write(tmp_path / "bursts.txt", points, rst, en)
+
+    status, figures, err = run(capsys, "bursts", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == []
+    assert err == f"measure bursts: the trace ends at {end * 1e3:.3f} ms with the supply still at {supply} V\n"
+
+
 # Collapse
 
 def collapse_cycles(enable_falls, resets=(0, 1, 2)):
@@ -253,6 +278,32 @@ def test_collapse_late_fall(tmp_path, capsys):
     assert figures == [("sequence_ok", "0"), ("en_fall_vdd", "0.0000"), ("rearms", "2")]
     assert "gap 2: enable is not low at 0.25 V" in err
     assert "no reset before it" in err
+
+
+@pytest.mark.parametrize("end", [1.1 * MS, 0.5 * MS])
+def test_collapse_one_cycle_ends_after_collapse(tmp_path, capsys, end):
+    supply, rst, en = collapse_cycles((0.35,))
+    supply[-1] = (end, 0.0)
+    waves.write(tmp_path / "collapse.txt", supply, rst, en)
+
+    status, figures, err = run(capsys, "collapse", "--dir", str(tmp_path), "--vsd", "0.45")
+
+    assert status == 0
+    assert figures == [("sequence_ok", "1"), ("en_fall_vdd", "0.3500"), ("rearms", "1"), ("delay_us", "6.667")]
+    assert err == ""
+
+
+def test_collapse_cut_short(tmp_path, capsys):
+    # the supply passes 0.25 V at 0.4033 ms and is at 0.21 V where the trace ends
+    supply, rst, en = collapse_cycles((0.35,))
+    supply[-2:] = [(0.4060 * MS, 0.21)]
+    waves.write(tmp_path / "collapse.txt", supply, rst, en)
+
+    status, figures, err = run(capsys, "collapse", "--dir", str(tmp_path))
+
+    assert status == 1
+    assert figures == []
+    assert err == "measure collapse: the trace ends at 0.406 ms with the supply still at 0.210 V\n"
 
 
 def test_collapse_missing_file(tmp_path, capsys):

@@ -396,9 +396,20 @@ def burst_windows(count, burst, gap):
             for k in range(count)]
 
 
+def ends_dead(trace):
+    """Raise unless the supply is under VALID_VDD where the trace ends.
+
+    The cycle benches end on a supply that has died. A trace cut off above
+    VALID_VDD could still have an edge to come in its last gap."""
+    if trace["vdd"][-1] >= VALID_VDD:
+        raise MeasureError(f"the trace ends at {trace.time[-1] * 1e3:.3f} ms with the supply still at "
+                           f"{trace['vdd'][-1]:.3f} V")
+
+
 def print_cycles(trace, windows):
     """Sequence, brown-out and re-arm figures of supply cycles; breaches go
     to standard error as notes."""
+    ends_dead(trace)
     faults = sequence_faults(trace, windows)
     for fault in faults:
         print(f"note: {fault}", file=sys.stderr)
