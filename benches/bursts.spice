@@ -22,9 +22,11 @@ CEN EN 0 100f
 
 XDUT AC_P AC_N VDD 0 RST EN thorac_por
 
+* The run stops in the last gap once the supply has died. It falls under
+* 0.2 V, where no edge counts, by 10.26 ms at every corner.
 .control
 save v(vdd) v(rst) v(en)
-tran 20n 12m 0 $&tmax uic
+tran 20n 10.6m 0 $&tmax uic
 wrdata bursts.txt v(vdd) v(rst) v(en)
 .endc
 .end

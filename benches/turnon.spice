@@ -21,13 +21,16 @@ CEN EN 0 100f
 
 XDUT AC_P AC_N VDD 0 RST EN thorac_por
 
+* Each run stops once the supply is well past 0.95 V, the highest turn-on
+* that a trimmed macro may give, at the slowest corner: 0.18 ms at 1 kHz and
+* 2.11 ms at 60 Hz (sf_cold). A turn-on past the end fails the measurement.
 .control
 save v(vdd) v(rst) v(en)
-tran 10n 0.35m 0 $&tmax uic
+tran 10n 0.25m 0 $&tmax uic
 wrdata turnon_1k.txt v(vdd) v(rst) v(en)
 alterparam frequency=60
 reset
-tran 20n 5m 0 $&tmax uic
+tran 20n 2.5m 0 $&tmax uic
 wrdata turnon_60.txt v(vdd) v(rst) v(en)
 .endc
 .end
