@@ -2,9 +2,10 @@
 .include header.spice
 .include cells.spice
 
-* up to 0.9 V in 10 us, held to 100 us, then down to {low} over {fall}
-.param low=0.2 fall=7m
-VSUP SUPPLY 0 PWL(0 0 10u 0.9 100u 0.9 {100u + fall} {low} 1 {low})
+* up to 0.9 V in 10 us, held to 100 us, down to {knee} over {drop}, then to
+* {low} over {fall}
+.param knee=0.6 drop=300u low=0.2 fall=4m
+VSUP SUPPLY 0 PWL(0 0 10u 0.9 100u 0.9 {100u + drop} {knee} {100u + drop + fall} {low} 1 {low})
 RSUP SUPPLY VDD 10
 
 XDUT VDD SHDN 0 thorac_shutdown
@@ -24,8 +25,9 @@ BEN EN_MARGIN 0 V = v(en) - 0.5 * v(vdd)
 save v(vdd) v(en_margin)
 let index = 0
 
-* V_sd at the EN fall, 0.1 mV/us
-tran 20n 7.2m 0 20n uic
+* V_sd at the EN fall, 0.1 mV/us from 0.6 V down. V_sd is 0.46 V or less at
+* every corner, so the slow ramp runs 1.4 ms before the highest.
+tran 20n 4.5m 0 20n uic
 meas tran vsd_dc find v(vdd) when v(en_margin)=0 fall=1 from=100u
 set threshold = "$&vsd_dc"
 
@@ -33,8 +35,10 @@ set threshold = "$&vsd_dc"
 * where t_fall then fails and en_end is positive
 foreach depth 0.005 0.01 0.02 0.04 0.06 0.08 0.12 0.16 0.2
   let level = $threshold - $depth
+  alterparam knee = $&level
+  alterparam drop = 1u
   alterparam low = $&level
-  alterparam fall = 1u
+  alterparam fall = 0.5
   reset
   tran 20n 200u 0 20n uic
   meas tran en_end find v(en_margin) at=200u
