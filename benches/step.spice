@@ -19,14 +19,16 @@ XDUT AC_P AC_N VDD 0 RST EN thorac_por
 .param force=0
 IFORCE 0 xdut.xlog.en_i PULSE(0 {force} 100n 1n 1n 20n)
 
+* RST and EN settle by 0.4 us at every corner; 1.5 us still measures an
+* enable delay well past the 1 us limit.
 .control
 save v(vdd) v(rst) v(en) v(xdut.xlog.en_i)
-tran 0.1n 3u 0 0.1n uic
+tran 0.1n 1.5u 0 0.1n uic
 wrdata step.txt v(vdd) v(rst) v(en)
 meas tran en_i_normal find v(xdut.xlog.en_i) at=118n
 alterparam force=1m
 reset
-tran 0.1n 3u 0 0.1n uic
+tran 0.1n 1.5u 0 0.1n uic
 wrdata step_forced.txt v(vdd) v(rst) v(en)
 meas tran en_i_forced find v(xdut.xlog.en_i) at=118n
 .endc
