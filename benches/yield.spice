@@ -15,9 +15,11 @@ CEN EN 0 100f
 
 XDUT AC_P AC_N VDD 0 RST EN thorac_por
 
+* The run stops just after the supply's peak (0.264 to 0.274 ms over the
+* corners), which a sample that never enables prints as its von.
 .control
 save v(vdd) v(rst) v(en)
-tran 10n 0.35m 0 20n uic
+tran 10n 0.3m 0 20n uic
 wrdata yield.txt v(vdd) v(rst) v(en)
 .endc
 .end
