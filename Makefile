@@ -61,7 +61,7 @@ brownout-record: layout
 idle-record: layout
 	bash doc/idle_record.sh
 
-# slow dips swept across V_sd and its release at every corner (took 7 minutes, two runs at a time)
+# slow dips swept across V_sd and its release at every corner (took 6 minutes, five runs at a time)
 dip-record: layout
 	bash doc/dip_record.sh
 

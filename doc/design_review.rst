@@ -137,3 +137,43 @@ A third review ran the landed macro at the kit's fs and sf sections, where nfets
      - breaks the port contract
      - A diode-connected lvt nfet drains EN_I into VDD, and another drains EN, once either stands a few tenths over the supply.
      - outrun bench at every corner (rows outrun_outran, outrun_sequence and reset_overlap_outrun, 115 ns of overlap at least, fs_hot)
+
+Fourth round: dips of the supply
+--------------------------------
+
+A fourth review ran the macro that holds the five corners through dips of the supply near V_sd and to 0.15 V, and then read the plan's answer against the netlists with scratch candidates. The numbers below are the review's own. Rows 23 and 25 belong to the threshold trim, which is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A supply that falls in 50 us to a floor within 5 to 8 mV of V_sd, stays 20 us and comes back left SHDN at half the supply. EN's pull-down acted and the latch's clear did not, VGATE fell, and EN came back with no reset at tt, ss_cold, sf_cold and ff_hot.
+     - breaks the port contract
+     - Positive feedback on the sense node gives one sharp SHDN edge with 23 to 35 mV of hysteresis above the falling V_sd. The stack is now two lvt 0.6/1.5 devices, which set the release, and a 1/0.5 feedback device adds to them while SHDN is low.
+     - dip bench at every corner (dip_sequence, five floors from 5 mV under V_sd to 5 mV over the release, each corner's own thresholds found in the same deck); ``make dip-record`` sweeps the floor in 2 mV steps (doc/records/dip_sweep.md)
+   * - 20
+     - Dips to 0.15 V for 2 to 20 us with 0.5 us edges left EN_I 0.15 to 0.3 V over the supply, the step kick's window closed halfway up the recovery, and the latch came back set with no reset (4 of 4 dips at sf_cold).
+     - breaks the port contract
+     - The kick's lag is now 8 MOhm into 50 fF. The latch's EN_B pull-down and EN's first buffer are standard nfets, so EN_I's leftover charge holds neither EN_B nor EN, the power-up bias is about three times larger, the clear is 4/0.5, and the delay starts from the RST pin. RST now comes before EN on every recovery, but EN itself still floats 0.2 to 0.4 V over the 0.15 V supply at tt, ss_cold and sf_cold, so the fast-dip row is not met.
+     - fast-dip bench at every corner (fastdip_sequence, in signoff/pending with its figures); outrun at every corner; recovery edges of 0.5 to 20 us at five corners in a scratch deck (design notes, Dips of the supply)
+   * - 21
+     - Feedback gated by an inverter of the sense node gave no pfet length with 20 to 50 mV of hysteresis at all five corners.
+     - breaks the SHDN budget
+     - The feedback's gate, FB, is a 16/0.5 lvt nfet on SHDN against 8 MOhm of res_xhigh_po, so it carries no current in NORMAL.
+     - shutdown_hysteresis at every corner (22.9 mV at ss_cold to 35.0 mV at ff_hot); release_margin at every corner (36.7 mV at least, ff_hot)
+   * - 22
+     - Feedback that only adds pull-down lowers the falling V_sd by the hysteresis, to 0.286 V at ff_hot, and EN crossed half the supply at 0.248 V on a 25 us collapse.
+     - breaks brownout_fall, collapse_fall and the V_sd budget
+     - The stack was weakened so that the hysteresis lies above V_sd. The falling V_sd is 0.345 V at ff_hot (was 0.337 V) and 0.332 V at the crossings.
+     - collapse and bursts rows at every corner; trip_margin (71.6 mV at least, ff_hot); crossing_shutdown_threshold
+   * - 24
+     - A full dip sweep and the trim study as CI runs would take CI far over 30 minutes.
+     - breaks the CI budget
+     - CI runs five floors a corner in one deck; the full sweep is ``make dip-record``. Benches simulate only as long as their figures need.
+     - CI time in the README

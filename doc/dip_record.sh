@@ -11,7 +11,7 @@ record=doc/records/dip_sweep.md
 
 # the row wants every dip to hold the sequence, so a miss is expected here and each run is read below
 rm -rf $out
-signoff sim $config dip --corner ${corners// /,} --at sweep=1 --samples 0 -j 2 --out $out > /dev/null || true
+signoff sim $config dip --corner ${corners// /,} --at sweep=1 --samples 0 -j 5 --out $out > /dev/null || true
 
 tables=""
 for corner in $corners; do

@@ -154,7 +154,9 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | VGATE, which ends RST, is taken from the EN output | RST then falls only after EN has risen, so the two overlap on every turn-on and step (0.91 ns at least, after a 1.98 V step at ff_hot, `make test`, extracted detector and delay) |
 | The enable delay is a resistor and a MIM capacitor behind a switch | subthreshold currents at 0.5 V are thousands of times smaller than after a 1.98 V step, so a transistor-current delay cannot be both short at the trip and 20 ns long after a step |
 | EN is held by a clear-dominant latch that wakes cleared, and SHDN also pulls EN low directly | a 60 Hz half-cycle lasts 8.3 ms, too long for charge on a capacitor; near 0.3 V the latch alone clears too slowly at ss_cold |
-| A lagging copy of VDD (4 MOhm into 50 fF) cuts the shutdown detector's stack for about 200 ns after a fast supply step, so SHDN stays high | the shutdown resistor is too slow to raise SHDN on a 10 ns step, so nothing else could clear a latch that woke set; the earlier kick, an inverter on a coupled node, had a pfet that lost to nfet leakage near 0.4 V at sf |
+| A lagging copy of VDD (8 MOhm into 50 fF) cuts the shutdown detector's stack for about 0.4 us after a fast supply step, so SHDN stays high | the shutdown resistor is too slow to raise SHDN on a 10 ns step, so nothing else could clear a latch that woke set; the earlier kick, an inverter on a coupled node, had a pfet that lost to nfet leakage near 0.4 V at sf |
+| Positive feedback gives SHDN 23 to 35 mV of hysteresis above the falling V_sd, through a feedback nfet whose gate an nfet on SHDN pulls down against res_xhigh_po | SHDN was an analog node that took 60 to 80 mV of supply to cross, and its users decoded it at different levels. A supply that stopped within a few mV of V_sd dropped EN while the latch stayed set, and EN came back with no reset (design review, fourth round). With one sharp edge every user sees the same decision. An inverter in the feedback would set a pfet against an nfet near 0.4 V, and no pfet length worked at all five corners |
+| The latch forgets a set state after the supply has been under 0.2 V: its EN_B pull-down and EN's first buffer are standard nfets, its power-up bias is larger, and the delay starts from the RST pin | after a dip to 0.15 V EN_I floats 0.15 to 0.3 V over the supply, and an lvt pull-down on that charge brought the latch back set with no reset on a fast recovery (design review, fourth round). Starting the delay from the pin means DONE cannot come before RST whatever the supply did before |
 | The delay capacitor is emptied whenever START is low | a reset cut short must not leave charge that shortens the next reset |
 | The rectifier's high side feeds VDD through a switch that a comparator opens when the harvester falls below VDD, and the comparator is biased from the bridge's output | a plain cross-coupled bridge conducts from a charged VDD back into the harvester, 1.36 mA at 1.8 V with the harvester at rest (reverse bench at tt on the schematic, before the switch); a bias from VDD cost 104 nA at rest at tt (design review, third round, schematic rectifier), and from the bridge it costs nothing while the harvester rests |
 | The sensing rail is driven by an inverter and sits at VSS while enabled | a floating rail leaks up and turns the sensing branch back on |

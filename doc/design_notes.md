@@ -181,6 +181,35 @@ Beyond the two locked skewed corners, we ran the benches that decide the sequenc
 
 The sequence held on every burst, collapse and outrun there, with at least 132 ns between EN's rise and RST's fall on a half-cycle and 0.97 ns after a step. Mismatch was not run at the skewed corners.
 
+## Dips of the supply
+
+The fourth review found two dips that gave an enable with no reset. A supply that stopped within a few mV of V_sd left SHDN halfway up, where EN's pull-down acted and the latch's clear did not, and a short dip to 0.15 V with a fast recovery left the latch set. The figures in this section are from the schematic shutdown detector and logic with the extracted detector and delay. Those marked scratch come from short decks that are not committed (a fast-dip deck with the recovery edge as a parameter, and the shutdown detector alone on a 0.5 mV/us fall and rise).
+
+**One SHDN decision.** The shutdown detector now has positive feedback. While SHDN is low, FB sits at VDD and a feedback nfet beside the stack adds pull-down, so the supply must fall further before SHDN rises. Once SHDN rises, a 16/0.5 lvt nfet pulls FB down against its own 8 MOhm resistor, the feedback lets go, and SHDN snaps to the supply. Both decisions are an nfet against a resistor. The plan's candidate (a 4/0.5 feedback device beside the 1.5/0.5 stack) gave 29 to 44 mV of hysteresis, but the falling V_sd dropped by about 60 mV, to 0.345 V at tt and 0.284 V at ff_hot (scratch). A narrower stack barely moved the falling threshold, because the single feedback device set it. With the feedback device at 1/0.5 and the stack at two 0.6/1.5 devices, the stack alone sets the release and the two together set V_sd, close to where it was.
+
+| Corner | V_sd, falling (V) | Release, rising (V) | Hysteresis (mV) | Trip minus release (mV) |
+|---|---|---|---|---|
+| tt | 0.3997 | 0.4284 | 28.7 | 102.4 |
+| ss_cold | 0.4472 | 0.4701 | 22.9 | 171.9 |
+| ff_hot | 0.3451 | 0.3801 | 35.0 | 36.7 |
+| fs_hot | 0.4142 | 0.4480 | 33.7 | 141.7 |
+| sf_cold | 0.3769 | 0.4038 | 26.8 | 191.4 |
+
+The table is the margin bench (`signoff sim signoff/thorac.toml margin`, 0.1 mV/us, schematic shutdown detector with 4 fF on SHDN, extracted detector). V_sd at the crossings is 0.332 V at least (ff, 70 C, passives high, `signoff sim signoff/thorac_crossings.toml shutdown`). The dip bench now holds the sequence at its five floors at every corner.
+
+**The latch came back set after a fast dip.** With the hysteresis alone, every 0.15 V dip at sf_cold still brought EN back with no reset (scratch, 20 ns steps). We then swept the recovery edge from 0.5 to 20 us at the five corners and changed one thing at a time.
+
+1. A longer step kick (10 MOhm into 50 fF) with a wider kick pfet and latch clear passed 0.5 us edges, but edges of 1 to 10 us still failed at sf_cold. SHDN lags the supply by the slope times 8 MOhm times about 170 fF of gates, and the latch regenerated from the charge left on EN_I (0.3 to 0.4 V) before SHDN had cleared it.
+2. FB and SHDN form a cross-coupled pair that has no state under 0.2 V. On a recovery FB, with little capacitance, rose before SHDN and the feedback held SHDN low below the release. A 200 fF capacitor on FB made it wake low but also held it high through a 10 us fall, so SHDN never rose on the fall. We took it out.
+3. The latch's EN_B pull-down on EN_I and the first EN buffer are now standard nfets, so that EN_I's leftover charge can neither hold EN_B low nor pass a pulse to EN, and the power-up bias capacitors grew from 8 fF each to about 25 fF (EN_I) and 65 fF (EN_B). The clear grew to 4/0.5. One case in 30 still failed (sf_cold, 5 us edges).
+4. That case was a slow SHDN fall after the kick. START decoded SHDN through its own inverter and rose while RST's clamp still held RST low, and DONE then set the latch with no reset at the pin. CLEAR is now the complement of the RST pin itself, so the delay cannot start before RST is asserted.
+
+At 20 ns steps one recovery at sf_cold read an enable with no reset that vanished at 5 ns and at 2 ns (scratch). The latch flipped within one 40 ns step while SHDN fell from 1.07 to 0.49 V. The fast-dip bench therefore steps at 5 ns. With the kick at 8 MOhm, every recovery edge from 0.5 to 20 us at the five corners gave RST before EN (scratch, 5 ns steps), and so did the fast-dip bench (`signoff sim signoff/thorac.toml fastdip`).
+
+EN itself does not lose its charge in the dip. EN drives 100 fF, floats 0.2 to 0.4 V over the 0.15 V supply at tt, ss_cold and sf_cold even after 20 us, and is still above half the supply when the supply comes back through 0.2 V. The lvt drain diode conducts only a few tenths over the supply, and the 16/0.5 pull-down has 0.15 V of drive there. EN then falls as the supply recovers, and RST comes before the next EN rise, but the fast-dip row stays in signoff/pending with these figures.
+
+**The step after the change.** The longer kick and the larger SHDN load lengthen the enable after a supply step, from 0.27 us to 0.54 to 0.74 us at ss (0 and 70 C, both supplies), 0.91 us at ff, 70 C, 1.98 V with passives high, against the specification's 1 us, and past the plan's 0.5 us budget at ss_cold. The reset after a 1.98 V step at ff_hot grows from 37 ns to 76 ns, because RST now waits for the kick at the pin and the kick ends later (`signoff sim signoff/thorac.toml step` and `signoff sim signoff/thorac_crossings.toml step`, schematic rest). The step bench's forced case (1 mA into EN_I during the edge) no longer drives EN_I over the supply at 1.98 V, where the wider clear holds it at 0.3 to 0.5 V at 118 ns, so there it forces less than it did.
+
 ## The drawn blocks
 
 **The delay ratio missed 30 at ss_cold once the delay was drawn.** The extracted delay took 1.81 us at 0.55 V at ss_cold against 1.29 us for the schematic (ratio 32.2). RAMP_B fell 681 ns after RAMP crossed half the supply and DONE rose 622 ns after that (scratch copy of the delay bench with inner nodes). RAMP_B's pull-down is now an lvt nfet 0.84/0.5 and DONE's pull-up an lvt pfet 1/1, and the delay is 833 ns (ratio 15.6, `make test`).

@@ -7,146 +7,231 @@ Every dip starts from the corner's harvester peak (vdd) with the macro enabled, 
 
 ## tt
 
-The falling V_sd is 0.4059 V and the release 0.4063 V, 0.4 mV higher. RST rose before the first EN rise on the first ramp, and EN was high when the first dip began.
+The falling V_sd is 0.3966 V and the release 0.4312 V, 34.6 mV higher. RST rose before the first EN rise on the first ramp, and EN was high when the first dip began.
 
 | Floor (V) | Floor minus V_sd (mV) | EN fell | Sequence held | Breach |
 |---|---|---|---|---|
-| 0.3859 | -20.0 | yes | yes |  |
-| 0.3879 | -18.0 | yes | yes |  |
-| 0.3899 | -16.0 | yes | yes |  |
-| 0.3919 | -14.0 | yes | yes |  |
-| 0.3939 | -12.0 | yes | yes |  |
-| 0.3959 | -10.0 | yes | yes |  |
-| 0.3979 | -8.0 | yes | yes |  |
-| 0.3999 | -6.0 | yes | yes |  |
-| 0.4019 | -4.0 | yes | no | enable rose at 1413.37 us with no reset before it |
-| 0.4039 | -2.0 | yes | no | enable rose at 1573.27 us with no reset before it |
-| 0.4059 | +0.0 | yes | no | enable rose at 1732.94 us with no reset before it |
-| 0.4079 | +2.0 | yes | no | enable rose at 1892.30 us with no reset before it |
-| 0.4099 | +4.0 | yes | no | enable rose at 2051.07 us with no reset before it |
-| 0.4119 | +6.0 | no | yes |  |
-| 0.4139 | +8.0 | no | yes |  |
-| 0.4159 | +10.0 | no | yes |  |
-| 0.4179 | +12.0 | no | yes |  |
-| 0.4199 | +14.0 | no | yes |  |
-| 0.4219 | +16.0 | no | yes |  |
-| 0.4239 | +18.0 | no | yes |  |
-| 0.4259 | +20.0 | no | yes |  |
-| 0.4279 | +22.0 | no | yes |  |
+| 0.3766 | -20.0 | yes | yes |  |
+| 0.3786 | -18.0 | yes | yes |  |
+| 0.3806 | -16.0 | yes | yes |  |
+| 0.3826 | -14.0 | yes | yes |  |
+| 0.3846 | -12.0 | yes | yes |  |
+| 0.3866 | -10.0 | yes | yes |  |
+| 0.3886 | -8.0 | yes | yes |  |
+| 0.3906 | -6.0 | yes | yes |  |
+| 0.3926 | -4.0 | yes | yes |  |
+| 0.3946 | -2.0 | yes | yes |  |
+| 0.3966 | +0.0 | yes | yes |  |
+| 0.3986 | +2.0 | yes | yes |  |
+| 0.4006 | +4.0 | no | yes |  |
+| 0.4026 | +6.0 | no | yes |  |
+| 0.4046 | +8.0 | no | yes |  |
+| 0.4066 | +10.0 | no | yes |  |
+| 0.4086 | +12.0 | no | yes |  |
+| 0.4106 | +14.0 | no | yes |  |
+| 0.4126 | +16.0 | no | yes |  |
+| 0.4146 | +18.0 | no | yes |  |
+| 0.4166 | +20.0 | no | yes |  |
+| 0.4186 | +22.0 | no | yes |  |
+| 0.4206 | +24.0 | no | yes |  |
+| 0.4226 | +26.0 | no | yes |  |
+| 0.4246 | +28.0 | no | yes |  |
+| 0.4266 | +30.0 | no | yes |  |
+| 0.4286 | +32.0 | no | yes |  |
+| 0.4306 | +34.0 | no | yes |  |
+| 0.4326 | +36.0 | no | yes |  |
+| 0.4346 | +38.0 | no | yes |  |
+| 0.4366 | +40.0 | no | yes |  |
+| 0.4386 | +42.0 | no | yes |  |
+| 0.4406 | +44.0 | no | yes |  |
+| 0.4426 | +46.0 | no | yes |  |
+| 0.4446 | +48.0 | no | yes |  |
+| 0.4466 | +50.0 | no | yes |  |
+| 0.4486 | +52.0 | no | yes |  |
+| 0.4506 | +54.0 | no | yes |  |
+| 0.4526 | +56.0 | no | yes |  |
 
 ## ss_cold
 
-The falling V_sd is 0.4589 V and the release 0.4595 V, 0.5 mV higher. RST rose before the first EN rise on the first ramp, and EN was high when the first dip began.
+The falling V_sd is 0.4452 V and the release 0.4736 V, 28.4 mV higher. RST rose before the first EN rise on the first ramp, and EN was high when the first dip began.
 
 | Floor (V) | Floor minus V_sd (mV) | EN fell | Sequence held | Breach |
 |---|---|---|---|---|
-| 0.4389 | -20.0 | yes | yes |  |
-| 0.4409 | -18.0 | yes | yes |  |
-| 0.4429 | -16.0 | yes | yes |  |
-| 0.4449 | -14.0 | yes | no | enable rose at 618.24 us with no reset before it |
-| 0.4469 | -12.0 | yes | no | enable rose at 777.08 us with no reset before it |
-| 0.4489 | -10.0 | yes | no | enable rose at 936.73 us with no reset before it |
-| 0.4509 | -8.0 | yes | no | enable rose at 1095.90 us with no reset before it |
-| 0.4529 | -6.0 | yes | no | enable rose at 1254.68 us with no reset before it |
-| 0.4549 | -4.0 | no | yes |  |
-| 0.4569 | -2.0 | no | yes |  |
-| 0.4589 | +0.0 | no | yes |  |
-| 0.4609 | +2.0 | no | yes |  |
-| 0.4629 | +4.0 | no | yes |  |
-| 0.4649 | +6.0 | no | yes |  |
-| 0.4669 | +8.0 | no | yes |  |
-| 0.4689 | +10.0 | no | yes |  |
-| 0.4709 | +12.0 | no | yes |  |
-| 0.4729 | +14.0 | no | yes |  |
-| 0.4749 | +16.0 | no | yes |  |
-| 0.4769 | +18.0 | no | yes |  |
-| 0.4789 | +20.0 | no | yes |  |
-| 0.4809 | +22.0 | no | yes |  |
+| 0.4252 | -20.0 | yes | yes |  |
+| 0.4272 | -18.0 | yes | yes |  |
+| 0.4292 | -16.0 | yes | yes |  |
+| 0.4312 | -14.0 | yes | yes |  |
+| 0.4332 | -12.0 | yes | yes |  |
+| 0.4352 | -10.0 | yes | yes |  |
+| 0.4372 | -8.0 | yes | yes |  |
+| 0.4392 | -6.0 | yes | yes |  |
+| 0.4412 | -4.0 | yes | yes |  |
+| 0.4432 | -2.0 | yes | yes |  |
+| 0.4452 | +0.0 | yes | yes |  |
+| 0.4472 | +2.0 | no | yes |  |
+| 0.4492 | +4.0 | no | yes |  |
+| 0.4512 | +6.0 | no | yes |  |
+| 0.4532 | +8.0 | no | yes |  |
+| 0.4552 | +10.0 | no | yes |  |
+| 0.4572 | +12.0 | no | yes |  |
+| 0.4592 | +14.0 | no | yes |  |
+| 0.4612 | +16.0 | no | yes |  |
+| 0.4632 | +18.0 | no | yes |  |
+| 0.4652 | +20.0 | no | yes |  |
+| 0.4672 | +22.0 | no | yes |  |
+| 0.4692 | +24.0 | no | yes |  |
+| 0.4712 | +26.0 | no | yes |  |
+| 0.4732 | +28.0 | no | yes |  |
+| 0.4752 | +30.0 | no | yes |  |
+| 0.4772 | +32.0 | no | yes |  |
+| 0.4792 | +34.0 | no | yes |  |
+| 0.4812 | +36.0 | no | yes |  |
+| 0.4832 | +38.0 | no | yes |  |
+| 0.4852 | +40.0 | no | yes |  |
+| 0.4872 | +42.0 | no | yes |  |
+| 0.4892 | +44.0 | no | yes |  |
+| 0.4912 | +46.0 | no | yes |  |
+| 0.4932 | +48.0 | no | yes |  |
+| 0.4952 | +50.0 | no | yes |  |
 
 ## ff_hot
 
-The falling V_sd is 0.3369 V and the release 0.3372 V, 0.3 mV higher. RST rose before the first EN rise on the first ramp, and EN was high when the first dip began.
+The falling V_sd is 0.3419 V and the release 0.3816 V, 39.7 mV higher. RST rose before the first EN rise on the first ramp, and EN was high when the first dip began.
 
 | Floor (V) | Floor minus V_sd (mV) | EN fell | Sequence held | Breach |
 |---|---|---|---|---|
-| 0.3169 | -20.0 | yes | yes |  |
-| 0.3189 | -18.0 | yes | yes |  |
-| 0.3209 | -16.0 | yes | no | enable rose at 451.86 us with no reset before it |
-| 0.3229 | -14.0 | yes | no | enable rose at 611.80 us with no reset before it |
-| 0.3249 | -12.0 | yes | no | enable rose at 771.74 us with no reset before it |
-| 0.3269 | -10.0 | yes | no | enable rose at 931.67 us with no reset before it |
-| 0.3289 | -8.0 | yes | no | enable rose at 1091.60 us with no reset before it |
-| 0.3309 | -6.0 | yes | no | enable rose at 1251.52 us with no reset before it |
-| 0.3329 | -4.0 | yes | no | enable rose at 1411.44 us with no reset before it |
-| 0.3349 | -2.0 | yes | no | enable rose at 1571.33 us with no reset before it |
-| 0.3369 | +0.0 | yes | no | enable rose at 1730.93 us with no reset before it |
-| 0.3389 | +2.0 | no | yes |  |
-| 0.3409 | +4.0 | no | yes |  |
-| 0.3429 | +6.0 | no | yes |  |
-| 0.3449 | +8.0 | no | yes |  |
-| 0.3469 | +10.0 | no | yes |  |
-| 0.3489 | +12.0 | no | yes |  |
-| 0.3509 | +14.0 | no | yes |  |
-| 0.3529 | +16.0 | no | yes |  |
-| 0.3549 | +18.0 | no | yes |  |
-| 0.3569 | +20.0 | no | yes |  |
-| 0.3589 | +22.0 | no | yes |  |
+| 0.3219 | -20.0 | yes | yes |  |
+| 0.3239 | -18.0 | yes | yes |  |
+| 0.3259 | -16.0 | yes | yes |  |
+| 0.3279 | -14.0 | yes | yes |  |
+| 0.3299 | -12.0 | yes | yes |  |
+| 0.3319 | -10.0 | yes | yes |  |
+| 0.3339 | -8.0 | yes | yes |  |
+| 0.3359 | -6.0 | yes | yes |  |
+| 0.3379 | -4.0 | yes | yes |  |
+| 0.3399 | -2.0 | yes | yes |  |
+| 0.3419 | +0.0 | yes | yes |  |
+| 0.3439 | +2.0 | yes | yes |  |
+| 0.3459 | +4.0 | no | yes |  |
+| 0.3479 | +6.0 | no | yes |  |
+| 0.3499 | +8.0 | no | yes |  |
+| 0.3519 | +10.0 | no | yes |  |
+| 0.3539 | +12.0 | no | yes |  |
+| 0.3559 | +14.0 | no | yes |  |
+| 0.3579 | +16.0 | no | yes |  |
+| 0.3599 | +18.0 | no | yes |  |
+| 0.3619 | +20.0 | no | yes |  |
+| 0.3639 | +22.0 | no | yes |  |
+| 0.3659 | +24.0 | no | yes |  |
+| 0.3679 | +26.0 | no | yes |  |
+| 0.3699 | +28.0 | no | yes |  |
+| 0.3719 | +30.0 | no | yes |  |
+| 0.3739 | +32.0 | no | yes |  |
+| 0.3759 | +34.0 | no | yes |  |
+| 0.3779 | +36.0 | no | yes |  |
+| 0.3799 | +38.0 | no | yes |  |
+| 0.3819 | +40.0 | no | yes |  |
+| 0.3839 | +42.0 | no | yes |  |
+| 0.3859 | +44.0 | no | yes |  |
+| 0.3879 | +46.0 | no | yes |  |
+| 0.3899 | +48.0 | no | yes |  |
+| 0.3919 | +50.0 | no | yes |  |
+| 0.3939 | +52.0 | no | yes |  |
+| 0.3959 | +54.0 | no | yes |  |
+| 0.3979 | +56.0 | no | yes |  |
+| 0.3999 | +58.0 | no | yes |  |
+| 0.4019 | +60.0 | no | yes |  |
 
 ## fs_hot
 
-The falling V_sd is 0.4128 V and the release 0.4131 V, 0.3 mV higher. RST rose before the first EN rise on the first ramp, and EN was high when the first dip began.
+The falling V_sd is 0.4112 V and the release 0.4499 V, 38.7 mV higher. RST rose before the first EN rise on the first ramp, and EN was high when the first dip began.
 
 | Floor (V) | Floor minus V_sd (mV) | EN fell | Sequence held | Breach |
 |---|---|---|---|---|
-| 0.3928 | -20.0 | yes | yes |  |
-| 0.3948 | -18.0 | yes | yes |  |
-| 0.3968 | -16.0 | yes | no | enable rose at 451.69 us with no reset before it |
-| 0.3988 | -14.0 | yes | no | enable rose at 611.58 us with no reset before it |
-| 0.4008 | -12.0 | yes | no | enable rose at 771.49 us with no reset before it |
-| 0.4028 | -10.0 | yes | no | enable rose at 931.38 us with no reset before it |
-| 0.4048 | -8.0 | yes | no | enable rose at 1090.95 us with no reset before it |
-| 0.4068 | -6.0 | no | yes |  |
-| 0.4088 | -4.0 | no | yes |  |
-| 0.4108 | -2.0 | no | yes |  |
-| 0.4128 | +0.0 | no | yes |  |
-| 0.4148 | +2.0 | no | yes |  |
-| 0.4168 | +4.0 | no | yes |  |
-| 0.4188 | +6.0 | no | yes |  |
-| 0.4208 | +8.0 | no | yes |  |
-| 0.4228 | +10.0 | no | yes |  |
-| 0.4248 | +12.0 | no | yes |  |
-| 0.4268 | +14.0 | no | yes |  |
-| 0.4288 | +16.0 | no | yes |  |
-| 0.4308 | +18.0 | no | yes |  |
-| 0.4328 | +20.0 | no | yes |  |
-| 0.4348 | +22.0 | no | yes |  |
+| 0.3912 | -20.0 | yes | yes |  |
+| 0.3932 | -18.0 | yes | yes |  |
+| 0.3952 | -16.0 | yes | yes |  |
+| 0.3972 | -14.0 | yes | yes |  |
+| 0.3992 | -12.0 | yes | yes |  |
+| 0.4012 | -10.0 | yes | yes |  |
+| 0.4032 | -8.0 | yes | yes |  |
+| 0.4052 | -6.0 | yes | yes |  |
+| 0.4072 | -4.0 | yes | yes |  |
+| 0.4092 | -2.0 | yes | yes |  |
+| 0.4112 | +0.0 | yes | yes |  |
+| 0.4132 | +2.0 | yes | yes |  |
+| 0.4152 | +4.0 | yes | yes |  |
+| 0.4172 | +6.0 | yes | yes |  |
+| 0.4192 | +8.0 | yes | yes |  |
+| 0.4212 | +10.0 | yes | yes |  |
+| 0.4232 | +12.0 | yes | yes |  |
+| 0.4252 | +14.0 | yes | yes |  |
+| 0.4272 | +16.0 | yes | yes |  |
+| 0.4292 | +18.0 | yes | yes |  |
+| 0.4312 | +20.0 | yes | yes |  |
+| 0.4332 | +22.0 | yes | yes |  |
+| 0.4352 | +24.0 | yes | yes |  |
+| 0.4372 | +26.0 | yes | yes |  |
+| 0.4392 | +28.0 | yes | yes |  |
+| 0.4412 | +30.0 | yes | yes |  |
+| 0.4432 | +32.0 | yes | yes |  |
+| 0.4452 | +34.0 | yes | yes |  |
+| 0.4472 | +36.0 | yes | yes |  |
+| 0.4492 | +38.0 | yes | yes |  |
+| 0.4512 | +40.0 | yes | yes |  |
+| 0.4532 | +42.0 | yes | yes |  |
+| 0.4552 | +44.0 | yes | yes |  |
+| 0.4572 | +46.0 | yes | yes |  |
+| 0.4592 | +48.0 | yes | yes |  |
+| 0.4612 | +50.0 | yes | yes |  |
+| 0.4632 | +52.0 | yes | yes |  |
+| 0.4652 | +54.0 | yes | yes |  |
+| 0.4672 | +56.0 | yes | yes |  |
+| 0.4692 | +58.0 | yes | yes |  |
+| 0.4712 | +60.0 | no | yes |  |
 
 ## sf_cold
 
-The falling V_sd is 0.3863 V and the release 0.3869 V, 0.5 mV higher. RST rose before the first EN rise on the first ramp, and EN was high when the first dip began.
+The falling V_sd is 0.3740 V and the release 0.4071 V, 33.0 mV higher. RST rose before the first EN rise on the first ramp, and EN was high when the first dip began.
 
 | Floor (V) | Floor minus V_sd (mV) | EN fell | Sequence held | Breach |
 |---|---|---|---|---|
-| 0.3663 | -20.0 | yes | yes |  |
-| 0.3683 | -18.0 | yes | yes |  |
-| 0.3703 | -16.0 | yes | yes |  |
-| 0.3723 | -14.0 | yes | yes |  |
-| 0.3743 | -12.0 | yes | yes |  |
-| 0.3763 | -10.0 | yes | yes |  |
-| 0.3783 | -8.0 | yes | yes |  |
-| 0.3803 | -6.0 | yes | yes |  |
-| 0.3823 | -4.0 | yes | no | enable rose at 1419.42 us with no reset before it |
-| 0.3843 | -2.0 | yes | no | enable rose at 1578.45 us with no reset before it |
-| 0.3863 | +0.0 | yes | no | enable rose at 1736.90 us with no reset before it |
-| 0.3883 | +2.0 | no | yes |  |
-| 0.3903 | +4.0 | no | yes |  |
-| 0.3923 | +6.0 | no | yes |  |
-| 0.3943 | +8.0 | no | yes |  |
-| 0.3963 | +10.0 | no | yes |  |
-| 0.3983 | +12.0 | no | yes |  |
-| 0.4003 | +14.0 | no | yes |  |
-| 0.4023 | +16.0 | no | yes |  |
-| 0.4043 | +18.0 | no | yes |  |
-| 0.4063 | +20.0 | no | yes |  |
-| 0.4083 | +22.0 | no | yes |  |
+| 0.3540 | -20.0 | yes | yes |  |
+| 0.3560 | -18.0 | yes | yes |  |
+| 0.3580 | -16.0 | yes | yes |  |
+| 0.3600 | -14.0 | yes | yes |  |
+| 0.3620 | -12.0 | yes | yes |  |
+| 0.3640 | -10.0 | yes | yes |  |
+| 0.3660 | -8.0 | yes | yes |  |
+| 0.3680 | -6.0 | yes | yes |  |
+| 0.3700 | -4.0 | yes | yes |  |
+| 0.3720 | -2.0 | yes | yes |  |
+| 0.3740 | +0.0 | yes | yes |  |
+| 0.3760 | +2.0 | yes | yes |  |
+| 0.3780 | +4.0 | no | yes |  |
+| 0.3800 | +6.0 | no | yes |  |
+| 0.3820 | +8.0 | no | yes |  |
+| 0.3840 | +10.0 | no | yes |  |
+| 0.3860 | +12.0 | no | yes |  |
+| 0.3880 | +14.0 | no | yes |  |
+| 0.3900 | +16.0 | no | yes |  |
+| 0.3920 | +18.0 | no | yes |  |
+| 0.3940 | +20.0 | no | yes |  |
+| 0.3960 | +22.0 | no | yes |  |
+| 0.3980 | +24.0 | no | yes |  |
+| 0.4000 | +26.0 | no | yes |  |
+| 0.4020 | +28.0 | no | yes |  |
+| 0.4040 | +30.0 | no | yes |  |
+| 0.4060 | +32.0 | no | yes |  |
+| 0.4080 | +34.0 | no | yes |  |
+| 0.4100 | +36.0 | no | yes |  |
+| 0.4120 | +38.0 | no | yes |  |
+| 0.4140 | +40.0 | no | yes |  |
+| 0.4160 | +42.0 | no | yes |  |
+| 0.4180 | +44.0 | no | yes |  |
+| 0.4200 | +46.0 | no | yes |  |
+| 0.4220 | +48.0 | no | yes |  |
+| 0.4240 | +50.0 | no | yes |  |
+| 0.4260 | +52.0 | no | yes |  |
+| 0.4280 | +54.0 | no | yes |  |
 
