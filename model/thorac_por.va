@@ -60,12 +60,17 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
     parameter real sense_i = 30e-6 from [0:inf);
     parameter real sense_power = 2.0;
 
+    // state loss under the supply forget_v, within about forget_tau
+    parameter real forget_v = 0.2;
+    parameter real forget_width = 10e-3 from (0:inf);
+    parameter real forget_tau = 0.2e-6 from (0:inf);
+
     parameter real rout = 1e3 from (0:inf);
 
     real vdd, vac, d, irect;
     real trip_target, tau_trip, tau_release, share, release_target, threshold;
     real tau_reset, tau_enable, delay, start, done, set, clear, gate, en_share;
-    real CSTATE;
+    real forget, CSTATE;
 
     // log-linear interpolation on the delay tables' supply grid
     analog function real delay_table;
@@ -175,6 +180,10 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
         I(VSS, AC_P) <+ 0.01 * 0.5 * (V(VSS, AC_P) + sqrt(V(VSS, AC_P) * V(VSS, AC_P) + 1e-6));
         I(VSS, AC_N) <+ 0.01 * 0.5 * (V(VSS, AC_N) + sqrt(V(VSS, AC_N) * V(VSS, AC_N) + 1e-6));
 
+        // The transistors hold no state under about 0.2 V, so the latch and SHDN's
+        // release fade there and a short deep dip cannot leave EN set.
+        forget = `STEP(forget_v - vdd, forget_width) / forget_tau;
+
         // outputs of the latch; VGATE follows EN
         en_share = V(enable) * V(armed);
         gate = `STEP(en_share - 0.5, 0.05);
@@ -191,7 +200,7 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
         tau_release = `STEP(release_target - V(armed), 0.02) * min(max(release_tau * exp(-abs(vdd - release_v) / release_slope), 1e-9), 1e-3)
                     + `STEP(V(armed) - release_target, 0.02) * depth_table(max(vsd - vdd, 0.0), vsd_d0, vsd_d1, vsd_d2,
                                                                            vsd_d3, vsd_d4, vsd_d5, vsd_d6, vsd_d7, vsd_d8) / ln(2.0);
-        I(armed) <+ CSTATE * (ddt(V(armed)) + (V(armed) - release_target) / tau_release);
+        I(armed) <+ CSTATE * (ddt(V(armed)) + (V(armed) - release_target) / tau_release + forget * V(armed));
 
         // reset: TRIG_N low and VGATE low
         // A lag passes 50 % after tau ln 2, so each delay of the tables is divided by ln 2.
@@ -216,7 +225,7 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
                                  enable_d5, enable_d6, enable_d7, enable_d8, enable_d9) / ln(2.0);
         I(enable) <+ CSTATE * (ddt(V(enable)) - (set * (1.0 - V(enable))
                                + (1.0 - set) * (1.0 - clear) * (`STEP(V(enable) - 0.5, 0.1) - V(enable))
-                               - 10.0 * clear * V(enable)) / tau_enable);
+                               - 10.0 * clear * V(enable)) / tau_enable + forget * V(enable));
 
         // outputs, driven from the supply; each switches as its state passes 50 %,
         // and SHDN holds both low
