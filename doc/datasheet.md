@@ -65,17 +65,17 @@ When the load is heavy enough for the supply to fall below V_sd between the half
 
 ### Brown-out delay
 
-The brown-out delay runs from VDD falling through V_sd to EN falling through half of VDD. It grows as the collapse slows, but the supply then moves little in that time. At 1 ms the supply falls about 0.4 mV/us as it passes V_sd, so the spread in that column is at most 10 mV of supply, and a negative figure means that EN fell within a millivolt over V_sd.
+The brown-out delay runs from VDD falling through V_sd to EN falling through half of VDD. It grows as the collapse slows, but the supply then moves little in that time. At 1 ms the supply falls about 0.4 mV/us as it passes V_sd, so a few microseconds in that column are a few millivolts of supply, and a negative figure means that EN fell before the supply reached V_sd.
 
 | Corner | V_sd (V) | 1 ms | 200 us | 50 us | 25 us | 10 us |
 |---|---|---|---|---|---|---|
-| tt | 0.406 | -0.92 us | 5.18 us | 3.67 us | 2.93 us | 2.40 us |
-| ss_cold | 0.459 | 16.00 us | 9.47 us | 4.90 us | 3.72 us | 3.55 us |
-| ff_hot | 0.337 | 3.71 us | 3.25 us | 2.30 us | 1.92 us | 1.57 us |
-| fs_hot | 0.413 | 24.34 us | 7.35 us | 3.27 us | 2.37 us | 1.74 us |
-| sf_cold | 0.387 | 0.06 us | 7.39 us | 4.79 us | 3.83 us | 3.67 us |
+| tt | 0.400 | 7.27 us | 5.61 us | 4.17 us | 3.71 us | 3.91 us |
+| ss_cold | 0.447 | 10.05 us | 6.67 us | 4.94 us | 4.62 us | EN high at 0.25 V |
+| ff_hot | 0.345 | 6.23 us | 4.91 us | 3.51 us | 2.98 us | 2.53 us |
+| fs_hot | 0.414 | -123.95 us | -11.65 us | 3.48 us | 2.99 us | 2.62 us |
+| sf_cold | 0.377 | 8.32 us | 6.58 us | 5.10 us | 4.79 us | EN high at 0.25 V |
 
-The columns are the time constant of an exponential collapse from the harvester's peak. The table comes from `make brownout-record` (doc/records/brownout_transistors.md) on the extracted detector and delay with the other blocks as schematics. The path keeps up with a 10 us collapse at every corner. A much faster collapse (the outrun bench uses a 1 us time constant) outruns it, and the macro then relies on the drain diodes and on SHDN at the next rise. The Verilog-A model's delays are 7 to 19 % longer than the transistors' at a 25 us collapse, and on a 10 us collapse at sf_cold it keeps EN high to 0.25 V where the transistors keep up (`make records-brownout`), so the model must not be used to judge collapses that fast.
+The columns are the time constant of an exponential collapse from the harvester's peak. The table comes from `make brownout-record` (doc/records/brownout_transistors.md) on the extracted detector and delay with the other blocks as schematics. At fs_hot the latch lets EN fall at about 0.48 V, above V_sd, so the slow collapses there give negative delays. The path keeps up with a 10 us collapse at tt, ff_hot and fs_hot, and at ss_cold and sf_cold EN is still high when VDD passes 0.25 V. A much faster collapse (the outrun bench uses a 1 us time constant) outruns it at every corner, and the macro then relies on the drain diodes and on SHDN at the next rise. The Verilog-A model's delays at a 25 us collapse are 100 to 109 % of the transistors' on the same deck, and it also keeps EN high to 0.25 V on a 10 us collapse at ss_cold and sf_cold (`make records-brownout`, doc/records/brownout_delay.md).
 
 ## Electrical characteristics
 
@@ -169,7 +169,9 @@ Its parameters come from simulations of the blocks at one corner, which the mode
 | delay_d0 to delay_d9 | enable delay block from START to DONE, at the same supplies |
 | idle_i, sense_i, sense_power | block currents in NORMAL, and the detector's current with its sensing branch on at 0.55 V and 1.98 V |
 
-The detector's trip and SHDN's release each have a lag of time constant tau * exp(-overdrive / slope), which crosses 50 % on a ramp of rate r at an overdrive of slope * ln(1 + r * tau * ln 2 / slope), and the bench solves this for the three ramps. The model's turn-on agrees with the transistors' within 8.1 mV (1.4 mV at tt, 1.9 mV at ss_cold, 0.7 mV at ff_hot, 2.0 mV at fs_hot and 8.1 mV at sf_cold), and it runs the turn-on bench 56 to 82 times faster (the model bench in `make test` times both runs of the turnon deck at each corner, extracted detector and delay, schematic rest).
+The detector's trip and SHDN's release each have a lag of time constant tau * exp(-overdrive / slope), which crosses 50 % on a ramp of rate r at an overdrive of slope * ln(1 + r * tau * ln 2 / slope), and the bench solves this for the three ramps. SHDN has the circuit's hysteresis: a rising supply must pass release_v to release it, and a falling one must go under vsd to assert it again. The model's turn-on agrees with the transistors' within 11.2 mV (7.0 mV at tt, 11.2 mV at ss_cold, 3.2 mV at ff_hot, 1.0 mV at fs_hot and 10.7 mV at sf_cold), and it runs the turn-on bench 72 to 93 times faster (`signoff sim signoff/thorac.toml model --corner tt,ss_cold,ff_hot,fs_hot,sf_cold -j 3`, which times both runs of the turnon deck at each corner, extracted detector and delay, schematic rest).
+
+Under about 0.2 V the transistors keep no state, so the model's latch and SHDN release fade there within about 0.2 us (forget_v, forget_width and forget_tau, which are set and not fitted). After a 1 us dip to 0.15 V from NORMAL the model gives a reset and then EN on the recovery, where it used to keep EN set (scratch deck on the model fitted at tt).
 
 The model carries no mismatch and no temperature of its own, and it is fitted to the corner that made its parameters. It does not model the step kick, so it is not meant for supply steps faster than about 1 us.
 

@@ -103,13 +103,13 @@ The brown-out delay runs from VDD falling through V_sd (the shutdown bench's DC 
 
 | Corner | V_sd (V) | 1 ms | 200 us | 50 us | 25 us | 10 us |
 |---|---|---|---|---|---|---|
-| tt | 0.40608 | -0.915 us | 5.179 us | 3.673 us | 2.928 us | 2.399 us |
-| ss_cold | 0.45919 | 16.004 us | 9.469 us | 4.904 us | 3.722 us | 3.550 us |
-| ff_hot | 0.33705 | 3.711 us | 3.251 us | 2.300 us | 1.918 us | 1.566 us |
-| fs_hot | 0.41294 | 24.339 us | 7.348 us | 3.268 us | 2.374 us | 1.743 us |
-| sf_cold | 0.38659 | 0.056 us | 7.394 us | 4.791 us | 3.832 us | 3.671 us |
+| tt | 0.39965 | 7.270 us | 5.608 us | 4.167 us | 3.710 us | 3.911 us |
+| ss_cold | 0.44719 | 10.049 us | 6.666 us | 4.936 us | 4.616 us | EN high at 0.25 V |
+| ff_hot | 0.34509 | 6.227 us | 4.908 us | 3.508 us | 2.977 us | 2.534 us |
+| fs_hot | 0.41422 | -123.946 us | -11.653 us | 3.481 us | 2.991 us | 2.618 us |
+| sf_cold | 0.37693 | 8.316 us | 6.578 us | 5.099 us | 4.790 us | EN high at 0.25 V |
 
-The plan's budget of 5 us at a 25 us time constant holds at every corner, 3.8 us at worst (sf_cold). On slow collapses the delay is long in time but short in voltage. At 1 ms the supply falls about 0.4 mV/us as it passes V_sd, so the spread from -0.9 us to 24 us there is 10 mV of supply at most, and a negative delay means that EN fell within a millivolt over the shutdown bench's V_sd, which is taken on a slower ramp with a lighter load on SHDN. With SHDN as the sense node the path now also keeps up with a 10 us collapse at every corner, where EN had stayed high to 0.25 V at ss_cold with the earlier pfet-driven SHDN (3.447 us at 25 us on that circuit).
+The plan's budget of 5 us at a 25 us time constant holds at every corner, 4.8 us at worst (sf_cold). On slow collapses the delay is long in time but short in voltage. At 1 ms the supply falls about 0.4 mV/us as it passes V_sd, so a few microseconds there are a few millivolts of supply. The negative delays at fs_hot come from the latch, which lets EN fall above V_sd at that corner (see the behavioural model's notes below). With SHDN's hysteresis the path no longer keeps up with a 10 us collapse at ss_cold and sf_cold, where EN stays high to 0.25 V. It kept up at every corner with the resistor-pulled SHDN before (2.928 us at 25 us at tt on that circuit).
 
 ## Skewed process corners
 
@@ -223,7 +223,21 @@ At 0.5 V and tt the logic is slower than the delay block itself: TRIG_N to RST t
 
 **The rectifier table missed the drops of a turn-on.** The first table held the rectifier's current against its input at drops of 30 to 300 mV. On a 1 kHz half-cycle at tt the drop from the harvester's pins to VDD is 0.5 to 0.7 V while VDD passes the trip (transistor turnon deck with AC_P and AC_N saved, extracted detector and delay, schematic rest), so the model extrapolated there and its VDD ran 75 mV ahead at 120 us. The table now holds the current against VDD (0 to 2 V) and the drop (30 to 600 mV), and from 80 to 200 us of that half-cycle the model's VDD stays within 22 mV of the transistors' (same decks at tt).
 
-**The model's brown-out came early.** With the shutdown detector's lag fitted like the detector's, on SHDN with a 4 fF load, the model's brown-out delay at a 25 us collapse was 50 to 74 % of the transistors', and its EN sagged over several us from V_sd on (`make records-brownout`, first version). Two things were wrong. SHDN drives the logic, and EN falls only once SHDN is well over half the supply, so the fall is now fitted to EN with the logic in NORMAL as the load. And the delay is not monotonic in the overdrive: a deeper drop helps the comparison but leaves less supply. On falling ramps of 1, 3, 10, 20, 30 and 50 mV/us at ss_cold, EN fell at 0.483, 0.472, 0.453, 0.428 and 0.391 V, and not at all on the last (scratch sweep of the characterisation deck, schematic shutdown detector and logic). The fall now reads its time constant from a table of the delay after drops of 5 to 200 mV under V_sd, which falls to a minimum near 50 mV and rises again. The outputs also switch as their states pass 50 %, so EN holds and then snaps as on the transistors. At 25 us the model's delay is now 95 to 99 % of the transistors' (`make records`, model against extracted detector and delay, schematic rest). It still lets EN fall 3.9 us after V_sd on a 10 us collapse at ss_cold, where the transistors keep EN high to 0.25 V. With the present shutdown detector, whose SHDN is the resistor-pulled sense node, the model's delays at 25 us are 107 to 119 % of the transistors' at the five corners, and on a 10 us collapse at sf_cold the model keeps EN high to 0.25 V where the transistors keep up (`make records`, doc/records/brownout_delay.md). We have not refitted the brown-out table for the new path. The records are outside CI, and no row depends on the model's brown-out.
+**The model's brown-out came early.** With the shutdown detector's lag fitted like the detector's, on SHDN with a 4 fF load, the model's brown-out delay at a 25 us collapse was 50 to 74 % of the transistors', and its EN sagged over several us from V_sd on (`make records-brownout`, first version). Two things were wrong. SHDN drives the logic, and EN falls only once SHDN is well over half the supply, so the fall is now fitted to EN with the logic in NORMAL as the load. And the delay is not monotonic in the overdrive: a deeper drop helps the comparison but leaves less supply. On falling ramps of 1, 3, 10, 20, 30 and 50 mV/us at ss_cold, EN fell at 0.483, 0.472, 0.453, 0.428 and 0.391 V, and not at all on the last (scratch sweep of the characterisation deck, schematic shutdown detector and logic). The fall now reads its time constant from a table of the delay after drops of 5 to 200 mV under V_sd, which falls to a minimum near 50 mV and rises again. The outputs also switch as their states pass 50 %, so EN holds and then snaps as on the transistors. At 25 us the model's delay is now 95 to 99 % of the transistors' (`make records`, model against extracted detector and delay, schematic rest). It still lets EN fall 3.9 us after V_sd on a 10 us collapse at ss_cold, where the transistors keep EN high to 0.25 V. With the resistor-pulled SHDN of the previous shutdown detector the model's delays at 25 us were 107 to 119 % of the transistors'. Once SHDN got its hysteresis and the latch its standard-threshold pull-downs, the model bench fitted release_v on the rising ramps and vsd and the depth table on the falls of the new circuit, and the model's delays at 25 us came within 10 % of the transistors' on the same deck at every corner:
+
+| Corner | V_sd, model (V) | Model | Transistors | Model / transistors |
+|---|---|---|---|---|
+| tt | 0.3992 | 3.850 us | 3.680 us | 1.046 |
+| ss_cold | 0.4461 | 4.885 us | 4.553 us | 1.073 |
+| ff_hot | 0.3447 | 3.001 us | 2.950 us | 1.017 |
+| fs_hot | 0.4768 | 6.482 us | 6.507 us | 0.996 |
+| sf_cold | 0.3775 | 5.270 us | 4.828 us | 1.092 |
+
+The figures come from `python3 -m model.records brownout` on the fits of `signoff sim signoff/thorac.toml model --corner tt,ss_cold,ff_hot,fs_hot,sf_cold -j 3`, with the delay taken from the model's own V_sd for both, and the transistors are the extracted detector and delay with the other blocks as schematics (doc/records/brownout_delay.md). The records are outside CI, and no row depends on the model's brown-out.
+
+**The model kept EN through a short deep dip.** The transistors now lose the latch's state when the supply stays under about 0.2 V for a microsecond, but the model's latch and SHDN release decayed there with time constants of up to 1 ms, so after a 1 us dip to 0.15 V from NORMAL its EN came back with the supply and no reset (scratch deck on the model fitted at tt, waveforms plotted). Both states now fade with a 0.2 us time constant under 0.2 V, through a tanh step 10 mV wide, and the same dip gives a reset and then EN on the recovery.
+
+**EN falls above V_sd at fs_hot.** The model bench reads V_sd at fs_hot as 0.477 V, over the release (0.447 V) and 63 mV over the shutdown bench's 0.414 V. With the supply held at 0.45 V in NORMAL, SHDN stays at 0.03 V, but EN_B charges up over about 17 us while EN_I stays at the supply, and the latch then flips and EN falls (scratch copy of the brown-out characterisation deck at fs_hot, EN_I, EN_B, EN_O_B and SHDN plotted, extracted detector and delay, schematic rest). EN_B's pull-down is the standard-threshold nfet with its gate on EN_I, which loses to its pfet stack's leakage there. So on a 1 ms collapse EN falls 124 us before the supply reaches the shutdown bench's V_sd (`make brownout-record`). EN still comes only after a reset, because the latch clears and the detector must trip again. The model follows this through its own vsd and the slow entries of its depth table at that corner.
 
 **A record read "no enable" at 20 Hz, ff_hot.** The turn-on record first scaled its time step with the period, 1 us at 20 Hz, and stepped over the model's RST pulse of about 0.2 us, so no reset came before EN (`make records-turnon`, first version). Its step is now at most 0.1 us at every frequency.
 

@@ -7,11 +7,11 @@ The brown-out delay runs from VDD falling through V_sd to EN falling through hal
 
 | Corner | V_sd (V) | 1 ms | 200 us | 50 us | 25 us | 10 us |
 |---|---|---|---|---|---|---|
-| tt | 0.4110 | 14.131 us | 8.330 us | 4.695 us | 3.548 us | 2.762 us |
-| ss_cold | 0.4606 | 24.729 us | 11.635 us | 5.901 us | 4.476 us | 4.849 us |
-| ff_hot | 0.3370 | 4.521 us | 3.547 us | 2.492 us | 2.037 us | 1.601 us |
-| fs_hot | 0.4046 | 4.773 us | 3.769 us | 2.569 us | 2.106 us | 1.668 us |
-| sf_cold | 0.3947 | 30.685 us | 14.123 us | 6.960 us | 5.184 us | 4.993 us, EN high at 0.25 V |
+| tt | 0.3992 | 8.313 us | 6.377 us | 4.524 us | 3.850 us | 3.587 us |
+| ss_cold | 0.4461 | 10.612 us | 7.712 us | 5.495 us | 4.885 us | 7.256 us, EN high at 0.25 V |
+| ff_hot | 0.3447 | 6.119 us | 5.139 us | 3.621 us | 3.001 us | 2.387 us |
+| fs_hot | 0.4768 | 22.894 us | 17.556 us | 10.037 us | 6.482 us | 3.984 us |
+| sf_cold | 0.3775 | 12.417 us | 8.724 us | 6.028 us | 5.270 us | 5.587 us, EN high at 0.25 V |
 
 ## Check against the transistors
 
@@ -19,23 +19,23 @@ The transistor record (brownout_transistors.md) gives the transistors' delays fr
 
 | Corner | V_sd, transistor record (V) | Transistor record | Transistors here | Model | Model minus transistor record | Model minus transistors here | VDD at EN fall, model / transistors here (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.40608 | 2.928 us | 3.227 us | 3.548 us | +0.620 us | +0.321 us | 0.357 / 0.361 |
-| ss_cold | 0.45919 | 3.722 us | 3.796 us | 4.476 us | +0.754 us | +0.680 us | 0.385 / 0.396 |
-| ff_hot | 0.33705 | 1.918 us | 1.911 us | 2.037 us | +0.119 us | +0.126 us | 0.311 / 0.312 |
-| fs_hot | 0.41294 | 2.374 us | 1.866 us | 2.106 us | -0.268 us | +0.240 us | 0.372 / 0.376 |
-| sf_cold | 0.38659 | 3.832 us | 4.353 us | 5.184 us | +1.352 us | +0.831 us | 0.321 / 0.332 |
+| tt | 0.39965 | 3.710 us | 3.680 us | 3.850 us | +0.140 us | +0.170 us | 0.342 / 0.345 |
+| ss_cold | 0.44719 | 4.616 us | 4.553 us | 4.885 us | +0.269 us | +0.332 us | 0.367 / 0.372 |
+| ff_hot | 0.34509 | 2.977 us | 2.950 us | 3.001 us | +0.024 us | +0.051 us | 0.306 / 0.306 |
+| fs_hot | 0.41422 | 2.991 us | 6.507 us | 6.482 us | +3.491 us | -0.026 us | 0.368 / 0.368 |
+| sf_cold | 0.37693 | 4.790 us | 4.828 us | 5.270 us | +0.480 us | +0.443 us | 0.306 / 0.311 |
 
-At 25 us the model's delay is 107% to 119% of the transistors' here.
+At 25 us the model's delay is 100% to 109% of the transistors' here.
 
 The model's delay minus the transistor record's at every time constant:
 
 | Corner | 1 ms | 200 us | 50 us | 25 us | 10 us |
 |---|---|---|---|---|---|
-| tt | model 14.131 us, transistor record -0.915 us | +3.151 us | +1.022 us | +0.620 us | +0.363 us |
-| ss_cold | +8.725 us | +2.166 us | +0.997 us | +0.754 us | +1.299 us |
-| ff_hot | +0.810 us | +0.296 us | +0.192 us | +0.119 us | +0.035 us |
-| fs_hot | -19.566 us | -3.579 us | -0.699 us | -0.268 us | -0.075 us |
-| sf_cold | +30.629 us | +6.729 us | +2.169 us | +1.352 us | +1.322 us |
+| tt | +1.043 us | +0.769 us | +0.357 us | +0.140 us | -0.324 us |
+| ss_cold | +0.563 us | +1.046 us | +0.559 us | +0.269 us | model 7.256 us, EN high at 0.25 V, transistor record EN high at 0.25 V |
+| ff_hot | -0.108 us | +0.231 us | +0.113 us | +0.024 us | -0.147 us |
+| fs_hot | model 22.894 us, transistor record -123.946 us | model 17.556 us, transistor record -11.653 us | +6.556 us | +3.491 us | +1.366 us |
+| sf_cold | +4.101 us | +2.146 us | +0.929 us | +0.480 us | model 5.587 us, EN high at 0.25 V, transistor record EN high at 0.25 V |
 
 ![Model and transistors at the check point](check_brownout.png)
 

@@ -5,8 +5,8 @@ The brown-out delay runs from VDD falling through V_sd to EN falling through hal
 
 | Corner | V_sd (V) | 1 ms | 200 us | 50 us | 25 us | 10 us |
 |---|---|---|---|---|---|---|
-| tt | 0.40608 | -0.915 us | 5.179 us | 3.673 us | 2.928 us | 2.399 us |
-| ss_cold | 0.45919 | 16.004 us | 9.469 us | 4.904 us | 3.722 us | 3.550 us |
-| ff_hot | 0.33705 | 3.711 us | 3.251 us | 2.300 us | 1.918 us | 1.566 us |
-| fs_hot | 0.41294 | 24.339 us | 7.348 us | 3.268 us | 2.374 us | 1.743 us |
-| sf_cold | 0.38659 | 0.056 us | 7.394 us | 4.791 us | 3.832 us | 3.671 us |
+| tt | 0.39965 | 7.270 us | 5.608 us | 4.167 us | 3.710 us | 3.911 us |
+| ss_cold | 0.44719 | 10.049 us | 6.666 us | 4.936 us | 4.616 us | EN high at 0.25 V |
+| ff_hot | 0.34509 | 6.227 us | 4.908 us | 3.508 us | 2.977 us | 2.534 us |
+| fs_hot | 0.41422 | -123.946 us | -11.653 us | 3.481 us | 2.991 us | 2.618 us |
+| sf_cold | 0.37693 | 8.316 us | 6.578 us | 5.099 us | 4.790 us | EN high at 0.25 V |
