@@ -45,7 +45,7 @@ In NORMAL only the shutdown detector watches the supply, and the macro draws its
 
 RST stays high until after EN has risen, so the two overlap on every turn-on. On a harvester half-cycle at tt RST falls 0.54 us after EN rises at 1 kHz and 1.0 us after it at 60 Hz, at least 115 ns after it at every corner (fs_hot), and after a fast supply step 0.9 to 1.7 ns after it (turnon and step benches of `make test`, extracted detector and delay, schematic rest). Logic on VDD must therefore take RST as dominant. Both outputs swing to VDD, which is only about 0.5 to 0.7 V while RST is high (EN rises at 0.422 to 0.698 V over the corners, turnon bench of `make test`, extracted detector and delay, schematic rest).
 
-A fast supply step (10 ns to the full supply) is too fast for the shutdown detector's resistor, so a lagging copy of VDD in the shutdown detector (the step kick) cuts its nfet stack and holds SHDN high for about 200 ns, and EN and RST stay low meanwhile. The latch also wakes cleared by design. When the kick ends RST rises, and EN follows after the enable delay at the full supply, so the reset lasts 37 ns at ff_hot and up to 59 ns at ss_cold, and EN is high within 0.27 us of the step at every corner and crossing (step bench, `make test`, extracted detector and delay, schematic rest).
+A fast supply step (10 ns to the full supply) is too fast for the shutdown detector's resistor, so a lagging copy of VDD in the shutdown detector (the step kick, 8 MOhm into 50 fF) cuts its nfet stack and holds SHDN high for about 0.4 us, and EN and RST stay low meanwhile. The latch also wakes cleared by design. When the kick ends RST rises, and EN follows after the enable delay at the full supply, so the reset lasts about 54 to 98 ns over the corners, and EN is high within 0.74 us of the step at ss and 0.91 us at the ff, 70 C, 1.98 V, passives-high crossing (`signoff sim signoff/thorac.toml step` and `signoff sim signoff/thorac_crossings.toml step` during design, extracted detector and delay, schematic rest; the last `make test` tables below predate this change).
 
 ![Turn-on on the first half-cycle at tt](turnon.png)
 
