@@ -20,7 +20,7 @@ Thorac is a power-on reset and brown-out macro for SKY130. It sits on the rectif
                           +----------------------------------------------------+
 ```
 
-The detector compares half the current of a minimum nfet_01v8, whose gate is on the supply, with a current copied from a res_xhigh_po resistor into lvt nfet diodes. Both sides of that decision are nfets or a resistor, so the trip follows the NMOS threshold across the kit's skewed process sections as well as at tt. When VDD crosses the detector's trip, TRIG_N falls and RST rises. RST starts the enable delay, a res_xhigh_po resistor charging a MIM capacitor. When the capacitor crosses its threshold, DONE sets the EN latch and EN rises. VGATE is taken from the EN output two inverters later, so RST cannot end before EN is high. VGATE switches off the detector's sensing rail, holds the delay capacitor empty and ends RST. After that only the shutdown detector watches the supply. When VDD falls below its threshold V_sd (0.406 V at tt, and from 0.337 V at ff_hot to 0.459 V at ss_cold, margin bench on the schematic shutdown detector), SHDN, the node that a resistor pulls up against two nfets in series, pulls EN and RST low and clears the latch.
+The detector compares half the current of a minimum nfet_01v8, whose gate is on the supply, with a current copied from a res_xhigh_po resistor into lvt nfet diodes. Both sides of that decision are nfets or a resistor, so the trip follows the NMOS threshold across the kit's skewed process sections as well as at tt. When VDD crosses the detector's trip, TRIG_N falls and RST rises. RST starts the enable delay, a res_xhigh_po resistor charging a MIM capacitor. When the capacitor crosses its threshold, DONE sets the EN latch and EN rises. VGATE is taken from the EN output two inverters later, so RST cannot end before EN is high. VGATE switches off the detector's sensing rail, holds the delay capacitor empty and ends RST. After that only the shutdown detector watches the supply. When VDD falls below its threshold V_sd (0.400 V at tt, and from 0.345 V at ff_hot to 0.447 V at ss_cold, margin bench on the schematic shutdown detector), SHDN, the node that a resistor pulls up against two nfets in series, pulls EN and RST low and clears the latch.
 
 ## Results
 

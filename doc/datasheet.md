@@ -43,6 +43,20 @@ On a rising supply the detector's output TRIG_N falls as VDD crosses the trip, a
 
 In NORMAL only the shutdown detector watches the supply, and the macro draws its idle current. When VDD falls below the shutdown threshold V_sd, SHDN rises, pulls EN and RST low directly and clears the latch. SHDN is the node that a resistor pulls up against two nfets in series, so below V_sd it follows the supply at every corner, and it drives only nfets that empty EN and RST. The macro is then back in INITIAL with the detector armed, and the next rise of the supply gives a fresh reset before EN. If V_sd happens to lie above the trip, as in some mismatch samples, RST still comes first and EN waits for SHDN to release.
 
+SHDN has hysteresis. A feedback nfet beside the stack holds SHDN low until the supply has fallen to V_sd, and once SHDN rises the supply must come back above the release before SHDN falls again, so every user of SHDN sees one clean edge. On a slow ramp (0.1 mV/us, margin bench, schematic shutdown detector) the two thresholds are:
+
+| Corner | V_sd, falling (V) | Release, rising (V) | Hysteresis (mV) |
+|---|---|---|---|
+| tt | 0.400 | 0.428 | 28.7 |
+| ss_cold | 0.447 | 0.470 | 22.9 |
+| ff_hot | 0.345 | 0.380 | 35.0 |
+| fs_hot | 0.414 | 0.448 | 33.7 |
+| sf_cold | 0.377 | 0.404 | 26.8 |
+
+The release lies at least 36.7 mV under the detector's DC trip at every corner, so a supply that rises slowly through both always releases SHDN before RST starts the enable delay.
+
+A dip to 0.15 V that recovers within a microsecond or two is too fast for SHDN. The latch forgets its set state there, so every EN rise after such a dip follows a fresh RST at every corner. EN itself keeps part of its charge, however, and can still stand over half the supply as the supply comes back through 0.2 V (0.21 to 0.42 V on the fast-dip bench after 2 to 20 us at 0.15 V, tt, ss_cold and sf_cold, schematic rest). EN falls again as the supply recovers, before RST rises, but logic that already works at 0.2 V can see it high for a moment. This is the one row of the macro that is not met.
+
 RST stays high until after EN has risen, so the two overlap on every turn-on. On a harvester half-cycle at tt RST falls 0.54 us after EN rises at 1 kHz and 1.0 us after it at 60 Hz, at least 115 ns after it at every corner (fs_hot), and after a fast supply step 0.9 to 1.7 ns after it (turnon and step benches of `make test`, extracted detector and delay, schematic rest). Logic on VDD must therefore take RST as dominant. Both outputs swing to VDD, which is only about 0.5 to 0.7 V while RST is high (EN rises at 0.422 to 0.698 V over the corners, turnon bench of `make test`, extracted detector and delay, schematic rest).
 
 A fast supply step (10 ns to the full supply) is too fast for the shutdown detector's resistor, so a lagging copy of VDD in the shutdown detector (the step kick, 8 MOhm into 50 fF) cuts its nfet stack and holds SHDN high for about 0.4 us, and EN and RST stay low meanwhile. The latch also wakes cleared by design. When the kick ends RST rises, and EN follows after the enable delay at the full supply, so the reset lasts about 54 to 98 ns over the corners, and EN is high within 0.74 us of the step at ss and 0.91 us at the ff, 70 C, 1.98 V, passives-high crossing (`signoff sim signoff/thorac.toml step` and `signoff sim signoff/thorac_crossings.toml step` during design, extracted detector and delay, schematic rest).

@@ -206,7 +206,13 @@ The table is the margin bench (`signoff sim signoff/thorac.toml margin`, 0.1 mV/
 
 At 20 ns steps one recovery at sf_cold read an enable with no reset that vanished at 5 ns and at 2 ns (scratch). The latch flipped within one 40 ns step while SHDN fell from 1.07 to 0.49 V. The fast-dip bench therefore steps at 5 ns. With the kick at 8 MOhm, every recovery edge from 0.5 to 20 us at the five corners gave RST before EN (scratch, 5 ns steps), and so did the fast-dip bench (`signoff sim signoff/thorac.toml fastdip`).
 
-EN itself does not lose its charge in the dip. EN drives 100 fF, floats 0.2 to 0.4 V over the 0.15 V supply at tt, ss_cold and sf_cold even after 20 us, and is still above half the supply when the supply comes back through 0.2 V. The lvt drain diode conducts only a few tenths over the supply, and the 16/0.5 pull-down has 0.15 V of drive there. EN then falls as the supply recovers, and RST comes before the next EN rise, but the fast-dip row stays in signoff/pending with these figures.
+EN itself does not lose its charge in the dip. EN drives 100 fF, floats 0.2 to 0.4 V over the 0.15 V supply at tt, ss_cold and sf_cold even after 20 us, and is still above half the supply when the supply comes back through 0.2 V. The lvt drain diode conducts only a few tenths over the supply, and the 16/0.5 pull-down has 0.15 V of drive there. EN then falls as the supply recovers, and RST comes before the next EN rise. We tried three ways to empty EN in the dip, one change at a time, with the fast-dip bench at five corners (`signoff sim signoff/thorac.toml fastdip`, 5 ns steps, extracted detector and delay, schematic rest), and took each out again.
+
+1. An 8 MOhm res_xhigh_po from EN to VSS. EN then drains with a time constant of about 1.4 us at ss_cold, and the 5, 10 and 20 us dips pass at every corner. The 2 us dip still fails at ss_cold and sf_cold, where EN starts the floor at 0.55 V and is at 0.130 and 0.123 V as the supply returns through 0.217 V (half of it is 0.108 V). The resistor adds 0.22 uA at tt (idle current 0.478 uA, against 0.262 uA) and brings the harvester-at-rest current at ff_hot to 0.874 uA (`signoff sim signoff/thorac.toml idle reverse`). Worse, near 0.5 V the two standard pfets that pull EN up are below threshold and cannot hold EN against the resistor. The whole configuration (`signoff run signoff/thorac.toml` on that netlist) then failed the function rows at tt, the dip row at tt, the reset overlap on bursts at sf_cold, the chain delay at sf_cold and the model bench's logic characterisation, whose EN never rose.
+2. The same resistor with the two EN pull-up pfets as lvt devices (4/0.35). EN follows the falling supply further, to 0.35 and 0.39 V at ss_cold and sf_cold, and passes the 2 us dip there. But on the recovery the lvt pull-up wins over the SHDN pull-down before SHDN has risen, so EN came back with no reset at tt, ss_cold, ff_hot and fs_hot, and at ff_hot EN was already high as the supply first passed 0.2 V on power-up. This is a pfet against an nfet near threshold again.
+3. The EN drain diode at 24, 4 and 2 um in place of 8 um, with the resistor. The level at which EN stops following the supply did not move (0.545 V at ss_cold in every case), because the pull-up pfets' reverse conduction sets it, and the wider diode only added gate capacitance to EN (0.158 V at the return at ss_cold with 24 um).
+
+A path that empties EN under a 0.15 V supply has to be passive, since no device has any drive there, and any resistor small enough to drain 100 fF within a microsecond or two overpowers EN's own pull-up near the 0.45 V turn-on, where the pfets are below threshold. A stronger pull-up moves the recovery back to a pfet against an nfet. We therefore keep the landed circuit, which has RST before every EN rise at every corner, and the fast-dip row stays in signoff/pending as unmet with these figures. The one candidate that we did not try needs the architecture's review first: a node that keeps the supply's recent level on a capacitor and turns on a pull-down on EN when the supply falls much faster than any harvester cycle.
 
 **The step after the change.** The longer kick and the larger SHDN load lengthen the enable after a supply step, from 0.27 us to 0.54 to 0.74 us at ss (0 and 70 C, both supplies), 0.91 us at ff, 70 C, 1.98 V with passives high, against the specification's 1 us, and past the plan's 0.5 us budget at ss_cold. The reset after a 1.98 V step at ff_hot grows from 37 ns to 76 ns, because RST now waits for the kick at the pin and the kick ends later (`signoff sim signoff/thorac.toml step` and `signoff sim signoff/thorac_crossings.toml step`, schematic rest). The step bench's forced case (1 mA into EN_I during the edge) no longer drives EN_I over the supply at 1.98 V, where the wider clear holds it at 0.3 to 0.5 V at 118 ns, so there it forces less than it did.
 
