@@ -20,7 +20,7 @@ RLD VDD 0 {load}
 CRST RST 0 100f
 CEN EN 0 100f
 
-XDUT AC_P AC_N VDD 0 RST EN thorac_por
+XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
 
 * The run stops in the last gap once the supply has died. It falls under
 * 0.2 V, where no edge counts, by 10.26 ms at every corner.

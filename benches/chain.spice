@@ -4,7 +4,7 @@
 * trip search: a second detector on a 0.1 mV/us ramp, as the detector's DC trip bench
 VTS TRIP_SUPPLY 0 PWL(0 0 10u 0.2 7.01m 0.9)
 RTS TRIP_SUPPLY TRIP_VDD 10
-XTRIP TRIP_VDD 0 TRIP_TRIG_N 0 thorac_detector
+XTRIP TRIP_VDD 0 TRIP_TRIG_N 0 0 thorac_detector
 CTRIP TRIP_TRIG_N 0 2f
 BTRIP TRIP_MARGIN 0 V = v(trip_trig_n) - 0.5 * v(trip_vdd)
 
@@ -21,7 +21,7 @@ RAN AC_N 0 1k
 CRST RST 0 100f
 CEN EN 0 100f
 
-XDUT AC_P AC_N VDD 0 RST EN thorac_por
+XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
 
 .control
 save v(trip_vdd) v(trip_margin) v(vdd) v(rst) v(en)

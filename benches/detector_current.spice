@@ -11,7 +11,7 @@ RGATE GATE_S VGATE 1k
 
 CTRIG TRIG_N 0 2f
 
-XDUT VDD VGATE TRIG_N 0 thorac_detector
+XDUT VDD VGATE TRIG_N 0 0 thorac_detector
 
 .control
 save i(vsup)

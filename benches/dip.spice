@@ -62,7 +62,7 @@ RAN AC_N 0 1k
 CRST RST 0 100f
 CEN EN 0 100f
 
-XDUT AC_P AC_N VDD 0 RST EN thorac_por
+XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
 
 .control
 save v(sd_vdd) v(sd_margin) v(vdd) v(rst) v(en)

@@ -11,7 +11,7 @@ CST VDD 0 10n
 CRST RST 0 100f
 CEN EN 0 100f
 
-XDUT AC_P AC_N VDD 0 RST EN thorac_por
+XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
 
 .control
 save v(vdd) v(rst) v(en) i(vdc)

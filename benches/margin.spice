@@ -7,7 +7,7 @@ VTS TRIP_SUPPLY 0 PWL(0 0 10u 0.2 7.01m 0.9)
 RTS TRIP_SUPPLY TRIP_VDD 10
 VGATE GATE_S 0 0
 RGATE GATE_S VGATE 1k
-XDET TRIP_VDD VGATE TRIG_N 0 thorac_detector
+XDET TRIP_VDD VGATE TRIG_N 0 0 thorac_detector
 CTRIG TRIG_N 0 2f
 BTRIP TRIP_MARGIN 0 V = v(trig_n) - 0.5 * v(trip_vdd)
 

@@ -23,7 +23,7 @@ RLD VDD 0 20k
 CRST RST 0 100f
 CEN EN 0 100f
 
-XDUT AC_P AC_N VDD 0 RST EN thorac_por
+XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
 
 * The run stops 250 us into the harvester's half-cycle, where the supply is
 * near its peak and far past a trimmed turn-on at 0.95 V (281 us at sf_cold).

@@ -14,7 +14,7 @@ RDCN AC_N 0 1G
 CRST RST 0 100f
 CEN EN 0 100f
 
-XDUT AC_P AC_N VDD 0 RST EN thorac_por
+XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
 
 .control
 save i(vsup)

@@ -12,7 +12,7 @@ RAN AC_N 0 1k
 CRST RST 0 100f
 CEN EN 0 100f
 
-XDUT AC_P AC_N VDD 0 RST EN thorac_por
+XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
 
 * Second case: 1 mA pushed into the latch's EN_I during the edge drives it
 * above the supply, so the latch is held set, the wrong way, against the clear.

@@ -12,7 +12,7 @@ RGATE GATE_S VGATE 1k
 * TRIG_N drives one NOR input
 CTRIG TRIG_N 0 2f
 
-XDUT VDD VGATE TRIG_N 0 thorac_detector
+XDUT VDD VGATE TRIG_N 0 0 thorac_detector
 
 * TRIG_N against half the supply, for the measurement only
 BHALF MARGIN 0 V = v(trig_n) - 0.5 * v(vdd)

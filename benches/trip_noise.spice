@@ -8,7 +8,7 @@ VGATE GATE_S 0 0
 RGATE GATE_S VGATE 1k
 CTRIG TRIG_N 0 2f
 
-XDUT VDD VGATE TRIG_N 0 thorac_detector
+XDUT VDD VGATE TRIG_N 0 0 thorac_detector
 
 .control
 * find the supply at which TRIG_N sits at half the supply

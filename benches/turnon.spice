@@ -19,7 +19,7 @@ RLD VDD 0 20k
 CRST RST 0 100f
 CEN EN 0 100f
 
-XDUT AC_P AC_N VDD 0 RST EN thorac_por
+XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
 
 * Each run stops once the supply is well past 0.95 V, the highest turn-on
 * that a trimmed macro may give, at the slowest corner: 0.18 ms at 1 kHz and

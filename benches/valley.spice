@@ -16,7 +16,7 @@ RLD VDD 0 {load}
 CRST RST 0 100f
 CEN EN 0 100f
 
-XDUT AC_P AC_N VDD 0 RST EN thorac_por
+XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
 
 .control
 save v(vdd) v(rst) v(en)

@@ -13,7 +13,7 @@ RLD VDD 0 20k
 CRST RST 0 100f
 CEN EN 0 100f
 
-XDUT AC_P AC_N VDD 0 RST EN thorac_por
+XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
 
 * The run stops just after the supply's peak (0.264 to 0.274 ms over the
 * corners), which a sample that never enables prints as its von.

@@ -11,7 +11,7 @@ VGATE GATE_S 0 0
 RGATE GATE_S VGATE 1k
 CTRIG TRIG_N 0 2f
 
-XDUT VDD VGATE TRIG_N 0 thorac_detector
+XDUT VDD VGATE TRIG_N 0 0 thorac_detector
 
 BHALF MARGIN 0 V = v(trig_n) - 0.5 * v(vdd)
 

@@ -16,7 +16,7 @@ RDCN AC_N 0 1G
 XRECT AC_P AC_N VRECT 0 thorac_rectifier
 
 * sensing rail off
-XDET VDET VDET TRIG_N 0 thorac_detector
+XDET VDET VDET TRIG_N 0 0 thorac_detector
 CTRIG TRIG_N 0 2f
 
 * capacitor held empty
@@ -38,8 +38,8 @@ CEN EN 0 100f
 * detector with the sensing rail on, at two supplies
 VSEN1 VSEN1 0 PWL(0 0 10u 0.55)
 VSEN2 VSEN2 0 PWL(0 0 10u 1.98)
-XSEN1 VSEN1 0 TRIG1 0 thorac_detector
-XSEN2 VSEN2 0 TRIG2 0 thorac_detector
+XSEN1 VSEN1 0 TRIG1 0 0 thorac_detector
+XSEN2 VSEN2 0 TRIG2 0 0 thorac_detector
 CTRIG1 TRIG1 0 2f
 CTRIG2 TRIG2 0 2f
 

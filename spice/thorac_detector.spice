@@ -1,5 +1,5 @@
 * Thorac NMOS-threshold supply detector
-.subckt thorac_detector VDD VGATE TRIG_N VSS
+.subckt thorac_detector VDD VGATE TRIG_N VSS TRIM
 
 * sensing rail, held at VSS while VGATE is high
 * 1 um pfet so the rail follows a fast supply step; minimum nfet, which only holds it at VSS
@@ -61,6 +61,17 @@ XMD20 REF REF REFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174
 * pull-down of TRIG_A, one unit: a twentieth of the reference current
 * While the rail is off REF rises to VDD, so this unit also holds TRIG_A low.
 XMC TRIG_A REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* trim: five more copy units, switched in beside the first by TRIM
+* Six units in place of one raise the trip by about 90 mV at tt. Seven
+* extra units overshot the step at sf_cold, where the mirror pair sets the trip.
+XMT1 TRIM_D REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMT2 TRIM_D REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMT3 TRIM_D REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMT4 TRIM_D REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMT5 TRIM_D REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* the switch drops a few mV at the trip current
+XMTS TRIG_A TRIM TRIM_D VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TRIG_A held low while enabled
 XMH TRIG_A VGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,7 +1,7 @@
 * Thorac power-on reset and brown-out macro, top level
-.subckt thorac_por AC_P AC_N VDD VSS RST EN
+.subckt thorac_por AC_P AC_N VDD VSS RST EN TRIM
 XRECT AC_P AC_N VDD VSS thorac_rectifier
-XDET VDD VGATE TRIG_N VSS thorac_detector
+XDET VDD VGATE TRIG_N VSS TRIM thorac_detector
 XDLY VDD START CLEAR DONE VSS thorac_delay
 XSHD VDD SHDN VSS thorac_shutdown
 XLOG VDD TRIG_N DONE SHDN RST EN VGATE START CLEAR VSS thorac_logic
