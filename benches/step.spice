@@ -12,7 +12,12 @@ RAN AC_N 0 1k
 CRST RST 0 100f
 CEN EN 0 100f
 
-XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
+* TRIM strap, tied low unless the row sets trim=1
+.param trim=0
+RTRIML TRIM 0 {trim > 0.5 ? 1e12 : 1}
+RTRIMH TRIM VDD {trim > 0.5 ? 1 : 1e12}
+
+XDUT AC_P AC_N VDD 0 RST EN TRIM thorac_por
 
 * Second case: 1 mA pushed into the latch's EN_I during the edge drives it
 * above the supply, so the latch is held set, the wrong way, against the clear.

@@ -19,7 +19,12 @@ RLD VDD 0 20k
 CRST RST 0 100f
 CEN EN 0 100f
 
-XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
+* TRIM strap, tied low unless the row sets trim=1
+.param trim=0
+RTRIML TRIM 0 {trim > 0.5 ? 1e12 : 1}
+RTRIMH TRIM VDD {trim > 0.5 ? 1 : 1e12}
+
+XDUT AC_P AC_N VDD 0 RST EN TRIM thorac_por
 
 * Each run stops once the supply is well past 0.95 V, the highest turn-on
 * that a trimmed macro may give, at the slowest corner: 0.18 ms at 1 kHz and
