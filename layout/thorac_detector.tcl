@@ -3,17 +3,20 @@
 set top thorac_detector
 drc off
 
-# Device sizes, as in spice/thorac_detector.spice. Placement follows from
-# the generated devices, so a new size is an edit of this table only.
-# The pfet mirror's three units and its two dummies are all drawn as "unit".
-# The diode load's twenty units, the pull-down copy and their two dummies are
-# all drawn as "leg".
+# Device sizes, as in spice/thorac_detector.spice, named as its instances
+# without the X (mg is XMG). Placement follows from the generated devices, so
+# a new size is an edit of this table only. The pfet mirror's three units
+# (XMM1 to XMM3) and its two dummies are all drawn as "unit". The diode load's
+# twenty units (XMD1 to XMD20), the pull-down copy (XMC), the five trim units
+# (XMT1 to XMT5) and the row's two dummies are all drawn as "leg". The trim
+# switch is XMTS.
 set sizes {
     mrp  sky130_fd_pr__pfet_01v8     1    0.15
     mrn  sky130_fd_pr__nfet_01v8     0.42 0.15
     ms   sky130_fd_pr__nfet_01v8     0.42 0.15
     mg   sky130_fd_pr__nfet_01v8_lvt 2    0.5
     mh   sky130_fd_pr__nfet_01v8     0.42 0.15
+    mts  sky130_fd_pr__nfet_01v8_lvt 2    0.5
     unit sky130_fd_pr__pfet_01v8_lvt 0.42 3
     leg  sky130_fd_pr__nfet_01v8_lvt 0.6  0.5
     mbp1 sky130_fd_pr__pfet_01v8     0.42 0.15
@@ -24,6 +27,7 @@ set sizes {
     mbn3 sky130_fd_pr__nfet_01v8     0.42 0.15
 }
 set legs 20
+set trims 5
 
 # Reference resistor: seven 50 um strips in one guard ring, joined in series
 set strip_length 50
@@ -103,7 +107,7 @@ set pad_offset 26.0
 set res_top 3.23
 
 set pdevices {mrp mbp1 mbp2 mbp3}
-set ndevices {mrn ms mg mh mbn1 mbn2 mbn3}
+set ndevices {mrn ms mg mts mh mbn1 mbn2 mbn3}
 
 # Columns, left to right. An inverter column is a P device over an N device
 # with the drains joined at xd, right of the pair.
@@ -131,15 +135,20 @@ set cursor [single $cursor mg]
 set cursor [single $cursor ms]
 
 # Reference row beside the sensing device, in its orientation: a dummy, the
-# twenty diode units, the pull-down copy and a dummy. The copy is matched to
-# the diode units and carries a twentieth of their current. It sits at the end
-# so that its drain leaves clear of the REF bar.
+# twenty diode units, the five trim units, the pull-down copy and a dummy. The
+# copy is matched to the diode units and carries a twentieth of their current.
+# It sits at the end so that its drain leaves clear of the REF bar. The trim
+# units' drains cross the bar in metal2 instead.
 set row {leg_left}
 for {set index 1} {$index <= $legs} {incr index} {
     lappend row d$index
 }
+for {set index 1} {$index <= $trims} {incr index} {
+    lappend row t$index
+}
 lappend row copy leg_right
 set diodes [lrange $row 1 $legs]
+set trim_units [lrange $row [expr {$legs + 1}] [expr {$legs + $trims}]]
 set leg_pitch [expr {2 * $ringx(leg) + 1.0}]
 set index 0
 foreach name $row {
@@ -148,6 +157,8 @@ foreach name $row {
     incr index
 }
 set cursor [expr {$xc(leg_right) + $ringx(leg) + 0.8}]
+set cursor [single $cursor mts]
+set xsource(mts) [expr {$xc(mts) - $ringx(mts) - 0.4}]
 set cursor [single $cursor mh]
 set cursor [expr {$cursor + 0.45}]
 
@@ -179,12 +190,15 @@ set yleg $yc(leg)
 set yref [expr {$yleg + $ringy(leg) + 0.45}]
 
 # REFS lowest, under the diode units' metal2 source stubs; TRIG_A next,
-# under the copy's drain stub
+# under the copy's drain stub. Right of the diode units TRIM_D takes the
+# REFS height, and right of the sensing device TRIM takes the RAIL height.
 set index 0
 foreach net {REFS TRIG_A VGATE RAIL MIRIN TRIG_B TRIG_C TRIG_N} {
     set track($net) [expr {$ntop + 0.8 + 0.7 * $index}]
     incr index
 }
+set track(TRIM_D) $track(REFS)
+set track(TRIM) $track(RAIL)
 set ybar [expr {$track(TRIG_N) + 0.7}]
 set pbottom [expr {$ybar + 0.5}]
 set pheight [expr {2 * $ringy(unit)}]
@@ -244,13 +258,19 @@ proc tie {x y x1 rail} {
     rect metal1 [expr {$x - 0.13}] [expr {min($y, $rail)}] [expr {$x + 0.13}] [expr {max($y, $rail)}]
 }
 foreach name [concat $pdevices $ndevices] {
+    # the trim switch's source is TRIM_D
+    if {$name eq "mts"} {
+        continue
+    }
     set rail [expr {$name in $pdevices ? $yvdd : $yvss}]
     tie [expr {$xc($name) - $ringx($name)}] $yc($name) [expr {$xc($name) - $length($name) / 2.0 - 0.145}] $rail
 }
 foreach name {mm1 mm3 mm2} {
     tie [expr {$xc($name) - $ringx(unit)}] $yunit [expr {$xc($name) - $length(unit) / 2.0 - 0.145}] $yvdd
 }
-tie [expr {$xc(copy) - $ringx(leg)}] $yleg [expr {$xc(copy) - $length(leg) / 2.0 - 0.145}] $yvss
+foreach name [concat $trim_units copy] {
+    tie [expr {$xc($name) - $ringx(leg)}] $yleg [expr {$xc($name) - $length(leg) / 2.0 - 0.145}] $yvss
+}
 
 # Dummies off: gate, source and drain all on their rail
 foreach name {dummy_left dummy_right} {
@@ -281,7 +301,7 @@ foreach name {mm1 mm3 mm2} {
 foreach name $ndevices {
     grow $xc($name) [expr {$yc($name) + $padbottom($name)}]
 }
-foreach name [concat $diodes copy] {
+foreach name [concat $diodes $trim_units copy] {
     grow $xc($name) [expr {$yleg + $padbottom(leg)}]
 }
 foreach name {leg_left leg_right} {
@@ -299,7 +319,7 @@ foreach name [concat $pdevices $ndevices] {
 foreach name {mm1 mm3 mm2} {
     drain $name $yunit $length(unit)
 }
-foreach name [concat $diodes copy] {
+foreach name [concat $diodes $trim_units copy] {
     drain $name $yleg $length(leg)
 }
 
@@ -333,9 +353,9 @@ proc drop {name} {
 }
 drop mm3
 
-# Reference row: diode units' and copy's gates on the REF bar above the row
+# Reference row: gates on the REF bar above the row
 rect metal1 [expr {$xc(d1) - 0.13}] [expr {$yref - 0.13}] [expr {$xc(copy) + 0.13}] [expr {$yref + 0.13}]
-foreach name [concat $diodes copy] {
+foreach name [concat $diodes $trim_units copy] {
     rect metal1 [expr {$xc($name) - 0.13}] [expr {$yleg + $padtop(leg)}] [expr {$xc($name) + 0.13}] [expr {$yref + 0.13}]
 }
 
@@ -352,6 +372,17 @@ foreach name $diodes {
     rect metal2 [expr {$x - 0.13}] [expr {$yleg - 0.16}] [expr {$x + 0.13}] [expr {$track(REFS) + 0.15}]
 }
 
+# Trim units' drains up to TRIM_D in metal2, across the REF bar
+foreach name $trim_units {
+    set x $xd($name)
+    rect metal1 [expr {$x - 0.13}] [expr {$yleg - 0.3}] [expr {$x + 0.13}] [expr {$yleg + 0.3}]
+    cut via1 $x $yleg
+    rect metal2 [expr {$x - 0.13}] [expr {$yleg - 0.16}] [expr {$x + 0.13}] [expr {$track(TRIM_D) + 0.15}]
+}
+
+# Trim switch's source out to the left, away from its gate stub
+rect metal1 [expr {$xsource(mts) - 0.13}] [expr {$yc(mts) - 0.13}] [expr {$xc(mts) - $length(mts) / 2.0 - 0.03}] [expr {$yc(mts) + 0.13}]
+
 # Stubs from single devices to their tracks
 proc stub {x y0 y1} {
     set end [expr {$y1 > $y0 ? $y1 + 0.16 : $y1 - 0.16}]
@@ -364,6 +395,9 @@ stub $xd(ms) $yc(ms) $track(MIRIN)
 stub $xc(mg) [expr {$yc(mg) + $padtop(mg)}] $track(RAIL)
 stub $xd(mg) $yc(mg) $track(REFS)
 stub $xd(copy) $yleg $track(TRIG_A)
+stub $xsource(mts) $yc(mts) $track(TRIM_D)
+stub $xc(mts) [expr {$yc(mts) + $padtop(mts)}] $track(TRIM)
+stub $xd(mts) $yc(mts) $track(TRIG_A)
 stub $xc(mh) [expr {$yc(mh) + $padtop(mh)}] $track(VGATE)
 stub $xd(mh) $yc(mh) $track(TRIG_A)
 cut via1 $xc(mrp) $track(VGATE)
@@ -384,6 +418,8 @@ track VGATE [expr {$xleft + 0.3}] $xc(mh)
 track RAIL $xd(mrp) $xc(ms)
 track REFS $xd(mg) [expr {$xc(d$legs) - $length(leg) / 2.0 - 0.145}]
 track MIRIN [expr {min($xd(ms), $xd(mm2))}] [expr {max($xd(ms), $xd(mm2))}]
+track TRIM_D $xd([lindex $trim_units 0]) $xsource(mts)
+track TRIM $xc(mts) [expr {$xright - 0.3}]
 track TRIG_A [expr {min($xdrop(mm3), $xd(copy))}] $xc(mbp1)
 track TRIG_B $xd(mbp1) $xc(mbp2)
 track TRIG_C $xd(mbp2) $xc(mbp3)
@@ -423,6 +459,7 @@ pin VDD 1 metal1 $xleft [expr {$yvdd - 0.24}] [expr {$xleft + 1.0}] [expr {$yvdd
 pin VGATE 2 metal2 $xleft [expr {$track(VGATE) - 0.15}] [expr {$xleft + 0.5}] [expr {$track(VGATE) + 0.15}]
 pin TRIG_N 3 metal2 [expr {$xright - 0.5}] [expr {$track(TRIG_N) - 0.15}] $xright [expr {$track(TRIG_N) + 0.15}]
 pin VSS 4 metal1 $xleft [expr {$yvss - 0.24}] [expr {$xleft + 1.0}] [expr {$yvss + 0.24}]
+pin TRIM 5 metal2 [expr {$xright - 0.5}] [expr {$track(TRIM) - 0.15}] $xright [expr {$track(TRIM) + 0.15}]
 
 gds write $top
 quit -noprompt
