@@ -102,7 +102,7 @@ The rectifier blocks reverse current. A switch between the cross-coupled bridge 
 
 | Block | Area | Extracted wiring | Plot |
 |---|---|---|---|
-| thorac_detector | 1938 um2 | 120 fF | doc/thorac_detector_layout.png |
+| thorac_detector | 2303 um2 | 143 fF | doc/thorac_detector_layout.png |
 | thorac_delay | 844 um2 | 55 fF | doc/thorac_delay_layout.png |
 
 Each block is drawn by a Magic script in layout/ from the PDK's device generators (`make layout` writes build/gds/). `signoff run signoff/thorac_detector.toml` and `signoff run signoff/thorac_delay.toml` give zero DRC errors in KLayout and Magic and an LVS match, and hold the detector's DC trip and the delay after a supply step on the extracted block. The areas and wiring are those runs' figures. The plots are made by `make plots` (doc/plot_layout.py). The rectifier, the shutdown detector and the logic are not drawn yet.

@@ -222,6 +222,16 @@ A path that empties EN under a 0.15 V supply has to be passive, since no device 
 
 **The rail fault was no longer caught.** Its patch changed only the schematic, which the whole-macro configuration no longer simulates once the detector is drawn (`signoff run signoff/thorac.toml`: no item of idle_current went from pass to fail). The patch now leaves the pull-down's drain off the rail in both the schematic and the layout script. LVS still matches, and the idle current reads 21.4 uA.
 
+**The trim units share the reference row.** The five trim units (XMT1 to XMT5) are drawn from the same leg cell as the diode units and sit between the twentieth diode unit and the copy, in the row's orientation, so the dummies stay at the row's ends. We kept the copy last because its drain rises to TRIG_A in metal1 and would short to the REF bar anywhere else. The trim units' drains cross the bar in metal2 instead and join on a TRIM_D track at the height of REFS, which is free right of the diode units. The switch (XMTS) follows the right dummy. Its source leaves its guard ring on the left, away from the gate's stub, and its gate rises to a TRIM track at the height of RAIL that runs to the TRIM pin on the right edge, so the channel needs no new track. The block grows from 1938 to 2303 um2. DRC and LVS passed on the first build, and no layout failure was met. The planted fault trim_switch_grounded ties the switch's gate to VSS in the schematic and in the layout, still matches in LVS, and leaves a step under 1 uV at every corner, so trim_step catches it (`signoff run signoff/thorac_detector.toml -j 2`).
+
+The extracted step is within 1 mV of the schematic's at every corner, and with TRIM low the extracted trip stays within a millivolt of its value before the trim was drawn. The extracted figures come from `signoff sim signoff/thorac_detector.toml trim_step detector_trip --corner tt,ss_cold,ff_hot,fs_hot,sf_cold -j 2`, and the schematic ones from the same trim_step bench in a scratch configuration that has no layout for the detector.
+
+| | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| Step, extracted (mV) | 86.2 | 81.1 | 100.1 | 96.4 | 123.6 |
+| Step, schematic (mV) | 86.9 | 82.0 | 100.5 | 96.6 | 124.6 |
+| Trip with TRIM low, extracted (V) | 0.531 | 0.642 | 0.417 | 0.590 | 0.595 |
+
 Magic extracts about 9.5 fF between the plates of the kit's MIM cell beside the device itself, which may count the plate overlap twice and make the extracted delay about 4 % long. The detector's layout leaves room in its seven-track channel and between the mirror units, so it could be made smaller.
 
 ## Crossings
