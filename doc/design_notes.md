@@ -232,7 +232,7 @@ The extracted step is within 1 mV of the schematic's at every corner, and with T
 | Step, schematic (mV) | 86.9 | 82.0 | 100.5 | 96.6 | 124.6 |
 | Trip with TRIM low, extracted (V) | 0.531 | 0.642 | 0.417 | 0.590 | 0.595 |
 
-Magic extracts about 9.5 fF between the plates of the kit's MIM cell beside the device itself, which may count the plate overlap twice and make the extracted delay about 4 % long. The detector's layout leaves room in its seven-track channel and between the mirror units, so it could be made smaller.
+Magic extracts about 9.5 fF between the plates of the kit's MIM cell beside the device itself, which may count the plate overlap twice and make the extracted delay about 4 % long. The detector's layout leaves room in its eight-track channel and between the mirror units, so it could be made smaller.
 
 ## Crossings
 
