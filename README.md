@@ -141,7 +141,8 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | VDD | output | rectified supply; the storage capacitor and the load connect here |
 | VSS | supply | ground |
 | RST | output | reset, high from the trip until after EN is set |
-| EN | output | enable, high in NORMAL; each drives 100 fF |
+| EN | output | enable, high in NORMAL; RST and EN each drive 100 fF |
+| TRIM | input | threshold trim strap, static; tie to VSS for the untrimmed trip or to VDD for one step higher; must not float |
 
 ## Changes from the 180 nm original
 

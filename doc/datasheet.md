@@ -13,6 +13,9 @@ The trip is set by the threshold of an NMOS transistor, not by an RC time consta
 | VSS | supply | ground |
 | RST | output | reset, high from the trip until after EN has risen |
 | EN | output | enable, high in NORMAL |
+| TRIM | input | threshold trim strap: VSS for the untrimmed trip, VDD for one step higher |
+
+TRIM is a static strap and must be valid from power-up, so it must not float. Tie it in metal for a whole design, or set it for each die after test with a bond option or a laser-cut link (see Threshold trim). With TRIM on VSS the macro is the untrimmed one.
 
 RST and EN swing from VSS to VDD and are specified with 100 fF each. A signal is high or low against half of VDD. Below 0.2 V nothing has a logic level. There the outputs stay under 0.11 V on a rising supply (RST at fs_hot, 60 Hz) and under 0.06 V while a 25 us collapse passes (turnon and collapse benches of `make test`, waveforms read, extracted detector and delay, schematic rest). A collapse that outruns the brown-out path can leave EN up to 0.54 V over a dead supply (outrun bench at ss_cold), and SHDN clears it as the supply returns, before the next reset.
 
