@@ -141,7 +141,7 @@ A third review ran the landed macro at the kit's fs and sf sections, where nfets
 Fourth round: dips of the supply
 --------------------------------
 
-A fourth review ran the macro that holds the five corners through dips of the supply near V_sd and to 0.15 V, and then read the plan's answer against the netlists with scratch candidates. The numbers below are the review's own. Rows 23 and 25 belong to the threshold trim, which is not built yet and stands in signoff/pending.
+A fourth review ran the macro that holds the five corners through dips of the supply near V_sd and to 0.15 V, and then read the plan's answer against the netlists with scratch candidates. The numbers below are the review's own. Rows 23 and 25 belong to the threshold trim.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ A fourth review ran the macro that holds the five corners through dips of the su
      - Dips to 0.15 V for 2 to 20 us with 0.5 us edges left EN_I 0.15 to 0.3 V over the supply, the step kick's window closed halfway up the recovery, and the latch came back set with no reset (4 of 4 dips at sf_cold).
      - breaks the port contract
      - The kick's lag is now 8 MOhm into 50 fF. The latch's EN_B pull-down and EN's first buffer are standard nfets, so EN_I's leftover charge holds neither EN_B nor EN, the power-up bias is about three times larger, the clear is 4/0.5, and the delay starts from the RST pin. RST now comes before EN on every recovery, but EN itself still floats 0.2 to 0.4 V over the 0.15 V supply at tt, ss_cold and sf_cold, so the fast-dip row is not met.
-     - fast-dip bench at every corner (fastdip_sequence, in signoff/pending with its figures); outrun at every corner; recovery edges of 0.5 to 20 us at five corners in a scratch deck (design notes, Dips of the supply)
+     - fast-dip bench at every corner (fastdip_sequence, still unmet after three recorded attempts to empty EN itself in the dip, in signoff/pending with its figures); outrun at every corner; recovery edges of 0.5 to 20 us at five corners in a scratch deck (design notes, Dips of the supply)
    * - 21
      - Feedback gated by an inverter of the sense node gave no pfet length with 20 to 50 mV of hysteresis at all five corners.
      - breaks the SHDN budget
@@ -172,8 +172,18 @@ A fourth review ran the macro that holds the five corners through dips of the su
      - breaks brownout_fall, collapse_fall and the V_sd budget
      - The stack was weakened so that the hysteresis lies above V_sd. The falling V_sd is 0.345 V at ff_hot (was 0.337 V) and 0.332 V at the crossings.
      - collapse and bursts rows at every corner; trip_margin (71.6 mV at least, ff_hot); crossing_shutdown_threshold
+   * - 23
+     - Eight trim units (seven switched in beside the copy) gave steps of 105 to 149 mV, over 140 mV at sf_cold, where the reference current grows with the supply and the mirror pair sets the trip.
+     - breaks the trim step budget
+     - Six units: five switched in beside the copy by a 2/0.5 lvt nfet whose gate is TRIM. The step is 81.1 to 123.6 mV on the extracted detector, and TRIM low moves the untrimmed trip by 0.5 mV at most.
+     - trim_step at every corner, extracted (thorac_detector configuration); the planted fault trim_switch_grounded fails it
    * - 24
      - A full dip sweep and the trim study as CI runs would take CI far over 30 minutes.
      - breaks the CI budget
      - CI runs five floors a corner in one deck; the full sweep is ``make dip-record``. Benches simulate only as long as their figures need.
      - CI time in the README
+   * - 25
+     - The plan read as if TRIM were tied when the macro is placed, yet it corrected each die from that die's own measured trip.
+     - the trim mode as specified cannot be used
+     - TRIM is a static strap, valid from power-up: tied in metal for a whole design, or set for each die after test by a bond option or a laser-cut link.
+     - datasheet, Threshold trim; ``make trim-record`` keeps the gain of the rule for each die on mismatch samples

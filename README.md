@@ -162,6 +162,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | A lagging copy of VDD (8 MOhm into 50 fF) cuts the shutdown detector's stack for about 0.4 us after a fast supply step, so SHDN stays high | the shutdown resistor is too slow to raise SHDN on a 10 ns step, so nothing else could clear a latch that woke set; the earlier kick, an inverter on a coupled node, had a pfet that lost to nfet leakage near 0.4 V at sf |
 | Positive feedback gives SHDN 23 to 35 mV of hysteresis above the falling V_sd, through a feedback nfet whose gate an nfet on SHDN pulls down against res_xhigh_po | SHDN was an analog node that took 60 to 80 mV of supply to cross, and its users decoded it at different levels. A supply that stopped within a few mV of V_sd dropped EN while the latch stayed set, and EN came back with no reset (design review, fourth round). With one sharp edge every user sees the same decision. An inverter in the feedback would set a pfet against an nfet near 0.4 V, and no pfet length worked at all five corners |
 | The latch forgets a set state after the supply has been under 0.2 V: its EN_B pull-down and EN's first buffer are standard nfets, its power-up bias is larger, and the delay starts from the RST pin | after a dip to 0.15 V EN_I floats 0.15 to 0.3 V over the supply, and an lvt pull-down on that charge brought the latch back set with no reset on a fast recovery (design review, fourth round). Starting the delay from the pin means DONE cannot come before RST whatever the supply did before |
+| A TRIM strap switches five more copy units in beside the first, which raises the DC trip by one step | the trip is where half the sensing current equals the copy's current, so six copies in place of one move it by about 80 to 125 mV over the corners (trim_step, `signoff run signoff/thorac_detector.toml`, extracted detector); eight copies gave 149 mV at sf_cold, over the 140 mV budget (design review, fourth round). Both sides of the decision stay nfets against a resistor-set current |
 | The delay capacitor is emptied whenever START is low | a reset cut short must not leave charge that shortens the next reset |
 | The rectifier's high side feeds VDD through a switch that a comparator opens when the harvester falls below VDD, and the comparator is biased from the bridge's output | a plain cross-coupled bridge conducts from a charged VDD back into the harvester, 1.36 mA at 1.8 V with the harvester at rest (reverse bench at tt on the schematic, before the switch); a bias from VDD cost 104 nA at rest at tt (design review, third round, schematic rectifier), and from the bridge it costs nothing while the harvester rests |
 | The sensing rail is driven by an inverter and sits at VSS while enabled | a floating rail leaks up and turns the sensing branch back on |
