@@ -35,12 +35,22 @@ class BenchError(Exception):
     pass
 
 
-def run_deck(name, folder, header, netlist):
+def strap_high(text, name):
+    """The deck with its TRIM strap tied high in place of low."""
+    if text.count(".param trim=0\n") != 1:
+        raise BenchError(f"{name}: no single '.param trim=0' line to tie TRIM high")
+    return text.replace(".param trim=0\n", ".param trim=1\n")
+
+
+def run_deck(name, folder, header, netlist, trim=False):
     """Run one characterisation deck in the run folder; return its log."""
     with open(os.path.join(MODEL, f"{name}.spice")) as handle:
         text = handle.read()
     text = text.replace(".include header.spice", f'.include "{header}"')
     text = text.replace(".include cells.spice", f'.include "{netlist}"')
+    if trim:
+        text = strap_high(text, name)
+        name += "_trim"
     deck = os.path.join(folder, f"model_{name}.spice")
     with open(deck, "w") as handle:
         handle.write(text)
@@ -138,6 +148,7 @@ def brownout_table(table):
 
 def characterise(folder, header, netlist, vdd):
     log = {name: run_deck(name, folder, header, netlist) for name in DECKS}
+    log["detector_trim"] = run_deck("detector", folder, header, netlist, trim=True)
     parameters = {}
 
     # rectifier current against supply and drop
@@ -149,10 +160,13 @@ def characterise(folder, header, netlist, vdd):
         column = "abcd"[RECT_DROPS.index(round(drop, 3))]
         parameters[f"rect_{column}{row}"] = max(current, FLOOR_A)
 
-    # detector trip and its lag
+    # detector trip and its lag, TRIM low and high
     found = values(log["detector"])
     trip, tau, slope = lag_fit(found["trip_slow"], found["trip_medium"], found["trip_fast"])
     parameters.update(trip_v=trip, trip_tau=tau, trip_slope=slope)
+    found = values(log["detector_trim"])
+    trip, tau, slope = lag_fit(found["trip_slow"], found["trip_medium"], found["trip_fast"])
+    parameters.update(trim_trip_v=trip, trim_trip_tau=tau, trim_trip_slope=slope)
 
     # shutdown: release on a rising supply
     found = values(log["shutdown"])
@@ -182,10 +196,14 @@ def characterise(folder, header, netlist, vdd):
     return parameters
 
 
-def turnon_deck(folder, header, netlist, model_card=None):
-    """The turnon bench as a deck of its own, on the transistors or on the model."""
+def turnon_deck(folder, header, netlist, model_card=None, trim=False):
+    """The turnon bench as a deck of its own, on the transistors or on the
+    model, with TRIM low or high."""
     with open(os.path.join(ROOT, "benches", "turnon.spice")) as handle:
-        lines = handle.read().splitlines()
+        text = handle.read()
+    if trim:
+        text = strap_high(text, "turnon").replace("turnon_", "trim_turnon_")
+    lines = text.splitlines()
     title, body = lines[0], lines[1:]
     if model_card is None:
         head = [title, f'.include "{header}"', f'.include "{netlist}"']
@@ -199,6 +217,8 @@ def turnon_deck(folder, header, netlist, model_card=None):
         body = [re.sub(r"^XDUT (.*) thorac_por$", r"NDUT \1 thorac_model", line) for line in body]
         body = [line.replace("turnon_", "model_turnon_") for line in body]
         name = "turnon_model"
+    if trim:
+        name += "_trim"
     deck = os.path.join(folder, f"{name}.spice")
     with open(deck, "w") as handle:
         handle.write("\n".join(head + body) + "\n")
@@ -241,6 +261,13 @@ def main():
         transistor_s = time.monotonic() - started
 
         model, transistor = turn_on(folder, "model_"), turn_on(folder, "")
+
+        # TRIM high at tt only, to keep the bench's time at the other corners
+        trimmed = os.environ["SIGNOFF_CORNER"] == "tt"
+        if trimmed:
+            ngspice(turnon_deck(folder, header, netlist, card, trim=True), folder)
+            ngspice(turnon_deck(folder, header, netlist, trim=True), folder)
+            model_trim, transistor_trim = turn_on(folder, "trim_model_"), turn_on(folder, "trim_")
     except (BenchError, KeyError, measure.MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -250,7 +277,14 @@ def main():
     for label in ("60", "1k"):
         print(f"von_transistor = {transistor[label]:.4f}")
     print(f"error_v = {max(abs(model[label] - transistor[label]) for label in model):.4f}")
+    if trimmed:
+        for label in ("60", "1k"):
+            print(f"von_model_trim = {model_trim[label]:.4f}")
+        for label in ("60", "1k"):
+            print(f"von_transistor_trim = {transistor_trim[label]:.4f}")
+        print(f"error_trim_v = {max(abs(model_trim[label] - transistor_trim[label]) for label in model_trim):.4f}")
     print(f"trip_v = {parameters['trip_v']:.4f}")
+    print(f"trim_trip_v = {parameters['trim_trip_v']:.4f}")
     print(f"release_v = {parameters['release_v']:.4f}")
     print(f"vsd = {parameters['vsd']:.4f}")
     print(f"idle_ua = {parameters['idle_i'] * 1e6:.4f}")

@@ -11,7 +11,12 @@ VGATE GATE_S 0 0
 RGATE GATE_S VGATE 1k
 CTRIG TRIG_N 0 2f
 
-XDUT VDD VGATE TRIG_N 0 0 thorac_detector
+* TRIM strap, tied low unless the model bench sets trim=1
+.param trim=0
+RTRIML TRIM 0 {trim > 0.5 ? 1e12 : 1}
+RTRIMH TRIM VDD {trim > 0.5 ? 1 : 1e12}
+
+XDUT VDD VGATE TRIG_N 0 TRIM thorac_detector
 
 BHALF MARGIN 0 V = v(trig_n) - 0.5 * v(vdd)
 

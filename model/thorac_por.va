@@ -5,9 +5,10 @@
 // smooth step from 0 to 1 around zero
 `define STEP(x, width) (0.5 * (1.0 + tanh((x) / (width))))
 
-module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
+module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN, TRIM);
     inout AC_P, AC_N, VDD, VSS, RST, EN;
-    electrical AC_P, AC_N, VDD, VSS, RST, EN;
+    input TRIM;
+    electrical AC_P, AC_N, VDD, VSS, RST, EN, TRIM;
 
     // states, each a share from 0 to 1, held on CSTATE (1 nF) to keep their currents moderate
     electrical trip;     // detector tripped (TRIG_N low)
@@ -27,11 +28,15 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
     parameter real rect_d0 = 1.6e-5, rect_d1 = 7.5e-5, rect_d2 = 1.6e-4, rect_d3 = 2.7e-4,
                    rect_d4 = 3.9e-4, rect_d5 = 6.3e-4, rect_d6 = 7.8e-4, rect_d7 = 8.2e-4;
 
-    // detector: DC trip, and a lag trip_tau * exp(-|VDD - trip_v| / trip_slope)
+    // detector: DC trip, and a lag trip_tau * exp(-|VDD - trip_v| / trip_slope),
+    // with TRIM low (trip_*) and high (trim_trip_*)
     parameter real trip_v = 0.5;
     parameter real trip_width = 2e-3;
     parameter real trip_tau = 10e-6 from (0:inf);
     parameter real trip_slope = 25e-3 from (0:inf);
+    parameter real trim_trip_v = 0.59;
+    parameter real trim_trip_tau = 10e-6 from (0:inf);
+    parameter real trim_trip_slope = 25e-3 from (0:inf);
 
     // shutdown: SHDN release on a rising supply, with a lag like the detector's
     parameter real release_v = 0.44;
@@ -68,6 +73,7 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
     parameter real rout = 1e3 from (0:inf);
 
     real vdd, vac, d, irect;
+    real trim, trip_level, lag_tau, lag_slope;
     real trip_target, tau_trip, tau_release, share, release_target, threshold;
     real tau_reset, tau_enable, delay, start, done, set, clear, gate, en_share;
     real forget, CSTATE;
@@ -188,9 +194,15 @@ module thorac_por(AC_P, AC_N, VDD, VSS, RST, EN);
         en_share = V(enable) * V(armed);
         gate = `STEP(en_share - 0.5, 0.05);
 
+        // TRIM strap, high above half the supply
+        trim = `STEP(V(TRIM, VSS) - 0.5 * vdd, 0.02);
+        trip_level = trip_v + trim * (trim_trip_v - trip_v);
+        lag_tau = trip_tau + trim * (trim_trip_tau - trip_tau);
+        lag_slope = trip_slope + trim * (trim_trip_slope - trip_slope);
+
         // detector: TRIG_N falls above the trip while the sensing rail is on
-        trip_target = `STEP(vdd - trip_v, trip_width) * (1.0 - gate);
-        tau_trip = min(max(trip_tau * exp(-abs(vdd - trip_v) / trip_slope), 1e-9), 1e-3);
+        trip_target = `STEP(vdd - trip_level, trip_width) * (1.0 - gate);
+        tau_trip = min(max(lag_tau * exp(-abs(vdd - trip_level) / lag_slope), 1e-9), 1e-3);
         I(trip) <+ CSTATE * (ddt(V(trip)) + (V(trip) - trip_target) / tau_trip);
 
         // shutdown: the threshold and lag follow the direction of the change

@@ -1,4 +1,6 @@
 import math
+import os
+import subprocess
 
 import pytest
 
@@ -102,3 +104,42 @@ def test_brownout_table_caps_an_enable_that_stays_high():
 def test_brownout_table_refuses_other_depths():
     with pytest.raises(BenchError, match="depths"):
         bench.brownout_table(brownout_rows([1e-6] * 8))
+
+
+# TRIM input
+
+TRIM_DECK = """* Thorac model: detector trip with TRIM tied to {strap}
+.control
+pre_osdi {osdi}
+.endc
+.model thorac_model thorac_por trip_v=0.5 trim_trip_v=0.6
+
+* 1 mV/us rising supply, no harvester
+VSUP VDD 0 PWL(0 0 1m 1)
+VAC AC 0 0
+RTRIM TRIM {strap} 1
+NDUT AC AC VDD 0 RST EN TRIM thorac_model
+CRST RST 0 100f
+CEN EN 0 100f
+
+BHALF MARGIN 0 V = v(rst) - 0.5 * v(vdd)
+
+.control
+tran 0.2u 1m 0 0.2u uic
+meas tran rst_vdd find v(vdd) when v(margin)=0 rise=1 from=50u
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("strap, trip", [("0", 0.5), ("VDD", 0.6)])
+def test_trim_selects_its_trip(tmp_path, strap, trip):
+    osdi = tmp_path / "thorac_por.osdi"
+    subprocess.run(["openvaf", os.path.join(bench.MODEL, "thorac_por.va"), "-o", str(osdi)], check=True, capture_output=True)
+    deck = tmp_path / "trim.spice"
+    deck.write_text(TRIM_DECK.format(strap=strap, osdi=osdi))
+
+    found = values(bench.ngspice(str(deck), str(tmp_path)))
+
+    # the trip's lag and the reset delay add about 7 mV on this ramp
+    assert trip < found["rst_vdd"] < trip + 0.015

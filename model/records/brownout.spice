@@ -25,7 +25,7 @@ RAN AC_N 0 1k
 CRST RST 0 100f
 CEN EN 0 100f
 
-NDUT AC_P AC_N VDD 0 RST EN thorac_model
+NDUT AC_P AC_N VDD 0 RST EN 0 thorac_model
 
 .control
 save v(vdd) v(rst) v(en)

@@ -19,7 +19,7 @@ RLD VDD 0 {load}
 CRST RST 0 100f
 CEN EN 0 100f
 
-NDUT AC_P AC_N VDD 0 RST EN thorac_model
+NDUT AC_P AC_N VDD 0 RST EN 0 thorac_model
 
 .control
 save v(vdd) v(rst) v(en)

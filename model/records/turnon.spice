@@ -19,7 +19,7 @@ RLD VDD 0 20k
 CRST RST 0 100f
 CEN EN 0 100f
 
-NDUT AC_P AC_N VDD 0 RST EN thorac_model
+NDUT AC_P AC_N VDD 0 RST EN 0 thorac_model
 
 * half a period; the step grows with the period up to 20 ns, because a
 * longer one can step over the short reset pulse at ff_hot
