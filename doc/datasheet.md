@@ -181,6 +181,7 @@ Its parameters come from simulations of the blocks at one corner, which the mode
 |---|---|
 | rect_a0 to rect_d7 | rectifier current at supplies of 0 to 2 V and drops of 30 to 600 mV |
 | trip_v, trip_tau, trip_slope | detector trip on rising ramps of 0.1, 1 and 10 mV/us |
+| trim_trip_v, trim_trip_tau, trim_trip_slope | detector trip on the same ramps with TRIM tied high |
 | release_v, release_tau, release_slope | SHDN release on the same rising ramps |
 | vsd, vsd_d0 to vsd_d8 | EN fall on a 0.1 mV/us fall, and the time to the EN fall after drops of 5 to 200 mV under V_sd, with the logic in NORMAL as the shutdown detector's load |
 | reset_d0 to reset_d9, enable_d0 to enable_d9 | logic delays from TRIG_N to RST and from DONE to EN, at supplies of 0.4 to 1.98 V |
@@ -188,6 +189,8 @@ Its parameters come from simulations of the blocks at one corner, which the mode
 | idle_i, sense_i, sense_power | block currents in NORMAL, and the detector's current with its sensing branch on at 0.55 V and 1.98 V |
 
 The detector's trip and SHDN's release each have a lag of time constant tau * exp(-overdrive / slope), which crosses 50 % on a ramp of rate r at an overdrive of slope * ln(1 + r * tau * ln 2 / slope), and the bench solves this for the three ramps. SHDN has the circuit's hysteresis: a rising supply must pass release_v to release it, and a falling one must go under vsd to assert it again. The model's turn-on agrees with the transistors' within 11.2 mV (7.0 mV at tt, 11.2 mV at ss_cold, 3.2 mV at ff_hot, 1.0 mV at fs_hot and 10.7 mV at sf_cold), and it runs the turn-on bench 72 to 93 times faster (`signoff sim signoff/thorac.toml model --corner tt,ss_cold,ff_hot,fs_hot,sf_cold -j 3`, which times both runs of the turnon deck at each corner, extracted detector and delay, schematic rest).
+
+TRIM is read as a static strap, high above half of VDD, and it only chooses which of the two fitted trips the detector takes. With TRIM high the fitted DC trip is 0.617 V at tt, 0.722 V at ss_cold, 0.517 V at ff_hot, 0.686 V at fs_hot and 0.718 V at sf_cold, 82 to 125 mV above the trip with TRIM low, and at tt the model's turn-on with TRIM high is within 3.2 mV of the transistors' (`signoff sim signoff/thorac.toml model --corner tt,ss_cold,ff_hot,fs_hot,sf_cold --schematic -j 2`, schematic of every block, because the detector's layout has no TRIM port yet).
 
 Under about 0.2 V the transistors keep no state, so the model's latch and SHDN release fade there within about 0.2 us (forget_v, forget_width and forget_tau, which are set and not fitted). After a 1 us dip to 0.15 V from NORMAL the model gives a reset and then EN on the recovery, where it used to keep EN set (scratch deck on the model fitted at tt).
 
