@@ -7,7 +7,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODEL_FIT = build/model/fitted
 RECORDS = turnon bursts brownout
 
-.PHONY: all turnon test pytest layout plots waves brownout-record idle-record dip-record records plot-tools $(RECORDS:%=records-%) signoff datasheet pending clean
+.PHONY: all turnon test pytest layout plots waves brownout-record idle-record dip-record trim-record records plot-tools $(RECORDS:%=records-%) signoff datasheet pending clean
 
 # whole circuit at tt on the standard harvester
 all: turnon
@@ -64,6 +64,10 @@ idle-record: layout
 # slow dips swept across V_sd and its release at every corner (took 6 minutes, five runs at a time)
 dip-record: layout
 	bash doc/dip_record.sh
+
+# trim choice over 100 mismatch samples at tt, all blocks schematic
+trim-record: plot-tools
+	python3 doc/trim_record.py -j $(JOBS)
 
 # records too long for CI, on the Verilog-A model fitted at each corner (doc/records/)
 records: $(MODEL_FIT) plot-tools
