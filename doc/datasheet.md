@@ -94,6 +94,34 @@ The brown-out delay runs from VDD falling through V_sd to EN falling through hal
 
 The columns are the time constant of an exponential collapse from the harvester's peak. The table comes from `make brownout-record` (doc/records/brownout_transistors.md) on the extracted detector and delay with the other blocks as schematics. At fs_hot the latch lets EN fall at about 0.48 V, above V_sd, so the slow collapses there give negative delays. The path keeps up with a 10 us collapse at tt, ff_hot and fs_hot, and at ss_cold and sf_cold EN is still high when VDD passes 0.25 V. A much faster collapse (the outrun bench uses a 1 us time constant) outruns it at every corner, and the macro then relies on the drain diodes and on SHDN at the next rise. The Verilog-A model's delays at a 25 us collapse are 100 to 109 % of the transistors' on the same deck, and it also keeps EN high to 0.25 V on a 10 us collapse at ss_cold and sf_cold (`make records-brownout`, doc/records/brownout_delay.md).
 
+## Threshold trim
+
+TRIM raises the detector's DC trip by one step. The detector trips where half the sensing current equals the current of one copy unit of its reference mirror. TRIM switches five more copy units in beside the first through an lvt nfet, so the sensing device must then pass six times the current, and the trip rises by about the subthreshold slope times log10(6). The step is larger at sf_cold, where the mirror pair sets the trip. With TRIM on VSS the switch is off, and the untrimmed trip moves by 0.5 mV at most.
+
+| Corner | DC trip, TRIM low (V) | DC trip, TRIM high (V) | Step (mV) | Turn-on with TRIM high, 60 Hz and 1 kHz (V) |
+|---|---|---|---|---|
+| tt | 0.531 | 0.617 | 86.2 | 0.621 to 0.648 |
+| ss_cold | 0.642 | 0.723 | 81.1 | 0.728 to 0.759 |
+| ff_hot | 0.417 | 0.517 | 100.1 | 0.519 to 0.537 |
+| fs_hot | 0.590 | 0.686 | 96.4 | 0.687 to 0.703 |
+| sf_cold | 0.595 | 0.719 | 123.6 | 0.725 to 0.759 |
+
+The trips and steps come from the trim_step bench on the extracted detector (`signoff sim signoff/thorac_detector.toml trim_step detector_trip`), and the turn-ons from the turnon bench with TRIM tied to VDD (`signoff sim signoff/thorac.toml turnon --at trim=1`, extracted detector and delay, schematic rest). With TRIM high the macro keeps its sequence and its step figures at every corner (rows turn_on_trim and step_trim in the results table).
+
+A design ties TRIM high for good when its logic needs more supply at its first enable than the untrimmed window gives. Untrimmed, the lowest turn-on over the corners is 0.42 V (ff_hot), and with TRIM high it is 0.52 V, while the highest rises from 0.71 V to 0.76 V (ss_cold).
+
+Set for each die, the trim corrects a die whose trip lies low. The rule is to tie TRIM high when the untrimmed DC trip, measured on a slow ramp at 27 C, lies under 0.50 V. `make trim-record` applies the rule to 100 mismatch samples at tt and keeps the 1 kHz turn-on with TRIM low and with TRIM by the rule (doc/records/trim_record.md, schematic of every block). The rule was not tuned.
+
+| 100 samples at tt | Mean (V) | Sigma (mV) | Lowest (V) | Highest (V) |
+|---|---|---|---|---|
+| DC trip, TRIM low | 0.531 | 62.4 | 0.418 | 0.671 |
+| 1 kHz turn-on, TRIM low | 0.585 | 38.9 | 0.527 | 0.692 |
+| 1 kHz turn-on, TRIM by the rule | 0.599 | 29.3 | 0.554 | 0.692 |
+
+34 of the 100 samples were trimmed. Their turn-on rose by 21 to 68 mV, less than the trip step, because a die with a low trip already turns on later than its trip on a 1 kHz half-cycle. The rule lifts the bottom of the spread by 27 mV and narrows it by a quarter, and it leaves the top where it was.
+
+![1 kHz turn-on over 100 mismatch samples at tt, TRIM low and TRIM by the rule](trim_record.png)
+
 ## Electrical characteristics
 
 Each figure below is the worst over the corners that its row names, from the last `make test` run. tt is 1.8 V, 27 C, typical; ss_cold is 1.62 V, 0 C, slow devices with passives high; ff_hot is 1.98 V, 70 C, fast devices with passives low; fs_hot is 1.98 V, 70 C, the kit's fs section (slow nfets, fast pfets) with passives low; sf_cold is 1.62 V, 0 C, the sf section with passives high. The voltage of a corner is the harvester's peak. "Extracted detector and delay, schematic rest" means that the detector and the enable delay were simulated from their extracted layouts (capacitance only) and the rectifier, the shutdown detector and the logic from their schematics with junction areas and estimated wire loads. "Model" means the Verilog-A model, fitted at that corner by the model bench.
