@@ -131,48 +131,51 @@ Each figure below is the worst over the corners that its row names, from the las
 |---|---|---|---|---|---|---|---|---|
 | Reset then enable on every burst, typical corner (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Reset then enable on every burst, every corner (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Enable turn-on voltage at 60 Hz and 1 kHz, core extracted | at least 0.3, at most 0.8 | 0.7128 | V | ss_cold | 0.423 to 0.7128 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Turn-on shift from 60 Hz to 1 kHz | at most 0.15 | 0.0498 | V | tt | 0.0498 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Turn-on shift from 60 Hz to 1 kHz (stretch) | at most 0.06 | 0.0498 | V | tt | 0.0498 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic (stretch) |
+| Enable turn-on voltage at 60 Hz and 1 kHz, core extracted | at least 0.3, at most 0.8 | 0.716 | V | ss_cold | 0.4244 to 0.716 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Turn-on shift from 60 Hz to 1 kHz | at most 0.15 | 0.0524 | V | tt | 0.0524 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Turn-on shift from 60 Hz to 1 kHz (stretch) | at most 0.06 | 0.0524 | V | tt | 0.0524 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic (stretch) |
 | Share of samples that assert reset, then enable, below 1.05 V on a 1 kHz rising half-cycle | at least 0.98 | 1 |  | ss_cold, mean of 100 samples | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Enable delay after a supply step, core extracted | at most 1 | 0.5409 | us | ss_cold | 0.5409 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Reset pulse width after a supply step, core extracted | at least 20 | 75.87 | ns | ff_hot | 75.87 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Reset pulse width after a supply step, core extracted | at least 20 | 75.89 | ns | ff_hot | 75.89 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Supply at which enable falls, lowest of three 1 kHz bursts | at least 0.25 | 0.3367 | V | ff_hot | 0.3367 to 0.4388 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Bursts, of three, on which the macro re-arms and enables again | at least 3 | 3 |  | tt | 3 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Whole-macro current after enable, 1.8 V DC | at most 1 | 0.2618 | uA | tt | 0.2618 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Whole-macro current after enable, 1.8 V DC (stretch) | at most 0.5 | 0.2618 | uA | tt | 0.2618 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic (stretch) |
-| Model turn-on against the extracted core, worst of 60 Hz and 1 kHz | at most 0.04 | 0.0112 | V | ss_cold | 0.001 to 0.0112 | model against extracted detector and delay | `signoff run signoff/thorac.toml` | met on the schematic |
+| Model turn-on against the extracted core, worst of 60 Hz and 1 kHz | at most 0.04 | 0.0113 | V | ss_cold | 0.0003 to 0.0113 | model against extracted detector and delay | `signoff run signoff/thorac.toml` | met on the schematic |
 | Detector stays tripped from 0.9 V to 2 V (1 = yes) | at least 1 | 1 |  | tt temp=0 | 1 | extracted detector | `signoff run signoff/thorac.toml` | met |
 | Enable delay after a supply step, at the crossings | at most 1 | 0.7408 | us | ss_cold temp=70 vdd=1.98 | 0.3271 to 0.7408 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Reset before every enable when 1 kHz valleys dip under V_sd (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Enables in 6 ms of valleys; more than one shows that the valleys reach V_sd | at least 2 | 12 |  | tt | 12 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 50.03 | ns | tt | 50.03 to 75.85 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Enable turn-on voltage at 60 Hz and 1 kHz with TRIM high | at least 0.4, at most 0.95 | 0.5194 | V | ff_hot trim=1 | 0.5194 to 0.7594 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Reset pulse width after a supply step with TRIM high | at least 20 | 50.06 | ns | tt trim=1 | 50.06 to 75.89 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 50.04 | ns | tt | 50.04 to 75.87 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Enable delay at 0.55 V over the delay at 1.98 V, same corner | at most 30 | 20.785 |  | sf_cold | 2.945 to 20.785 | extracted delay | `signoff run signoff/thorac.toml` | met |
-| Reset pulse width after a step that follows a dip just after a reset began | at least 20 | 48.81 | ns | tt | 48.81 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Reset pulse width after a step that follows a dip just after a reset began | at least 20 | 49.27 | ns | tt | 49.27 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Current drawn from a 1.8 V supply with the harvester at rest | at most 1 | 0.58661 | uA | ff_hot | 0.17374 to 0.58661 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Detector current with the sensing rail on, 1.98 V | at most 50 | 23.978 | uA | ff_hot | 14.851 to 23.978 | extracted detector | `signoff run signoff/thorac.toml` | met |
 | Reset then enable, and enable low at 0.25 V, on three exponential collapses of 25 us (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Supply at which enable falls, lowest of three exponential collapses of 25 us | at least 0.25 | 0.3067 | V | ff_hot | 0.3067 to 0.3723 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Collapses, of three, after which the macro re-arms and enables again | at least 3 | 3 |  | tt | 3 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | One exponential collapse of 25 us, every mismatch sample (1 = yes) | at least 1 | 1 |  | ss_cold cycles=1 sample 1 | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Supply at which enable falls on one exponential collapse of 25 us, every mismatch sample | at least 0.25 | 0.3592 | V | ss_cold cycles=1 sample 12 | 0.3592 to 0.3823 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Time from EN's rise to RST's fall on the first half-cycle, 60 Hz and 1 kHz | at least 0 | 106.4 | ns | fs_hot | 106.4 to 2658.5 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Time from EN's rise to RST's fall after a supply step | at least 0 | 1.53 | ns | sf_cold | 1.53 to 3.5 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Time from EN's rise to RST's fall after a supply step with the enable latch forced set | at least 0 | 1.54 | ns | sf_cold | 1.54 to 3.5 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Time from EN's rise to RST's fall, least of three 1 kHz bursts | at least 0 | 106.95 | ns | fs_hot | 106.95 to 810.08 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Detector DC trip in the fitted model, typical | at least 0.48, at most 0.55 | 0.53 | V | tt | 0.53 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
-| Detector DC trip in the fitted model, slow and cold | at least 0.57, at most 0.68 | 0.6408 | V | ss_cold | 0.6408 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
-| Detector DC trip in the fitted model, fast and hot | at least 0.4 | 0.4163 | V | ff_hot | 0.4163 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
-| Detector DC trip in the fitted model, fs section, hot | at least 0.4, at most 0.68 | 0.5894 | V | fs_hot | 0.5894 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
-| Detector DC trip in the fitted model, sf section, cold | at least 0.4, at most 0.68 | 0.5942 | V | sf_cold | 0.5942 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
-| Delay from a supply step to 30 mV over the DC trip to EN, typical | at most 5 | 3.5921 | us | tt | 3.5921 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Delay from a supply step to 30 mV over the DC trip to EN | at most 20 | 9.8455 | us | sf_cold | 1.4579 to 9.8455 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Detector DC trip on a slow rise minus V_sd on a slow fall | at least 0.05 | 0.07163 | V | ff_hot | 0.07163 to 0.21822 | extracted detector, schematic shutdown | `signoff run signoff/thorac.toml` | met on the schematic |
+| Supply at which enable falls on one exponential collapse of 25 us, every mismatch sample | at least 0.25 | 0.3617 | V | ss_cold cycles=1 sample 9 | 0.3617 to 0.39 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Time from EN's rise to RST's fall on the first half-cycle, 60 Hz and 1 kHz | at least 0 | 98.65 | ns | fs_hot | 98.65 to 2671.8 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Time from EN's rise to RST's fall after a supply step | at least 0 | 1.55 | ns | sf_cold | 1.55 to 3.51 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Time from EN's rise to RST's fall after a supply step with the enable latch forced set | at least 0 | 1.56 | ns | sf_cold | 1.56 to 3.52 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Time from EN's rise to RST's fall, least of three 1 kHz bursts | at least 0 | 98.65 | ns | fs_hot | 98.65 to 803.2 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip in the fitted model, typical | at least 0.48, at most 0.55 | 0.5298 | V | tt | 0.5298 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip in the fitted model, slow and cold | at least 0.57, at most 0.68 | 0.641 | V | ss_cold | 0.641 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip in the fitted model, fast and hot | at least 0.4 | 0.4167 | V | ff_hot | 0.4167 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip in the fitted model, fs section, hot | at least 0.4, at most 0.68 | 0.5893 | V | fs_hot | 0.5893 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip in the fitted model, sf section, cold | at least 0.4, at most 0.68 | 0.5941 | V | sf_cold | 0.5941 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
+| Model turn-on against the extracted core with TRIM high, worst of 60 Hz and 1 kHz | at most 0.04 | 0.0043 | V | tt | 0.0043 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met on the schematic |
+| Delay from a supply step to 30 mV over the DC trip to EN, typical | at most 5 | 4.0372 | us | tt | 4.0372 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Delay from a supply step to 30 mV over the DC trip to EN | at most 20 | 10.313 | us | sf_cold | 1.8581 to 10.313 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip on a slow rise minus V_sd on a slow fall | at least 0.05 | 0.072032 | V | ff_hot | 0.072032 to 0.2184 | extracted detector, schematic shutdown | `signoff run signoff/thorac.toml` | met on the schematic |
 | SHDN release on a slow rise minus V_sd on a slow fall | at least 0.02, at most 0.05 | 0.022876 | V | ss_cold | 0.022876 to 0.034978 | extracted detector, schematic shutdown | `signoff run signoff/thorac.toml` | met on the schematic |
-| Detector DC trip on a slow rise minus the SHDN release on a slow rise | at least 0.02 | 0.036652 | V | ff_hot | 0.036652 to 0.19138 | extracted detector, schematic shutdown | `signoff run signoff/thorac.toml` | met on the schematic |
+| Detector DC trip on a slow rise minus the SHDN release on a slow rise | at least 0.02 | 0.037054 | V | ff_hot | 0.037054 to 0.19156 | extracted detector, schematic shutdown | `signoff run signoff/thorac.toml` | met on the schematic |
 | Enable still high when a fast collapse passes 0.25 V, so the bench outruns the brown-out path (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Reset then enable on the harvester's next rise after a collapse that outruns the brown-out path (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
-| Time from EN's rise to RST's fall on the rise after a collapse that outruns the brown-out path | at least 0 | 108.5 | ns | fs_hot | 108.5 to 809.22 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
+| Time from EN's rise to RST's fall on the rise after a collapse that outruns the brown-out path | at least 0 | 98.03 | ns | fs_hot | 98.03 to 801.95 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Reset before every enable, and enable back after each, on slow dips to five floors around V_sd and its release (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | met on the schematic |
 | Reset before every enable, and enable low as the supply returns, after four dips to 0.15 V of 2 to 20 us (1 = yes) | at least 1 | 0 |  | tt | 0 | extracted detector and delay, schematic rest | `signoff run signoff/thorac.toml` | missed on the schematic |
 | Detector stays tripped from 0.9 V to 2 V (1 = yes) | at least 1 | 1 |  | ss_cold_low | 1 | extracted detector | `signoff run signoff/thorac_crossings.toml` | met |
@@ -180,13 +183,14 @@ Each figure below is the worst over the corners that its row names, from the las
 | Enable delay at 0.55 V over the delay at 1.98 V, same corner | at most 30 | 22.307 |  | ss_cold_passives_low | 2.6073 to 22.307 | extracted delay | `signoff run signoff/thorac_crossings.toml` | met |
 | Rectifier drop at 100 uA from a DC input | at most 0.15 | 0.11854 | V | ff_hot_low | 0.10821 to 0.11854 | schematic rectifier | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
 | Enable delay after a supply step | at most 1 | 0.908 | us | ff_hot_passives_high | 0.3177 to 0.908 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
-| Reset pulse width after a supply step | at least 20 | 40.56 | ns | ss_cold_passives_low | 40.56 to 126.16 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
-| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 40.56 | ns | ss_cold_passives_low | 40.56 to 126.15 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
-| Time from EN's rise to RST's fall after a supply step | at least 0 | 1.75 | ns | ss_cold_passives_low | 1.75 to 4.43 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
+| Reset pulse width after a supply step | at least 20 | 40.6 | ns | ss_cold_passives_low | 40.6 to 126.18 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
+| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 40.59 | ns | ss_cold_passives_low | 40.59 to 126.19 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
+| Time from EN's rise to RST's fall after a supply step | at least 0 | 1.79 | ns | ss_cold_passives_low | 1.79 to 4.44 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
 | Reset then enable, and enable low at 0.25 V, on one exponential collapse of 25 us (1 = yes) | at least 1 | 1 |  | ss_cold_low cycles=1 | 1 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
 | Supply at which enable falls on one exponential collapse of 25 us | at least 0.25 | 0.2846 | V | ff_hot_passives_high cycles=1 | 0.2846 to 0.4019 | extracted detector and delay, schematic rest | `signoff run signoff/thorac_crossings.toml` | met on the schematic |
-| Supply at which TRIG_N falls through half the supply on a 0.1 mV/us rising ramp | at least 0.4, at most 0.68 | 0.41673 | V | ff_hot | 0.41673 to 0.64197 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
-| Detector noise referred to the supply at the DC trip, rms estimate from .noise | at most 5 | 0.31139 | mV | fs_hot | 0.082804 to 0.31139 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
+| Supply at which TRIG_N falls through half the supply on a 0.1 mV/us rising ramp | at least 0.4, at most 0.68 | 0.41714 | V | ff_hot | 0.41714 to 0.64217 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
+| DC trip with TRIM high minus the trip with TRIM low, 0.1 mV/us rising ramp | at least 0.06, at most 0.14 | 0.12362 | V | sf_cold | 0.081095 to 0.12362 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
+| Detector noise referred to the supply at the DC trip, rms estimate from .noise | at most 5 | 0.29911 | mV | fs_hot | 0.077403 to 0.29911 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
 | Delay from the supply's midpoint to DONE's, after a 10 ns supply step | at least 20, at most 500 | 34.378 | ns | ff_hot | 34.378 to 57.519 | extracted delay | `signoff run signoff/thorac_delay.toml` | met |
 <!-- end of characteristics -->
 
