@@ -107,24 +107,4 @@ XB4N2 EN SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=
 * EN can't stay above the supply either; same diode, sized for the 100 fF load
 XB5 EN EN VDD VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wire loads
-CW1 RST_N1 VSS 0.5f
-CW2 RST_I VSS 2f
-CW3 SET_B VSS 1f
-CW4 SET_N1 VSS 0.5f
-CW5 SET VSS 1f
-CW6 EN_B_N1 VSS 0.5f
-CW7 EN_B VSS 1f
-CW8 EN_I_N1 VSS 0.5f
-CW9 EN_I VSS 2f
-CW10 VG_B VSS 1f
-CW11 VGATE VSS 2f
-CW13 CLEAR VSS 2f
-CW15 START VSS 2f
-CW16 RST_B VSS 1f
-CW17 EN_O_B VSS 1f
-CW18 RST VSS 2f
-CW21 RST_N2 VSS 1f
-CW19 EN VSS 2f
-CW20 EN_N1 VSS 1f
 .ends thorac_logic
