@@ -104,8 +104,11 @@ The rectifier blocks reverse current. A switch between the cross-coupled bridge 
 |---|---|---|---|
 | thorac_detector | 2303 um2 | 143 fF | doc/thorac_detector_layout.png |
 | thorac_delay | 844 um2 | 55 fF | doc/thorac_delay_layout.png |
+| thorac_logic | 2522 um2 | 236 fF | doc/thorac_logic_layout.png |
 
-Each block is drawn by a Magic script in layout/ from the PDK's device generators (`make layout` writes build/gds/). `signoff run signoff/thorac_detector.toml` and `signoff run signoff/thorac_delay.toml` give zero DRC errors in KLayout and Magic and an LVS match, and hold the detector's DC trip and the delay after a supply step on the extracted block. The areas and wiring are those runs' figures. The plots are made by `make plots` (doc/plot_layout.py). The rectifier, the shutdown detector and the logic are not drawn yet.
+Each block is drawn by a Magic script in layout/ from the PDK's device generators (`make layout` writes build/gds/). `signoff run signoff/thorac_detector.toml`, `signoff run signoff/thorac_delay.toml` and `signoff run signoff/thorac_logic.toml` give zero DRC errors in KLayout and Magic and an LVS match, and hold the detector's DC trip, the delay after a supply step and the logic's handover from RST to EN on the extracted block. The areas and wiring are those runs' figures. The logic has no resistors. The plots are made by `make plots` (doc/plot_layout.py). The rectifier and the shutdown detector are not drawn yet.
+
+The results table above was made before the logic was drawn, with the logic as a schematic with estimated wire loads. The burst, step and turn-on rows were rerun at the five corners on the extracted logic and still meet their limits (design notes, The drawn blocks). The other whole-macro rows have not been rerun with it yet.
 
 ## Use
 
