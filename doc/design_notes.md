@@ -234,6 +234,31 @@ The extracted step is within 1 mV of the schematic's at every corner, and with T
 
 Magic extracts about 9.5 fF between the plates of the kit's MIM cell beside the device itself, which may count the plate overlap twice and make the extracted delay about 4 % long. The detector's layout leaves room in its eight-track channel and between the mirror units, so it could be made smaller.
 
+**The logic is drawn in inverter columns.** Its 42 devices stand in 22 columns, each a P device over an N device, and most columns share one gate net, as in the detector's inverter columns. Neighbours in a row that share a source or drain (the NOR and NAND stacks and the parallel pfets of the set gate) are joined in metal1 across the gap between them, so only gate outputs and inputs reach the channel, where 16 nets share five metal2 tracks. Every device keeps the schematic's size in one finger, the 16/0.5 EN pull-down, the 4/0.5 clear and the two power-up capacitors (a 3/1 nfet on EN_I and an 8/1 pfet on EN_B) included. Nothing in the block is matched. The latch is unbalanced on purpose (its EN_B side is the stronger), so its two NOR gates sit side by side with no common centroid, and the capacitors sit in the column between the latch and the EN output stage.
+
+The block is 78.2 by 32.2 um (2522 um2) and has 236 fF of extracted wiring, against the 24 fF that the schematic's estimated loads gave. EN_I carries 18.9 fF, VGATE 17.9 fF, SHDN 17.8 fF and EN 16.6 fF. It has no resistors. The N row is as tall as the 16 um pull-down, so much of it is empty, and most of the wiring is the metal1 lines that climb it. Folding the pull-down and EN's diode into two fingers each would make the row half as tall. DRC passed on the first build. LVS failed once, because the schematic still held its estimated wire loads (CW1 to CW21), which are ideal capacitors. They were removed, as for the other drawn blocks.
+
+On its own bench (logic_step, DONE rising 500 ns after a supply step) RST falls 1.41 ns (ff_hot) to 2.76 ns (ss_cold) after EN rises on the extracted block, against 0.64 to 1.18 ns on the schematic, which now has no wire loads (`signoff run signoff/thorac_logic.toml`, and `signoff sim` of the same bench with `--schematic`). The burst, step and turn-on benches were rerun at the five corners with the logic extracted (`signoff sim signoff/thorac.toml` with `--samples 0 -j 2`, stopped once those three benches had finished) and compared with the same benches run with `--schematic`, in which the detector and the delay are schematics too. Their crossing and TRIM variants were not finished in either run. Every figure below meets its row, and the drawn logic adds a few ns to the reset and its overlaps and raises the turn-on by about 25 mV. The turn-on shift at tt comes to 58.5 mV, close to the 60 mV stretch goal, where the last `make test` with the schematic logic gave 49.8 mV.
+
+| | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| Turn-on, higher of 60 Hz and 1 kHz (V), extracted logic | 0.603 | 0.725 | 0.466 | 0.635 | 0.712 |
+| Turn-on, higher of 60 Hz and 1 kHz (V), schematic | 0.575 | 0.698 | 0.441 | 0.609 | 0.681 |
+| Turn-on shift (mV), extracted logic | 58.5 | 66.9 | 41.1 | 40.4 | 90.6 |
+| Turn-on shift (mV), schematic | 39.0 | 49.1 | 21.5 | 18.0 | 71.5 |
+| Step enable (us), extracted logic | 0.486 | 0.544 | 0.535 | 0.539 | 0.488 |
+| Step enable (us), schematic | 0.480 | 0.534 | 0.534 | 0.538 | 0.479 |
+| Step reset (ns), extracted logic | 52.2 | 66.1 | 77.6 | 61.0 | 57.1 |
+| Step reset (ns), schematic | 46.2 | 56.0 | 75.6 | 59.3 | 48.1 |
+| Overlap after step (ns), extracted logic | 2.88 | 3.22 | 4.74 | 5.04 | 2.81 |
+| Overlap after step (ns), schematic | 1.53 | 1.38 | 2.99 | 3.15 | 1.18 |
+| Least overlap on bursts (ns), extracted logic | 634 | 745 | 476 | 171 | 1170 |
+| Least overlap on bursts (ns), schematic | 473 | 526 | 323 | 113 | 751 |
+| EN fall on bursts (V), extracted logic | 0.388 | 0.431 | 0.336 | 0.423 | 0.364 |
+| EN fall on bursts (V), schematic | 0.389 | 0.433 | 0.337 | 0.440 | 0.365 |
+
+The mismatch rows, the dip, collapse, valley, abort, outrun, chain and idle benches and the model bench have not been rerun with the extracted logic (the idle bench gave 0.262 uA at tt and 0.195 uA at ss_cold before the run was stopped).
+
 ## Crossings
 
 Each block's shortest bench runs at the crossings that the specification's ranges allow, with the extracted detector and delay and the other blocks as schematics (`signoff run signoff/thorac_crossings.toml`, part of `make test`). Every block worked and met its rows there. The figures below are from the last `make test`.
