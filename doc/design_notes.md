@@ -238,7 +238,7 @@ Magic extracts about 9.5 fF between the plates of the kit's MIM cell beside the 
 
 The block is 78.2 by 32.2 um (2522 um2) and has 236 fF of extracted wiring, against the 24 fF that the schematic's estimated loads gave. EN_I carries 18.9 fF, VGATE 17.9 fF, SHDN 17.8 fF and EN 16.6 fF. It has no resistors. The N row is as tall as the 16 um pull-down, so much of it is empty, and most of the wiring is the metal1 lines that climb it. Folding the pull-down and EN's diode into two fingers each would make the row half as tall. DRC passed on the first build. LVS failed once, because the schematic still held its estimated wire loads (CW1 to CW21), which are ideal capacitors. They were removed, as for the other drawn blocks.
 
-On its own bench (logic_step, DONE rising 500 ns after a supply step) RST falls 1.41 ns (ff_hot) to 2.76 ns (ss_cold) after EN rises on the extracted block, against 0.64 to 1.18 ns on the schematic, which now has no wire loads (`signoff run signoff/thorac_logic.toml`, and `signoff sim` of the same bench with `--schematic`). The burst, step and turn-on benches were rerun at the five corners with the logic extracted (`signoff sim signoff/thorac.toml` with `--samples 0 -j 2`, stopped once those three benches had finished) and compared with the same benches run with `--schematic`, in which the detector and the delay are schematics too. Their crossing and TRIM variants were not finished in either run. Every figure below meets its row, and the drawn logic adds a few ns to the reset and its overlaps and raises the turn-on by about 25 mV. The turn-on shift at tt comes to 58.5 mV, close to the 60 mV stretch goal, where the last `make test` with the schematic logic gave 49.8 mV.
+On its own bench (logic_step, DONE rising 500 ns after a supply step) RST falls 1.41 ns (ff_hot) to 2.76 ns (ss_cold) after EN rises on the extracted block, against 0.64 to 1.18 ns on the schematic, which now has no wire loads (`signoff run signoff/thorac_logic.toml`, and `signoff sim` of the same bench with `--schematic`). The burst, step and turn-on benches were rerun at the five corners with the logic extracted (`signoff sim signoff/thorac.toml` with `--samples 0 -j 2`, stopped once those three benches had finished) and compared with the same benches run with `--schematic`, in which the detector and the delay are schematics too and the logic has no wire loads. Their crossing and TRIM variants were not finished in either run. Every figure below meets its row, and the drawn logic adds 2 to 10 ns to the reset after a step and raises the turn-on by 25 to 31 mV. The turn-on shift at tt comes to 58.5 mV, close to the 60 mV stretch goal, where the last `make test` with the schematic logic gave 49.8 mV.
 
 | | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
