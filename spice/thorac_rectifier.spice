@@ -34,11 +34,4 @@ XRC1 REF MIRROR VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9400
 XMM1 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMM2 BLOCK MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-CW1 AC_P VSS 5f
-CW2 AC_N VSS 5f
-CW3 RAW VSS 5f
-CW4 REF VSS 2f
-CW5 BLOCK VSS 2f
-CW6 MIRROR VSS 2f
 .ends thorac_rectifier
