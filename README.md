@@ -104,8 +104,9 @@ The rectifier blocks reverse current. A switch between the cross-coupled bridge 
 |---|---|---|---|
 | thorac_detector | 2303 um2 | 143 fF | doc/thorac_detector_layout.png |
 | thorac_delay | 844 um2 | 55 fF | doc/thorac_delay_layout.png |
+| thorac_rectifier | 10374 um2 | 182 fF | doc/thorac_rectifier_layout.png |
 
-Each block is drawn by a Magic script in layout/ from the PDK's device generators (`make layout` writes build/gds/). `signoff run signoff/thorac_detector.toml` and `signoff run signoff/thorac_delay.toml` give zero DRC errors in KLayout and Magic and an LVS match, and hold the detector's DC trip and the delay after a supply step on the extracted block. The areas and wiring are those runs' figures. The plots are made by `make plots` (doc/plot_layout.py). The rectifier, the shutdown detector and the logic are not drawn yet.
+Each block is drawn by a Magic script in layout/ from the PDK's device generators (`make layout` writes build/gds/). `signoff run` on signoff/thorac_detector.toml, signoff/thorac_delay.toml and signoff/thorac_rectifier.toml gives zero DRC errors in KLayout and Magic and an LVS match, and holds the detector's DC trip, the delay after a supply step and the rectifier's current at rest on the extracted block. The areas and wiring are those runs' figures. The rectifier's bias resistor, 94 strips of res_xhigh_po in one guard ring, takes 8361 um2 of its 10374 um2. The plots are made by `make plots` (doc/plot_layout.py). The shutdown detector and the logic are not drawn yet.
 
 ## Use
 

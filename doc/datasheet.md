@@ -212,7 +212,7 @@ Records too long for CI run on the model (`make records`): the turn-on voltage a
 | thorac_detector | 2303 um2 | ![thorac_detector](thorac_detector_layout.png) |
 | thorac_delay | 844 um2 | ![thorac_delay](thorac_delay_layout.png) |
 
-The detector and the enable delay are drawn from the PDK's device generators by Magic scripts (`make layout`), and both pass DRC in KLayout and Magic and match their schematics in LVS (`signoff run signoff/thorac_detector.toml` and `signoff/thorac_delay.toml`). The rectifier, the shutdown detector and the logic are not drawn yet, so the macro has no total area.
+The detector, the enable delay and the rectifier are drawn from the PDK's device generators by Magic scripts (`make layout`), and each passes DRC in KLayout and Magic and matches its schematic in LVS (`signoff run` on signoff/thorac_detector.toml, signoff/thorac_delay.toml and signoff/thorac_rectifier.toml). The shutdown detector and the logic are not drawn yet, so the macro has no total area.
 
 ## Caveats
 

@@ -234,6 +234,12 @@ The extracted step is within 1 mV of the schematic's at every corner, and with T
 
 Magic extracts about 9.5 fF between the plates of the kit's MIM cell beside the device itself, which may count the plate overlap twice and make the extracted delay about 4 % long. The detector's layout leaves room in its eight-track channel and between the mirror units, so it could be made smaller.
 
+**The rectifier is mostly its bias resistor.** The 9.4 mm of res_xhigh_po is drawn as 94 strips of 100 um in one guard ring, joined in series at alternate ends, and it takes 8361 um2 of the block's 10374 um2 (106 by 98 um). The devices sit in two rows above it: the switch, the comparator pair and the bridge's pfets on top in two wells (VDD for MB and MC2, RAW for MC1 and the bridge), and the mirror and the bridge's nfets below. MC2 is four fingers of MC1's 4/1 unit and sits beside it in the same orientation, and the mirror's two 4/2 halves sit side by side under them. The bridge and the switch are split into fingers of 4 and 5 um with full contact rows, and each drain finger reaches its metal2 bar through three via1, because the bridge carries the load's 90 uA and a few hundred uA while the storage capacitor charges. LVS merges the 94 series strips into the schematic's single XRC1, so the schematic keeps one resistor. Magic extracts 182 fF of wiring, the largest parts being RAW to VSS (23 fF) and AC_P to AC_N (15 fF).
+
+We met three layout failures on the way. LVS first refused the schematic's estimated wire loads as ideal elements, and they are gone now that the block is drawn. The script then saved its cell as a .mag beside the GDS, and the next build loaded that file and drew over it, so cuts that had been taken out of the script stayed in the GDS (Magic's log says "Can't place a cell on an exact copy of itself"). The script now writes only the GDS. The remaining DRC errors were via2 cuts on metal1-to-metal2 hops that have no metal3 above them (m3.1, m3.4, m3.6), and via1 at the ends of the diode stubs without 0.03 um of metal on one side (m2.5, via.5a), so those hops now get via1 alone and the stubs run 0.16 um past the via's centre.
+
+The block alone draws 0.136 nA from 1.8 V with the harvester at rest at tt, against 0.103 nA for its schematic (`signoff run signoff/thorac_rectifier.toml -j 2`, extracted, and the same bench with `signoff sim --schematic`). Its schematic draws 12 nA at ff_hot and 43 nA at fs_hot, so the row holds the plan's 20 nA at tt alone.
+
 ## Crossings
 
 Each block's shortest bench runs at the crossings that the specification's ranges allow, with the extracted detector and delay and the other blocks as schematics (`signoff run signoff/thorac_crossings.toml`, part of `make test`). Every block worked and met its rows there. The figures below are from the last `make test`.
