@@ -240,7 +240,7 @@ We met three layout failures on the way. LVS first refused the schematic's estim
 
 The block alone draws 0.136 nA from 1.8 V with the harvester at rest at tt, against 0.103 nA for its schematic (`signoff run signoff/thorac_rectifier.toml -j 2`, extracted, and the same bench with `signoff sim --schematic`). Its schematic draws 12 nA at ff_hot and 43 nA at fs_hot, so the row holds the plan's 20 nA at tt alone.
 
-**The drawn rectifier's drop is 10 to 18 mV higher.** At 100 uA from a DC input the extracted block drops 0.137 V at ff_hot_low and 0.128 V at ss_hot_high, against 0.119 V and 0.112 V for the schematic, so crossing_rectifier_drop still meets its 0.15 V with 13 mV to spare (`signoff sim signoff/thorac_crossings.toml rectifier -j 2`, with and without `--schematic`). RAW is the same in both, and the extra drop lies across the switch, whose gate BLOCK settles at 0.349 V instead of 0.216 V at ff_hot_low and stays there to 2 ms. Wiring capacitance can't move a DC point. A scratch copy of the schematic with the bridge, the switch and MC2 written as separate 4 and 5 um fingers gives the extracted figures to the microvolt, so the shift comes from the kit's models, which are binned by width and treat a 5 um finger differently from a 20 um device. The schematic still gives each device as one instance, so its figures lie a little on the optimistic side.
+**The drawn rectifier's drop is 10 to 18 mV higher.** At 100 uA from a DC input the extracted block drops 0.137 V at ff_hot_low and 0.128 V at ss_hot_high, against 0.119 V and 0.112 V for the schematic, so crossing_rectifier_drop still meets its 0.15 V with 13 mV to spare (`signoff sim signoff/thorac_crossings.toml rectifier -j 2`, with and without `--schematic`). RAW is the same in both, and the extra drop lies across the switch, whose gate BLOCK settles at 0.349 V instead of 0.216 V at ff_hot_low and stays there to 2 ms. Wiring capacitance can't move a DC point. A scratch copy of the schematic with the bridge, the switch and MC2 written as separate 4 and 5 um fingers gives the extracted drop and BLOCK in every printed digit, so the shift comes from the kit's models, which are binned by width and treat a 5 um finger differently from a 20 um device. The schematic still gives each device as one instance, so a `--schematic` run reads the lower drop.
 
 ## Crossings
 
