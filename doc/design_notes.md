@@ -253,6 +253,8 @@ The macro's rows that the rectifier feeds move as below. The extracted figures c
 | Idle current, rectifier extracted (uA) | 0.260 | 0.194 | 0.634 | 0.628 | 0.194 |
 | Idle current, rectifier schematic (uA) | 0.262 | 0.195 | 0.635 | 0.598 | 0.195 |
 
+At tt the turnon bench with the rectifier extracted gives turn-on voltages of 0.542 and 0.595 V and a shift of 52.7 mV from 60 Hz to 1 kHz, against 49.8 mV in the last `make test` with the rectifier as a schematic, so the stretch row's 60 mV keeps 7 mV (`signoff sim signoff/thorac.toml turnon --corner tt --samples 0 -j 1`). The turnon bench at the other corners and the bursts bench were not run with the extracted rectifier.
+
 ## Crossings
 
 Each block's shortest bench runs at the crossings that the specification's ranges allow, with the extracted detector and delay and the other blocks as schematics (`signoff run signoff/thorac_crossings.toml`, part of `make test`). Every block worked and met its rows there. The figures below are from the last `make test`.
