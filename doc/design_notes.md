@@ -259,6 +259,27 @@ On its own bench (logic_step, DONE rising 500 ns after a supply step) RST falls 
 
 The mismatch rows, the dip, collapse, valley, abort, outrun, chain and idle benches and the model bench have not been rerun with the extracted logic (the idle bench gave 0.262 uA at tt and 0.195 uA at ss_cold before the run was stopped).
 
+**The rectifier is mostly its bias resistor.** The 9.4 mm of res_xhigh_po is drawn as 94 strips of 100 um in one guard ring, joined in series at alternate ends, and it takes 8361 um2 of the block's 10374 um2 (106 by 98 um). The devices sit in two rows above it: the switch, the comparator pair and the bridge's pfets on top in two wells (VDD for MB and MC2, RAW for MC1 and the bridge), and the mirror and the bridge's nfets below. MC2 is four fingers of MC1's 4/1 unit and sits beside it in the same orientation, and the mirror's two 4/2 halves sit side by side under them. The bridge and the switch are split into fingers of 4 and 5 um with full contact rows, and each drain finger reaches its metal2 bar through three via1, because the bridge carries the load's 90 uA and a few hundred uA while the storage capacitor charges. LVS merges the 94 series strips into the schematic's single XRC1, so the schematic keeps one resistor. Magic extracts 182 fF of wiring, the largest parts being RAW to VSS (23 fF) and AC_P to AC_N (15 fF).
+
+We met three layout failures on the way. LVS first refused the schematic's estimated wire loads as ideal elements, and they are gone now that the block is drawn. The script then saved its cell as a .mag beside the GDS, and the next build loaded that file and drew over it, so cuts that had been taken out of the script stayed in the GDS (Magic's log says "Can't place a cell on an exact copy of itself"). The script now writes only the GDS. The remaining DRC errors were via2 cuts on metal1-to-metal2 hops that have no metal3 above them (m3.1, m3.4, m3.6), and via1 at the ends of the diode stubs without 0.03 um of metal on one side (m2.5, via.5a), so those hops now get via1 alone and the stubs run 0.16 um past the via's centre.
+
+The block alone draws 0.136 nA from 1.8 V with the harvester at rest at tt, against 0.103 nA for its schematic (`signoff run signoff/thorac_rectifier.toml -j 2`, extracted, and the same bench with `signoff sim --schematic`). Its schematic draws 12 nA at ff_hot and 43 nA at fs_hot, so the row holds the plan's 20 nA at tt alone.
+
+**The drawn rectifier's drop is 10 to 18 mV higher.** At 100 uA from a DC input the extracted block drops 0.137 V at ff_hot_low and 0.128 V at ss_hot_high, against 0.119 V and 0.112 V for the schematic, so crossing_rectifier_drop still meets its 0.15 V with 13 mV to spare (`signoff sim signoff/thorac_crossings.toml rectifier -j 2`, with and without `--schematic`). RAW is the same in both, and the extra drop lies across the switch, whose gate BLOCK settles at 0.349 V instead of 0.216 V at ff_hot_low and stays there to 2 ms. Wiring capacitance can't move a DC point. A scratch copy of the schematic with the bridge, the switch and MC2 written as separate 4 and 5 um fingers gives the extracted drop and BLOCK in every printed digit, so the shift comes from the kit's models, which are binned by width and treat a 5 um finger differently from a 20 um device. The schematic still gives each device as one instance, so a `--schematic` run reads the lower drop.
+
+The macro's rows that the rectifier feeds move as below. The extracted figures come from `signoff sim signoff/thorac.toml rectifier reverse idle --corner tt,ss_cold,ff_hot,fs_hot,sf_cold --samples 0 -j 2` with the detector, the delay and the rectifier extracted. The schematic drop and reverse current come from the same command for rectifier and reverse with `--schematic`, and the idle current before the rectifier was drawn from doc/records/idle_current.md. Every row stays within its limit. The drop is also the figure of our rectifier bench in signoff/thorac.toml, which has no row of its own.
+
+| | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| Drop at 100 uA, extracted (V) | 0.117 | 0.118 | 0.126 | 0.134 | 0.119 |
+| Drop at 100 uA, schematic (V) | 0.104 | 0.108 | 0.109 | 0.115 | 0.113 |
+| Reverse current, extracted (uA) | 0.225 | 0.174 | 0.591 | 0.519 | 0.174 |
+| Reverse current, schematic (uA) | 0.225 | 0.174 | 0.583 | 0.493 | 0.174 |
+| Idle current, rectifier extracted (uA) | 0.260 | 0.194 | 0.634 | 0.628 | 0.194 |
+| Idle current, rectifier schematic (uA) | 0.262 | 0.195 | 0.635 | 0.598 | 0.195 |
+
+At tt the turnon bench with the rectifier extracted gives turn-on voltages of 0.542 and 0.595 V and a shift of 52.7 mV from 60 Hz to 1 kHz, against 49.8 mV in the last `make test` with the rectifier as a schematic, so the stretch row's 60 mV keeps 7 mV (`signoff sim signoff/thorac.toml turnon --corner tt --samples 0 -j 1`). The turnon bench at the other corners and the bursts bench were not run with the extracted rectifier.
+
 ## Crossings
 
 Each block's shortest bench runs at the crossings that the specification's ranges allow, with the extracted detector and delay and the other blocks as schematics (`signoff run signoff/thorac_crossings.toml`, part of `make test`). Every block worked and met its rows there. The figures below are from the last `make test`.
