@@ -42,10 +42,4 @@ XRK VDD LAG VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1180
 XCK LAG VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMP SHDN LAG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-CW1 SHDN_N1 VSS 0.5f
-CW2 SHDN_N2 VSS 0.5f
-CW3 LAG VSS 1f
-CW4 SHDN VSS 3f
-CW5 FB VSS 2f
 .ends thorac_shutdown
