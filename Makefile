@@ -34,6 +34,7 @@ PYTHON_EXE ?= python3
 plots: layout waves
 	$(PYTHON_EXE) doc/plot_layout.py thorac_detector
 	$(PYTHON_EXE) doc/plot_layout.py thorac_delay
+	$(PYTHON_EXE) doc/plot_layout.py thorac_shutdown
 
 # waveform plots in doc/, from bench runs in build/plots/ (about 4 minutes)
 # signoff sim exits non-zero when a row misses, but the waveforms are still wanted. We print
