@@ -12,9 +12,10 @@
 .param tau=25u cycles=3 rise=100u hold=300u rest=500u
 .param period={hold + 12 * tau + rest}
 * The measurement takes the period from the trace's length, so several cycles
-* run to the end of the last rest, and a single cycle stops when its
-* collapse is over.
-.csparam stop={cycles > 1 ? cycles * period : hold + 12 * tau}
+* run to the end of the last rest. A single cycle stops 4 tau into its
+* collapse, with the supply under 2 % of vdd and far below 0.2 V, where no
+* edge counts.
+.csparam stop={cycles > 1 ? cycles * period : hold + 4 * tau}
 .func phase(t) {t - period * floor(t / period)}
 .func shape(s) {s < rise ? s / rise : (s < hold ? 1 : (s < hold + 12 * tau ? exp(-(s - hold) / tau) : 0))}
 BSUP SUPPLY 0 V = time < cycles * period ? {vdd} * shape(phase(time)) : 0

@@ -26,15 +26,20 @@ RTRIMH TRIM VDD {trim > 0.5 ? 1 : 1e12}
 
 XDUT AC_P AC_N VDD 0 RST EN TRIM thorac_por
 
-* Each run stops once the supply is well past 0.95 V, the highest turn-on
-* that a trimmed macro may give, at the slowest corner: 0.18 ms at 1 kHz and
-* 2.11 ms at 60 Hz (sf_cold). A turn-on past the end fails the measurement.
+* Each run stops once enable is up and reset is down again, which ends the
+* first turn-on and its overlap. Without a turn-on it runs until the supply is
+* well past 0.95 V, the highest turn-on that a trimmed macro may give, at the
+* slowest corner: 0.18 ms at 1 kHz and 2.11 ms at 60 Hz (sf_cold). A turn-on
+* past the end fails the measurement. ngspice drops a stop condition on reset,
+* so each run sets its own.
 .control
 save v(vdd) v(rst) v(en)
+stop when v(en) > 0.3 when v(rst) < 0.05
 tran 10n 0.25m 0 $&tmax uic
 wrdata turnon_1k.txt v(vdd) v(rst) v(en)
 alterparam frequency=60
 reset
+stop when v(en) > 0.3 when v(rst) < 0.05
 tran 20n 2.5m 0 $&tmax uic
 wrdata turnon_60.txt v(vdd) v(rst) v(en)
 .endc

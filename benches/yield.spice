@@ -15,10 +15,12 @@ CEN EN 0 100f
 
 XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
 
-* The run stops just after the supply's peak (0.264 to 0.274 ms over the
-* corners), which a sample that never enables prints as its von.
+* The run stops once enable is up and reset is down again. A sample that
+* never enables runs until just after the supply's peak (0.264 to 0.274 ms
+* over the corners), which it prints as its von.
 .control
 save v(vdd) v(rst) v(en)
+stop when v(en) > 0.3 when v(rst) < 0.05
 tran 10n 0.3m 0 20n uic
 wrdata yield.txt v(vdd) v(rst) v(en)
 .endc

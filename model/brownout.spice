@@ -25,8 +25,9 @@ BEN EN_MARGIN 0 V = v(en) - 0.5 * v(vdd)
 save v(vdd) v(en_margin)
 let index = 0
 
-* V_sd at the EN fall, 0.1 mV/us from 0.6 V down. V_sd is 0.46 V or less at
-* every corner, so the slow ramp runs 1.4 ms before the highest.
+* V_sd at the EN fall, 0.1 mV/us from 0.6 V down. The run stops at the EN
+* fall, and runs to 0.2 V without one.
+stop when time > 400u when v(en_margin) < 0
 tran 20n 4.5m 0 20n uic
 meas tran vsd_dc find v(vdd) when v(en_margin)=0 fall=1 from=100u
 set threshold = "$&vsd_dc"
