@@ -24,7 +24,7 @@ XDUT AC_P AC_N VDD 0 RST EN 0 thorac_por
 
 * The run stops in the last gap once the supply is under 0.1 V, below the
 * 0.2 V where edges count. That is by 10.4 ms at tt and sf_cold, and the run
-* ends at 10.6 ms without it.
+* ends at 10.6 ms otherwise.
 .control
 save v(vdd) v(rst) v(en)
 stop when time > 10m when v(vdd) < 0.1
