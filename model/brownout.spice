@@ -33,7 +33,8 @@ meas tran vsd_dc find v(vdd) when v(en_margin)=0 fall=1 from=100u
 set threshold = "$&vsd_dc"
 
 * drops in 1 us to each depth under V_sd; EN may stay high after a deep drop,
-* where t_fall then fails and en_end is positive
+* where t_fall then fails and en_end is positive. Each run stops once EN is
+* well down, and en_end is its last sample.
 foreach depth 0.005 0.01 0.02 0.04 0.06 0.08 0.12 0.16 0.2
   let level = $threshold - $depth
   alterparam knee = $&level
@@ -41,8 +42,9 @@ foreach depth 0.005 0.01 0.02 0.04 0.06 0.08 0.12 0.16 0.2
   alterparam low = $&level
   alterparam fall = 0.5
   reset
+  stop when time > 100u when v(en_margin) < -0.05
   tran 20n 200u 0 20n uic
-  meas tran en_end find v(en_margin) at=200u
+  let en_end = v(en_margin)[length(v(en_margin)) - 1]
   meas tran t_fall trig v(vdd) val=$threshold fall=1 targ v(en_margin) val=0 fall=1
   echo "brownout_$&index = $depth $&t_fall $&en_end"
   let index = index + 1

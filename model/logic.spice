@@ -27,11 +27,14 @@ save v(trig_n) v(done) v(rst) v(en)
 let index = 0
 
 * slow supplies
-* EN takes over 100 us to follow DONE at 0.4 V at ss_cold, so each run goes on 300 us past it
+* EN takes over 100 us to follow DONE at 0.4 V at ss_cold, so each run may go
+* on 300 us past it, and stops once EN is over 0.9 of the supply
 foreach level 0.4 0.45 0.5 0.55
   alterparam supply=$level
   alterparam edge=100u
   reset
+  let high = 0.9 * $level
+  stop when v(en) > $&high
   tran 20n 400u 0 20n uic
   let half = $level / 2
   meas tran t_rst trig v(trig_n) val=half fall=1 targ v(rst) val=half rise=1
