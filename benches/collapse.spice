@@ -7,9 +7,11 @@
 
 * Each cycle ramps the supply to {vdd} in 100 us, holds it until 300 us, then
 * lets it fall exponentially with time constant tau to zero, and rests at
-* zero until the next cycle. The storage is fed through 10 Ohm, so VDD
+* zero until the next cycle. The supply is under 0.2 V for over 300 us
+* between cycles, far longer than the microsecond after which the latch must
+* have forgotten. The storage is fed through 10 Ohm, so VDD
 * follows the source within 0.1 us.
-.param tau=25u cycles=3 rise=100u hold=300u rest=500u
+.param tau=25u cycles=3 rise=100u hold=300u rest=100u
 .param period={hold + 12 * tau + rest}
 * The measurement takes the period from the trace's length, so several cycles
 * run to the end of the last rest. A single cycle stops 4 tau into its
