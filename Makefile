@@ -88,13 +88,26 @@ $(MODEL_FIT): $(LAYOUTS) model/thorac_por.va model/bench.py $(wildcard model/*.s
 	touch $@
 
 # every configuration; each must end PASS or OPEN
+# The macro's configuration takes most of the time and ends on a few long
+# fault runs, so it runs on every core in the background while the others
+# run one after another on two more. Each log is printed once its run ends.
+MAIN_CONFIG = signoff/thorac.toml
+MAIN_NAME = $(basename $(notdir $(MAIN_CONFIG)))
+OTHER_CONFIGS = $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 signoff: layout
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
+	@signoff run $(MAIN_CONFIG) > build/signoff.$(MAIN_NAME).log 2>&1 & main=$$!; \
+	failed=""; \
+	for config in $(OTHER_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		signoff run $$config | tee build/signoff.$$name.log; \
-		tail -n 1 build/signoff.$$name.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+		signoff run $$config -j 2 > build/signoff.$$name.log 2>&1; \
+		cat build/signoff.$$name.log; \
+		tail -n 1 build/signoff.$$name.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || failed="$$failed $$name"; \
+	done; \
+	wait $$main; \
+	cat build/signoff.$(MAIN_NAME).log; \
+	tail -n 1 build/signoff.$(MAIN_NAME).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || failed="$$failed $(MAIN_NAME)"; \
+	if [ -n "$$failed" ]; then echo "configurations not signed off:$$failed" >&2; exit 1; fi
 
 # the results table of the datasheet and the README, from the last `make signoff`
 datasheet:
