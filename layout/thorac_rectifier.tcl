@@ -21,8 +21,10 @@ set sizes {
     mm2 sky130_fd_pr__nfet_01v8_lvt 4 2 1
 }
 
-# Comparator bias: 94 strips of 100 um in one guard ring, joined in series
-set strip_length 100
+# Comparator bias: one snake of 94 strips in one guard ring, which Magic
+# extracts as a single device of l = 9400.13 um. The strips are drawn
+# 99.86 um long because each of the 93 bends adds about 0.14 um.
+set strip_length 99.86
 set strips 94
 
 # Helpers
@@ -69,10 +71,10 @@ proc device {name kind args} {
 }
 
 # Extent in y of the paint of some type under a thin box at x
-proc span {name type x} {
+proc span {name type x {reach 20}} {
     load thorac_rectifier_$name -silent
     units microns
-    box values [expr {$x - 0.01}] -20 [expr {$x + 0.01}] 20
+    box values [expr {$x - 0.01}] -$reach [expr {$x + 0.01}] $reach
     select clear
     select area $type
     set b [select bbox]
@@ -114,14 +116,25 @@ foreach {name kind w l nf} $sizes {
     set stripe($name) [span $name $contact $first]
     set pad($name) [span $name polycont [expr {$first + $pitch($name) / 2.0}]]
 }
-set ring [device res sky130_fd_pr__res_xhigh_po_0p35 l $strip_length nx $strips viagl 100]
+set ring [device res sky130_fd_pr__res_xhigh_po_0p35 l $strip_length nx $strips snake 1 viagl 100]
 set res_top [expr {[lindex $ring 2] + 0.115}]
+set res_half [lindex $ring 3]
 
-# Contact ends of the strips, 1 um beyond the body; strips 0.83 apart.
-# Turned by 90 degrees, the strips lie along x with the guard ring's metal
-# side on top, under the VSS rail.
+# Strips 0.83 apart. Turned by 90 degrees, the strips lie along x with the
+# guard ring's metal side on top, under the VSS rail, and both ends of the
+# snake face left.
 set strip_pitch 0.83
-set pad_offset [expr {$strip_length / 2.0 + 1.0}]
+set first_strip [expr {-($strips - 1) / 2.0 * $strip_pitch}]
+lassign [span res xpc $first_strip [expr {$res_half + 1.0}]] contact_bottom contact_top
+set pad_offset [expr {-($contact_bottom + $contact_top) / 2.0}]
+
+# The snake generator takes its end contacts only up to li, so each end gets
+# the mcon and metal1 that a plain strip has.
+load thorac_rectifier_res -silent
+foreach x [list $first_strip [expr {-$first_strip}]] {
+    rect mcon [expr {$x - 0.095}] [expr {$contact_bottom + 0.09}] [expr {$x + 0.095}] [expr {$contact_top - 0.085}]
+    rect metal1 [expr {$x - 0.125}] [expr {$contact_bottom + 0.03}] [expr {$x + 0.125}] [expr {$contact_top - 0.025}]
+}
 
 # Columns, left to right: the switch, the comparator pair over the mirror,
 # then the bridge. MC1 and MC2 sit side by side in one orientation, and so do
@@ -195,11 +208,11 @@ foreach name $pdevices {
 }
 
 # Resistor under the rows, its contact ends at the left
-set xres [expr {$xleft + $pad_offset + 2.0}]
+set xres [expr {$xleft + 0.35 + $res_half}]
 for {set index 1} {$index <= $strips} {incr index} {
     set ystrip($index) [expr {$yres + ($strips + 1) / 2.0 * $strip_pitch - $index * $strip_pitch}]
 }
-set xright [expr {max($xright, $xres + $pad_offset + 2.0)}]
+set xright [expr {max($xright, $xres + $res_half + 0.35)}]
 
 # Placement
 foreach name [concat $pdevices $ndevices] {
@@ -354,13 +367,6 @@ rect metal2 [expr {$x - 0.4}] [expr {$yraw - 0.4}] [expr {$xraw + 0.4}] [expr {$
 rect metal2 [expr {$xraw - 0.4}] $yrail [expr {$xraw + 0.4}] [expr {$yraw + 0.4}]
 foreach dx {-0.2 0.2} {
     cut via1 [expr {$xraw + $dx}] [expr {$yrail + 0.16}]
-}
-
-# Resistor strips in series, joined at alternate ends
-for {set index 1} {$index < $strips} {incr index} {
-    set side [expr {$index % 2 ? 1 : -1}]
-    set x [expr {$xres + $side * $pad_offset}]
-    rect metal1 [expr {$x - 1.05}] [expr {$ystrip([expr {$index + 1}]) - 0.125}] [expr {$x + 1.05}] [expr {$ystrip($index) + 0.125}]
 }
 
 # Resistor ends, both at the left: REF from the top strip, MIRROR from the bottom one
