@@ -23,7 +23,8 @@ set sizes {
 
 # Comparator bias: one snake of 94 strips in one guard ring, which Magic
 # extracts as a single device of l = 9400.13 um. The strips are drawn
-# 99.86 um long because each of the 93 bends adds about 0.14 um.
+# 99.86 um long because the two ends add 1.2 um and each of the 93 bends
+# 0.13 um.
 set strip_length 99.86
 set strips 94
 

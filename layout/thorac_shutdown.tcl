@@ -22,11 +22,14 @@ set sizes {
 # orientation. The resistors need no ratio, and all their strips share one
 # width and direction.
 
-# Resistors as series strips of 0.35 um: XRF and XR1 take 20 strips of 55 um
-# each in one guard ring, XRK 20 strips of 59 um in another
+# Resistors as snakes of 20 strips of 0.35 um, each in its own guard ring,
+# left to right XRF, XR1 and XRK. Magic extracts XRF and XR1 as
+# l = 1100.07 um and XRK as l = 1180.07 um. The strips are drawn short of
+# 55 and 59 um because the two ends add 1.2 um and each bend 0.13 um.
 set strips 20
-set length(res) 55
-set length(resk) 59
+set length(resf) 54.82
+set length(res1) 54.82
+set length(resk) 58.82
 set strip_pitch 0.83
 
 # Helpers
@@ -55,16 +58,22 @@ proc device {name kind args} {
     return [property FIXED_BBOX]
 }
 
-# Offset of the top gate contact above the device's centre
-proc gate_pad {name} {
+# Extent in y of the paint of some type under a thin box at x
+proc span {name type x y0 y1} {
     load thorac_shutdown_$name -silent
     units microns
-    box values -0.01 0 0.01 20
+    box values [expr {$x - 0.01}] $y0 [expr {$x + 0.01}] $y1
     select clear
-    select area polycont
+    select area $type
     set b [select bbox]
     select clear
-    return [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
+    return [list [lindex $b 1] [lindex $b 3]]
+}
+
+# Offset of the top gate contact above the device's centre
+proc gate_pad {name} {
+    lassign [span $name polycont 0 0 20] y0 y1
+    return [expr {($y0 + $y1) / 2.0}]
 }
 
 proc place {name x y {orient 0}} {
@@ -92,13 +101,21 @@ foreach {name kind w l} $sizes {
     set length($name) $l
     set padtop($name) [gate_pad $name]
 }
-foreach name {res resk} {
-    set options [expr {$name eq "res" ? {viagl 100 viagr 100} : {viagl 100}}]
-    set count [expr {$name eq "res" ? 2 * $strips : $strips}]
-    set ring [device $name sky130_fd_pr__res_xhigh_po_0p35 l $length($name) nx $count {*}$options]
+# The snake generator takes its end contacts only up to li, so each end gets
+# the mcon and metal1 that a plain strip has. Both ends lie at the bottom.
+set last_strip [expr {($strips - 1) / 2.0 * $strip_pitch}]
+foreach name {resf res1 resk} {
+    set options [expr {$name eq "resk" ? {viagl 100} : {viagl 100 viagr 100}}]
+    set ring [device $name sky130_fd_pr__res_xhigh_po_0p35 l $length($name) nx $strips snake 1 {*}$options]
     set ringx($name) [lindex $ring 2]
     set ringy($name) [lindex $ring 3]
-    set nstrips($name) $count
+    lassign [span $name xpc $last_strip -$ringy($name) 0] y0 y1
+    set contact($name) [expr {($y0 + $y1) / 2.0}]
+    load thorac_shutdown_$name -silent
+    foreach x [list -$last_strip $last_strip] {
+        rect mcon [expr {$x - 0.095}] [expr {$y0 + 0.09}] [expr {$x + 0.095}] [expr {$y1 - 0.085}]
+        rect metal1 [expr {$x - 0.125}] [expr {$y0 + 0.03}] [expr {$x + 0.125}] [expr {$y1 - 0.025}]
+    }
 }
 lassign [device mim sky130_fd_pr__cap_mim_m3_1 w 5 l 5] plate_x0 plate_y0
 foreach name {ms2 ms} {
@@ -163,16 +180,16 @@ if {$track(LAG) - 0.3 < $ymim - $plate_y0 + 1.5} {
 # Resistors above the VDD rail, bottoms aligned, so that both rows of
 # terminal pads lie at one height
 set ring_bottom [expr {$yvdd + 0.84}]
-set xres(res) [expr {$xguard + $ringx(res)}]
-set xres(resk) [expr {$xres(res) + $ringx(res) + 1.0 + $ringx(resk)}]
-foreach name {res resk} {
+set xres(resf) [expr {$xguard + $ringx(resf)}]
+set xres(res1) [expr {$xres(resf) + $ringx(resf) + 1.0 + $ringx(res1)}]
+set xres(resk) [expr {$xres(res1) + $ringx(res1) + 1.0 + $ringx(resk)}]
+foreach name {resf res1 resk} {
     set yres($name) [expr {$ring_bottom + $ringy($name)}]
-    set ypad($name) [expr {$yres($name) - $length($name) / 2.0 - 1.0}]
-    set ypad_top($name) [expr {$yres($name) + $length($name) / 2.0 + 1.0}]
+    set ypad($name) [expr {$yres($name) + $contact($name)}]
 }
 proc strip {name index} {
-    global xres nstrips strip_pitch
-    return [expr {$xres($name) + ($index - ($nstrips($name) + 1) / 2.0) * $strip_pitch}]
+    global xres strips strip_pitch
+    return [expr {$xres($name) + ($index - ($strips + 1) / 2.0) * $strip_pitch}]
 }
 set xright [expr {max($xres(resk) + $ringx(resk), $row_end) + 0.3}]
 
@@ -185,7 +202,7 @@ foreach name {ms2 ms} {
     place stack $xc($name) $yc($name)
 }
 place mim $xmim $ymim
-foreach name {res resk} {
+foreach name {resf res1 resk} {
     place $name $xres($name) $yres($name)
 }
 load $top -silent
@@ -194,12 +211,14 @@ load $top -silent
 rect metal1 [expr {$xguard - 0.13}] [expr {$yvss - 0.24}] $row_end [expr {$yvss + 0.24}]
 rect metal1 [expr {$xguard + 0.6}] [expr {$yvdd - 0.24}] $xright [expr {$yvdd + 0.24}]
 
-# Resistor rings to VSS: the two rings joined between them, and the left one
-# down to the rail, left of the VDD rail
+# Resistor rings to VSS: neighbouring rings joined, and the left one down to
+# the rail, left of the VDD rail
 rect metal1 [expr {$xguard - 0.13}] $yvss [expr {$xguard + 0.13}] [expr {$ring_bottom + 2.0}]
-set xjoin0 [expr {$xres(res) + $ringx(res) - 0.115}]
-set xjoin1 [expr {$xres(resk) - $ringx(resk) + 0.115}]
-rect metal1 $xjoin0 [expr {$yres(res) - 5.0}] $xjoin1 [expr {$yres(res) + 5.0}]
+foreach {left right} {resf res1 res1 resk} {
+    set x0 [expr {$xres($left) + $ringx($left) - 0.115}]
+    set x1 [expr {$xres($right) - $ringx($right) + 0.115}]
+    rect metal1 $x0 [expr {$yres($left) - 5.0}] $x1 [expr {$yres($left) + 5.0}]
+}
 
 # Strap from a source at x1 to the guard ring's side at x, then to a rail
 proc tie {x y x1 rail} {
@@ -307,28 +326,11 @@ cut via3 $xstack $track(LAG)
 rect metal3 [expr {$xstack - 0.8}] [expr {$track(LAG) - 0.3}] [expr {$xstack + 0.25}] [expr {$track(LAG) + 0.3}]
 cut via2 [expr {$xstack - 0.5}] $track(LAG)
 
-# Resistor strips in series, joined at alternate ends. Strips 20 and 21 of
-# the wide ring share their VDD ends.
-proc join_strips {name index y} {
-    set x0 [strip $name $index]
-    set x1 [strip $name [expr {$index + 1}]]
-    rect metal1 [expr {$x0 - 0.125}] [expr {$y - 1.05}] [expr {$x1 + 0.125}] [expr {$y + 1.05}]
-}
-foreach name {res resk} {
-    for {set index 1} {$index < $nstrips($name)} {incr index} {
-        if {$index % 2} {
-            join_strips $name $index $ypad_top($name)
-        } else {
-            join_strips $name $index $ypad($name)
-        }
-    }
-}
-
 # VDD ends down to the rail
-set x [expr {([strip res $strips] + [strip res [expr {$strips + 1}]]) / 2.0}]
-rect metal1 [expr {$x - 0.13}] $yvdd [expr {$x + 0.13}] $ypad(res)
-set x [strip resk $strips]
-rect metal1 [expr {$x - 0.13}] $yvdd [expr {$x + 0.13}] $ypad(resk)
+foreach {name index} [list resf $strips res1 1 resk $strips] {
+    set x [strip $name $index]
+    rect metal1 [expr {$x - 0.13}] $yvdd [expr {$x + 0.13}] $ypad($name)
+}
 
 # Other ends down across the VDD rail in metal2, then in metal1 from the
 # landing row to their tracks
@@ -341,8 +343,8 @@ proc drop {name index net} {
     stub $x $yland $track($net)
     return $x
 }
-set xdrop(FB) [drop res 1 FB]
-set xdrop(SHDN) [drop res [expr {2 * $strips}] SHDN]
+set xdrop(FB) [drop resf 1 FB]
+set xdrop(SHDN) [drop res1 $strips SHDN]
 set xdrop(LAG) [drop resk 1 LAG]
 
 # Tracks in metal2
