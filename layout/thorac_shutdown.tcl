@@ -101,8 +101,9 @@ foreach {name kind w l} $sizes {
     set length($name) $l
     set padtop($name) [gate_pad $name]
 }
-# The snake generator takes its end contacts only up to li, so each end gets
-# the mcon and metal1 that a plain strip has. Both ends lie at the bottom.
+
+# Resistors. The snake generator takes its end contacts only up to li, so
+# each end, both at the bottom, gets the mcon and metal1 of a plain strip.
 set last_strip [expr {($strips - 1) / 2.0 * $strip_pitch}]
 foreach name {resf res1 resk} {
     set options [expr {$name eq "resk" ? {viagl 100} : {viagl 100 viagr 100}}]
@@ -177,8 +178,8 @@ if {$track(LAG) - 0.3 < $ymim - $plate_y0 + 1.5} {
     error "LAG's metal3 pad runs into the capacitor's bottom plate"
 }
 
-# Resistors above the VDD rail, bottoms aligned, so that both rows of
-# terminal pads lie at one height
+# Resistors above the VDD rail, bottoms aligned, so that every contact end
+# lies at one height
 set ring_bottom [expr {$yvdd + 0.84}]
 set xres(resf) [expr {$xguard + $ringx(resf)}]
 set xres(res1) [expr {$xres(resf) + $ringx(resf) + 1.0 + $ringx(res1)}]

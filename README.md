@@ -109,9 +109,10 @@ The rectifier blocks reverse current. A switch between the cross-coupled bridge 
 | thorac_detector | 2303 um2 | 143 fF | doc/thorac_detector_layout.png |
 | thorac_delay | 844 um2 | 55 fF | doc/thorac_delay_layout.png |
 | thorac_logic | 2522 um2 | 236 fF | doc/thorac_logic_layout.png |
-| thorac_rectifier | 10374 um2 | 182 fF | doc/thorac_rectifier_layout.png |
+| thorac_rectifier | 10214 um2 | 110 fF | doc/thorac_rectifier_layout.png |
+| thorac_shutdown | 4170 um2 | 45 fF | doc/thorac_shutdown_layout.png |
 
-Each block is drawn by a Magic script in layout/ from the PDK's device generators (`make layout` writes build/gds/). `signoff run` on each block's own configuration (signoff/thorac_detector.toml, thorac_delay.toml, thorac_logic.toml and thorac_rectifier.toml) gives zero DRC errors in KLayout and Magic and an LVS match, and holds the detector's DC trip, the delay after a supply step, the logic's handover from RST to EN and the rectifier's current at rest on the extracted block. The areas and wiring are those runs' figures. The rectifier's bias resistor, 94 strips of res_xhigh_po in one guard ring, takes 8361 um2 of its 10374 um2, and the logic has no resistors. The plots are made by `make plots` (doc/plot_layout.py).
+Each block is drawn by a Magic script in layout/ from the PDK's device generators (`make layout` writes build/gds/). `signoff run` on each block's own configuration (signoff/thorac_detector.toml, thorac_delay.toml, thorac_logic.toml, thorac_rectifier.toml and thorac_shutdown.toml) gives zero DRC errors in KLayout and Magic and an LVS match, and holds the detector's DC trip, the delay after a supply step, the logic's handover from RST to EN, the rectifier's current at rest and the shutdown detector's hysteresis on the extracted block. The areas and wiring are those runs' figures. The rectifier's bias resistor, one snake of 94 res_xhigh_po strips in one guard ring, takes 8232 um2 of its 10214 um2, and the shutdown detector's three resistors are snakes of 20 strips. The logic has no resistors. The plots are made by `make plots` (doc/plot_layout.py).
 
 ## Use
 

@@ -243,8 +243,11 @@ Records too long for CI run on the model (`make records`): the turn-on voltage a
 |---|---|---|
 | thorac_detector | 2303 um2 | ![thorac_detector](thorac_detector_layout.png) |
 | thorac_delay | 844 um2 | ![thorac_delay](thorac_delay_layout.png) |
+| thorac_logic | 2522 um2 | ![thorac_logic](thorac_logic_layout.png) |
+| thorac_rectifier | 10214 um2 | ![thorac_rectifier](thorac_rectifier_layout.png) |
+| thorac_shutdown | 4170 um2 | ![thorac_shutdown](thorac_shutdown_layout.png) |
 
-The detector, the enable delay and the rectifier are drawn from the PDK's device generators by Magic scripts (`make layout`), and each passes DRC in KLayout and Magic and matches its schematic in LVS (`signoff run` on signoff/thorac_detector.toml, signoff/thorac_delay.toml and signoff/thorac_rectifier.toml). The shutdown detector and the logic are not drawn yet, so the macro has no total area.
+The five blocks are drawn from the PDK's device generators by Magic scripts (`make layout`), and each passes DRC in KLayout and Magic and matches its schematic in LVS (`signoff run` on signoff/thorac_detector.toml, signoff/thorac_delay.toml, signoff/thorac_logic.toml, signoff/thorac_rectifier.toml and signoff/thorac_shutdown.toml). The top cell is not drawn yet, so the macro has no total area.
 
 ## Caveats
 

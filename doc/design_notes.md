@@ -259,11 +259,11 @@ On its own bench (logic_step, DONE rising 500 ns after a supply step) RST falls 
 
 The mismatch rows, the dip, collapse, valley, abort, outrun, chain and idle benches and the model bench have not been rerun with the extracted logic (the idle bench gave 0.262 uA at tt and 0.195 uA at ss_cold before the run was stopped).
 
-**The rectifier is mostly its bias resistor.** The 9.4 mm of res_xhigh_po is drawn as 94 strips of 100 um in one guard ring, joined in series at alternate ends, and it takes 8361 um2 of the block's 10374 um2 (106 by 98 um). The devices sit in two rows above it: the switch, the comparator pair and the bridge's pfets on top in two wells (VDD for MB and MC2, RAW for MC1 and the bridge), and the mirror and the bridge's nfets below. MC2 is four fingers of MC1's 4/1 unit and sits beside it in the same orientation, and the mirror's two 4/2 halves sit side by side under them. The bridge and the switch are split into fingers of 4 and 5 um with full contact rows, and each drain finger reaches its metal2 bar through three via1, because the bridge carries the load's 90 uA and a few hundred uA while the storage capacitor charges. LVS merges the 94 series strips into the schematic's single XRC1, so the schematic keeps one resistor. Magic extracts 182 fF of wiring, the largest parts being RAW to VSS (23 fF) and AC_P to AC_N (15 fF).
+**The rectifier is mostly its bias resistor.** The 9.4 mm of res_xhigh_po is drawn as one snake of 94 strips in one guard ring, and it takes 8232 um2 of the block's 10214 um2 (104 by 98 um). The devices sit in two rows above it: the switch, the comparator pair and the bridge's pfets on top in two wells (VDD for MB and MC2, RAW for MC1 and the bridge), and the mirror and the bridge's nfets below. MC2 is four fingers of MC1's 4/1 unit and sits beside it in the same orientation, and the mirror's two 4/2 halves sit side by side under them. The bridge and the switch are split into fingers of 4 and 5 um with full contact rows, and each drain finger reaches its metal2 bar through three via1, because the bridge carries the load's 90 uA and a few hundred uA while the storage capacitor charges. Magic extracts 110 fF of wiring, the largest parts being RAW to VSS (23 fF), MIRROR to VSS (12 fF) and AC_P to AC_N (10 fF).
 
 We met three layout failures on the way. LVS first refused the schematic's estimated wire loads as ideal elements, and they are gone now that the block is drawn. The script then saved its cell as a .mag beside the GDS, and the next build loaded that file and drew over it, so cuts that had been taken out of the script stayed in the GDS (Magic's log says "Can't place a cell on an exact copy of itself"). The script now writes only the GDS. The remaining DRC errors were via2 cuts on metal1-to-metal2 hops that have no metal3 above them (m3.1, m3.4, m3.6), and via1 at the ends of the diode stubs without 0.03 um of metal on one side (m2.5, via.5a), so those hops now get via1 alone and the stubs run 0.16 um past the via's centre.
 
-The block alone draws 0.136 nA from 1.8 V with the harvester at rest at tt, against 0.103 nA for its schematic (`signoff run signoff/thorac_rectifier.toml -j 2`, extracted, and the same bench with `signoff sim --schematic`). Its schematic draws 12 nA at ff_hot and 43 nA at fs_hot, so the row holds the plan's 20 nA at tt alone.
+The block alone draws 0.134 nA from 1.8 V with the harvester at rest at tt, against 0.103 nA for its schematic (`signoff run signoff/thorac_rectifier.toml -j 2`, extracted, and the same bench with `signoff sim --schematic`). Its schematic draws 12 nA at ff_hot and 43 nA at fs_hot, so the row holds the plan's 20 nA at tt alone.
 
 **The drawn rectifier's drop is 10 to 18 mV higher.** At 100 uA from a DC input the extracted block drops 0.137 V at ff_hot_low and 0.128 V at ss_hot_high, against 0.119 V and 0.112 V for the schematic, so crossing_rectifier_drop still meets its 0.15 V with 13 mV to spare (`signoff sim signoff/thorac_crossings.toml rectifier -j 2`, with and without `--schematic`). RAW is the same in both, and the extra drop lies across the switch, whose gate BLOCK settles at 0.349 V instead of 0.216 V at ff_hot_low and stays there to 2 ms. Wiring capacitance can't move a DC point. A scratch copy of the schematic with the bridge, the switch and MC2 written as separate 4 and 5 um fingers gives the extracted drop and BLOCK in every printed digit, so the shift comes from the kit's models, which are binned by width and treat a 5 um finger differently from a 20 um device. The schematic still gives each device as one instance, so a `--schematic` run reads the lower drop.
 
@@ -279,6 +279,28 @@ The macro's rows that the rectifier feeds move as below. The extracted figures c
 | Idle current, rectifier schematic (uA) | 0.262 | 0.195 | 0.635 | 0.598 | 0.195 |
 
 At tt the turnon bench with the rectifier extracted gives turn-on voltages of 0.542 and 0.595 V and a shift of 52.7 mV from 60 Hz to 1 kHz, against 49.8 mV in the last `make test` with the rectifier as a schematic, so the stretch row's 60 mV keeps 7 mV (`signoff sim signoff/thorac.toml turnon --corner tt --samples 0 -j 1`). The turnon bench at the other corners and the bursts bench were not run with the extracted rectifier.
+
+**Long resistors are drawn as snakes.** We first drew the rectifier's XRC1 as 94 strips of 100 um and the shutdown detector's XR1, XRF and XRK as 20 strips each, joined in series by metal1. Magic extracts every strip as its own sky130_fd_pr__res_xhigh_po_0p35, and the kit models that device as a subcircuit with a voltage-dependent body, two head resistors and two capacitors. The 154 strips added 150 nodes to the netlists, each strip's subcircuit brought two inner nodes and a nonlinear body of its own, and a step run at tt with all five blocks extracted took 188 s against 25 s with all five as schematics. Each of these resistors is now one snake from the kit's generator (`snake 1` with `nx 94` or `nx 20`), which Magic extracts as a single device, and the metal joins are gone. We draw the strips 99.86, 54.82 and 58.82 um long because Magic adds about 1.2 um for the two ends and 0.13 um for each bend, and the extracted lengths are 9400.13 um for XRC1, 1100.07 um for XR1 and XRF and 1180.07 um for XRK. Note that the generator takes a snake's end contacts only up to li, so the scripts add the mcon and metal1 that a plain strip has. The generator stacks several snakes in one ring only end to end, and XRF and XR1 now have guard rings of their own beside XRK's. The shutdown detector grows from 4130 to 4170 um2 with the two extra ring sides. The rectifier shrinks from 10374 to 10214 um2. Both blocks end SIGNOFF PASS (`signoff run signoff/thorac_rectifier.toml -j 2` and the same for signoff/thorac_shutdown.toml), with the least hysteresis still 23.1 mV at ss_cold.
+
+The times below are ngspice's wall time for the tt run of the step bench on one thread, on a machine shared with other runs. Each run is the deck that `signoff sim signoff/thorac.toml step --corner tt` writes, with each block's netlist taken from its schematic or from `signoff extract signoff/thorac.toml` before and after the change. With all five blocks extracted, the whole command with `-j 2` now takes 1 min 28 s for its six runs, as long as it takes with `--schematic` (1 min 27 s).
+
+| Blocks extracted | Strips (s) | Snakes (s) |
+|---|---|---|
+| None | 24.6 | 24.6 |
+| Rectifier | 111.3 | 28.1 |
+| Shutdown detector | 77.3 | 24.4 |
+| All five | 188.3 | 28.4 |
+
+The extracted netlists (`signoff extract signoff/thorac.toml`) hold the counts below. Nodes include the ports but not the two inner nodes of each resistor's kit subcircuit, and the rectifier's devices are its fingers.
+
+| Block | Nodes | Devices | Wiring capacitors | Wiring |
+|---|---|---|---|---|
+| thorac_rectifier, strips | 101 | 129 | 255 | 182 fF |
+| thorac_rectifier, snake | 8 | 36 | 24 | 110 fF |
+| thorac_shutdown, strips | 64 | 67 | 185 | 83 fF |
+| thorac_shutdown, snakes | 7 | 10 | 19 | 45 fF |
+
+**The snakes brought the step enable back under 1 us at the fast, hot crossing.** With the shutdown detector in strips, crossing_step_enable read 1.038 us at ff, 70 C, 1.98 V with passives high, against 0.900 us for the schematic. The step kick lasts as long as LAG trails VDD, and both LAG's own wiring and the capacitance on XRK's strip joins slowed LAG. With the snakes the row reads 0.981 us (`signoff sim signoff/thorac_crossings.toml step --corner ff_hot_passives_high -j 2`, all five blocks extracted, and the same command with `--schematic`). LAG still carries 10.7 fF of wiring, 6.6 fF of it to VSS, and a scratch copy of that run's netlist without those capacitors gives 0.902 us, so LAG's wiring makes up the rest of the difference from the schematic. About 3.1 fF of it comes with the kit's MIM cell, because Magic extracts 2.6 fF between the plates and 0.5 fF from the top plate to the substrate on a bare 5 by 5 um cell. The row keeps 19 ns, and we left LAG's wiring as drawn. LAG's metal2 track crosses the whole row, from the capacitor at the left to XMP and XRK at the right, so moving XRK's ring and XMP to the left would be the next step if more margin is needed. At the other four crossings the step enable reads 0.339 to 0.797 us (`signoff sim signoff/thorac_crossings.toml step -j 2`).
 
 ## Crossings
 
