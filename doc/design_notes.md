@@ -267,7 +267,7 @@ The block alone draws 0.134 nA from 1.8 V with the harvester at rest at tt, agai
 
 **The drawn rectifier's drop is 10 to 18 mV higher.** At 100 uA from a DC input the extracted block drops 0.137 V at ff_hot_low and 0.128 V at ss_hot_high, against 0.119 V and 0.112 V for the schematic, so crossing_rectifier_drop still meets its 0.15 V with 13 mV to spare (`signoff sim signoff/thorac_crossings.toml rectifier -j 2`, with and without `--schematic`). RAW is the same in both, and the extra drop lies across the switch, whose gate BLOCK settles at 0.349 V instead of 0.216 V at ff_hot_low and stays there to 2 ms. Wiring capacitance can't move a DC point. A scratch copy of the schematic with the bridge, the switch and MC2 written as separate 4 and 5 um fingers gives the extracted drop and BLOCK in every printed digit, so the shift comes from the kit's models, which are binned by width and treat a 5 um finger differently from a 20 um device. The schematic still gives each device as one instance, so a `--schematic` run reads the lower drop.
 
-The macro's rows that the rectifier feeds move as below. The extracted figures come from `signoff sim signoff/thorac.toml rectifier reverse idle --corner tt,ss_cold,ff_hot,fs_hot,sf_cold --samples 0 -j 2` with the detector, the delay and the rectifier extracted. The schematic drop and reverse current come from the same command for rectifier and reverse with `--schematic`, and the idle current before the rectifier was drawn from doc/records/idle_current.md. Every row stays within its limit. The drop is also the figure of our rectifier bench in signoff/thorac.toml, which has no row of its own.
+The macro's rows that the rectifier feeds move as below. The extracted figures come from `signoff sim signoff/thorac.toml rectifier reverse idle --corner tt,ss_cold,ff_hot,fs_hot,sf_cold --samples 0 -j 2` with the detector, the delay and the rectifier extracted. The schematic drop and reverse current come from the same command for rectifier and reverse with `--schematic`, and the idle current before the rectifier was drawn from doc/records/idle_current.md. Every row stays within its limit. The drop is also the figure of our rectifier bench in signoff/thorac.toml, which has no row of its own. The extracted rows of the table were made with the strip layout, and the same command with the snake and all five blocks extracted gives them again in every printed digit.
 
 | | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
