@@ -278,7 +278,7 @@ The macro's rows that the rectifier feeds move as below. The extracted figures c
 | Idle current, rectifier extracted (uA) | 0.260 | 0.194 | 0.634 | 0.628 | 0.194 |
 | Idle current, rectifier schematic (uA) | 0.262 | 0.195 | 0.635 | 0.598 | 0.195 |
 
-At tt the turnon bench with the rectifier extracted gives turn-on voltages of 0.542 and 0.595 V and a shift of 52.7 mV from 60 Hz to 1 kHz, against 49.8 mV in the last `make test` with the rectifier as a schematic, so the stretch row's 60 mV keeps 7 mV (`signoff sim signoff/thorac.toml turnon --corner tt --samples 0 -j 1`). The turnon bench at the other corners and the bursts bench were not run with the extracted rectifier.
+At tt the turnon bench with the rectifier extracted gives turn-on voltages of 0.542 and 0.595 V and a shift of 52.7 mV from 60 Hz to 1 kHz, against 49.8 mV in the last `make test` with the rectifier as a schematic, so the stretch row's 60 mV keeps 7 mV (`signoff sim signoff/thorac.toml turnon --corner tt --samples 0 -j 1`). With the snake and all five blocks extracted, `signoff sim signoff/thorac.toml turnon --corner tt --samples 0 -j 2` gives 0.544 and 0.602 V and a shift of 58.6 mV, which keeps 1.4 mV of the stretch row. The turnon bench at the other corners and the bursts bench were not run with the extracted rectifier.
 
 **Long resistors are drawn as snakes.** We first drew the rectifier's XRC1 as 94 strips of 100 um and the shutdown detector's XR1, XRF and XRK as 20 strips each, joined in series by metal1. Magic extracts every strip as its own sky130_fd_pr__res_xhigh_po_0p35, and the kit models that device as a subcircuit with a voltage-dependent body, two head resistors and two capacitors. The 154 strips added 150 nodes to the netlists, each strip's subcircuit brought two inner nodes and a nonlinear body of its own, and a step run at tt with all five blocks extracted took 188 s against 25 s with all five as schematics. Each of these resistors is now one snake from the kit's generator (`snake 1` with `nx 94` or `nx 20`), which Magic extracts as a single device, and the metal joins are gone. We draw the strips 99.86, 54.82 and 58.82 um long because Magic adds about 1.2 um for the two ends and 0.13 um for each bend, and the extracted lengths are 9400.13 um for XRC1, 1100.07 um for XR1 and XRF and 1180.07 um for XRK. Note that the generator takes a snake's end contacts only up to li, so the scripts add the mcon and metal1 that a plain strip has. The generator stacks several snakes in one ring only end to end, and XRF and XR1 now have guard rings of their own beside XRK's. The shutdown detector grows from 4130 to 4170 um2 with the two extra ring sides. The rectifier shrinks from 10374 to 10214 um2. Both blocks end SIGNOFF PASS (`signoff run signoff/thorac_rectifier.toml -j 2` and the same for signoff/thorac_shutdown.toml), with the least hysteresis still 23.1 mV at ss_cold.
 
@@ -300,7 +300,7 @@ The extracted netlists (`signoff extract signoff/thorac.toml`) hold the counts b
 | thorac_shutdown, strips | 64 | 67 | 185 | 83 fF |
 | thorac_shutdown, snakes | 7 | 10 | 19 | 45 fF |
 
-**The snakes brought the step enable back under 1 us at the fast, hot crossing.** With the shutdown detector in strips, crossing_step_enable read 1.038 us at ff, 70 C, 1.98 V with passives high, against 0.900 us for the schematic. The step kick lasts as long as LAG trails VDD, and both LAG's own wiring and the capacitance on XRK's strip joins slowed LAG. With the snakes the row reads 0.981 us (`signoff sim signoff/thorac_crossings.toml step --corner ff_hot_passives_high -j 2`, all five blocks extracted, and the same command with `--schematic`). LAG still carries 10.7 fF of wiring, 6.6 fF of it to VSS, and a scratch copy of that run's netlist without those capacitors gives 0.902 us, so LAG's wiring makes up the rest of the difference from the schematic. About 3.1 fF of it comes with the kit's MIM cell, because Magic extracts 2.6 fF between the plates and 0.5 fF from the top plate to the substrate on a bare 5 by 5 um cell. The row keeps 19 ns, and we left LAG's wiring as drawn. LAG's metal2 track crosses the whole row, from the capacitor at the left to XMP and XRK at the right, so moving XRK's ring and XMP to the left would be the next step if more margin is needed. At the other four crossings the step enable reads 0.339 to 0.797 us (`signoff sim signoff/thorac_crossings.toml step -j 2`).
+**The snakes brought the step enable back under 1 us at the fast, hot crossing.** With the shutdown detector in strips, crossing_step_enable read 1.038 us at ff, 70 C, 1.98 V with passives high, against 0.900 us for the schematic. The step kick lasts as long as LAG trails VDD, and both LAG's own wiring and the 14 fF on XRK's strip joins slowed LAG. With the snakes the row reads 0.981 us (`signoff sim signoff/thorac_crossings.toml step --corner ff_hot_passives_high -j 2`, all five blocks extracted, and the same command with `--schematic`). LAG still carries 10.7 fF of wiring, 6.6 fF of it to VSS, and a scratch copy of that run's netlist without those capacitors gives 0.902 us, so LAG's wiring makes up the rest of the difference from the schematic. About 3.1 fF of it comes with the kit's MIM cell, because Magic extracts 2.6 fF between the plates and 0.5 fF from the top plate to the substrate on a bare 5 by 5 um cell. The row keeps 19 ns, and we left LAG's wiring as drawn. LAG's metal2 track crosses the whole row, from the capacitor at the left to XMP and XRK at the right, so moving XRK's ring and XMP to the left would be the next step if more margin is needed. At the other four crossings the step enable reads 0.339 to 0.797 us (`signoff sim signoff/thorac_crossings.toml step -j 2`).
 
 ## Crossings
 
