@@ -6,11 +6,12 @@ XDLY VDD START CLEAR DONE VSS thorac_delay
 XSHD VDD SHDN VSS thorac_shutdown
 XLOG VDD TRIG_N DONE SHDN RST EN VGATE START CLEAR VSS thorac_logic
 
-* estimated wire loads between blocks
-CW1 TRIG_N VSS 2f
-CW2 VGATE VSS 3f
-CW3 START VSS 2f
-CW4 CLEAR VSS 2f
-CW5 DONE VSS 2f
-CW6 SHDN VSS 2f
+* estimated wire loads between blocks, raised to the wiring capacitance of
+* the top cell's extraction (net total less the blocks' own), rounded up
+CW1 TRIG_N VSS 22.5f
+CW2 VGATE VSS 5f
+CW3 START VSS 17f
+CW4 CLEAR VSS 14.5f
+CW5 DONE VSS 19f
+CW6 SHDN VSS 9.5f
 .ends thorac_por
