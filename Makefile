@@ -46,6 +46,7 @@ plots: layout waves
 	$(PYTHON_EXE) doc/plot_layout.py thorac_logic
 	$(PYTHON_EXE) doc/plot_layout.py thorac_rectifier
 	$(PYTHON_EXE) doc/plot_layout.py thorac_shutdown
+	$(PYTHON_EXE) doc/plot_layout.py thorac_por
 
 # waveform plots in doc/, from bench runs in build/plots/ (about 4 minutes)
 # signoff sim exits non-zero when a row misses, but the waveforms are still wanted. We print
