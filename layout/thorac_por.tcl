@@ -389,5 +389,5 @@ foreach {net index} {RST 5 EN 6} {
 port_pin TRIM 7 metal4 [expr {$xright - 2.0}] [expr {$ytrim - $half}] $xright [expr {$ytrim + $half}]
 
 gds write $top
-lef write $top -hide
+lef write $top -hide -pinonly
 quit -noprompt
