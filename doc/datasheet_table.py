@@ -5,7 +5,7 @@ import re
 import sys
 import tomllib
 
-CONFIGS = ["thorac", "thorac_crossings", "thorac_detector", "thorac_delay", "thorac_shutdown"]
+CONFIGS = ["thorac", "thorac_crossings", "thorac_detector", "thorac_delay", "thorac_shutdown", "thorac_por"]
 BLOCKS = {"thorac_rectifier": "rectifier", "thorac_detector": "detector", "thorac_delay": "delay",
           "thorac_shutdown": "shutdown detector", "thorac_logic": "logic"}
 TARGETS = ["doc/datasheet.md", "README.md"]
@@ -59,7 +59,8 @@ def listing(names):
 def netlist(row, benches, drawn):
     """What a row's bench simulates: the model, or which blocks are extracted and which schematic."""
     bench = row["figure"].split(".")[0]
-    extracted = listing([name for cell, name in BLOCKS.items() if cell in drawn])
+    blocks = [name for cell, name in BLOCKS.items() if cell in drawn]
+    extracted = listing(blocks) if blocks else ""
     if bench == "model":
         return f"model against extracted {extracted}" if row["name"] == "model_agreement" else "model, fitted at the corner"
     entry = next((entry for entry in benches if entry["name"] == bench), None)
@@ -69,6 +70,8 @@ def netlist(row, benches, drawn):
         cells = re.findall(r"(?m)^\.include\s+spice/(\w+)\.spice", handle.read())
     if not cells:
         raise TableError(f"{entry['deck']}: includes no block")
+    if cells == ["thorac_por"] and "thorac_por" in drawn:
+        return "whole macro extracted"
     if cells == ["thorac_por"]:
         return f"extracted {extracted}, schematic rest"
     return ", ".join(("extracted " if cell in drawn else "schematic ") + BLOCKS.get(cell, cell) for cell in cells)
