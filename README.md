@@ -110,15 +110,28 @@ The rectifier blocks reverse current. A switch between the cross-coupled bridge 
 | thorac_delay | 844 um2 | 55 fF | doc/thorac_delay_layout.png |
 | thorac_logic | 2522 um2 | 236 fF | doc/thorac_logic_layout.png |
 | thorac_rectifier | 10374 um2 | 182 fF | doc/thorac_rectifier_layout.png |
+| thorac_por, the whole macro | 31928 um2 | 863 fF | doc/thorac_por_layout.png |
 
 Each block is drawn by a Magic script in layout/ from the PDK's device generators (`make layout` writes build/gds/). `signoff run` on each block's own configuration (signoff/thorac_detector.toml, thorac_delay.toml, thorac_logic.toml and thorac_rectifier.toml) gives zero DRC errors in KLayout and Magic and an LVS match, and holds the detector's DC trip, the delay after a supply step, the logic's handover from RST to EN and the rectifier's current at rest on the extracted block. The areas and wiring are those runs' figures. The rectifier's bias resistor, 94 strips of res_xhigh_po in one guard ring, takes 8361 um2 of its 10374 um2, and the logic has no resistors. The plots are made by `make plots` (doc/plot_layout.py).
+
+The top cell, layout/thorac_por.tcl, places the five blocks from their own GDS files and wires them, and it also writes the macro's LEF abstract, build/gds/thorac_por.lef. The macro is 183.6 by 173.9 um. Its configuration, signoff/thorac_por.toml, runs DRC and LVS on the whole macro, checks the LEF against the layout, and holds the turn-on and the supply step on the macro extracted as one cell, wiring between the blocks included. Its area and wiring in the table come from `signoff run signoff/thorac_por.toml -j 2`, which ended SIGNOFF PASS and took 48 minutes on two cores, nearly all of it the five turnon runs. Every pin is on metal4 at the edge of the cell, and metal5 is free over the whole macro. The positions below are those of the LEF built from the present block layouts, in um from the cell's lower left corner, and they move when a block is redrawn.
+
+| Pin | Edge | Lower left | Upper right |
+|---|---|---|---|
+| AC_P | right | 181.615, 158.575 | 183.615, 159.575 |
+| AC_N | right | 181.615, 160.175 | 183.615, 161.175 |
+| VDD | top, the whole width | 0, 171.885 | 183.615, 173.885 |
+| VSS | bottom, the whole width | 0, 0 | 183.615, 2.000 |
+| RST | right | 181.615, 41.990 | 183.615, 42.490 |
+| EN | right | 181.615, 42.990 | 183.615, 43.490 |
+| TRIM | right | 181.615, 60.835 | 183.615, 61.335 |
 
 ## Use
 
 ```
 make            # whole circuit at tt on the standard harvester; prints the turn-on voltage at 1 kHz and 60 Hz
 make test       # what CI runs: the pytest tests, the layouts, signoff run on each configuration, the pending list
-make layout     # build/gds/ from the Magic scripts in layout/
+make layout     # build/gds/ from the Magic scripts in layout/, the macro's LEF among them
 make plots      # the layout and waveform plots in doc/
 make records    # the model's records too long for CI, in doc/records/
 make datasheet  # the results table here and in doc/datasheet.md, from the last make test
@@ -132,7 +145,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 |---|---|
 | spice/ | one subcircuit a file: the five blocks and the top, thorac_por |
 | xschem/ | the macro's xschem symbol, thorac_por.sym, and a testbench that places it; run xschem with `--rcfile xschem/xschemrc` so that it finds the symbol |
-| layout/ | Magic scripts of the drawn blocks |
+| layout/ | Magic scripts of the drawn blocks and of the top cell |
 | benches/ | the ngspice testbenches |
 | model/ | the Verilog-A model, the model bench and its characterisation decks |
 | thorac/ | the waveform measurements that ngspice's meas can't make |

@@ -280,6 +280,43 @@ The macro's rows that the rectifier feeds move as below. The extracted figures c
 
 At tt the turnon bench with the rectifier extracted gives turn-on voltages of 0.542 and 0.595 V and a shift of 52.7 mV from 60 Hz to 1 kHz, against 49.8 mV in the last `make test` with the rectifier as a schematic, so the stretch row's 60 mV keeps 7 mV (`signoff sim signoff/thorac.toml turnon --corner tt --samples 0 -j 1`). The turnon bench at the other corners and the bursts bench were not run with the extracted rectifier.
 
+## The top cell
+
+The top cell (layout/thorac_por.tcl) reads the five blocks from their GDS files in build/gds and takes each block's outline and pin boxes from its own cell, so a redrawn block moves its wiring with it. The logic and the delay sit on the bottom row, the detector above them across a channel of eight metal4 tracks, and the shutdown detector and the rectifier on top, the shutdown detector over the detector's left end. Each signal leaves its block on a via2 on the pin and rises in metal3 to its track, and the detector's side pins first leave in metal2 to a via just outside the outline. A wire that crosses a block must stay 0.5 um clear of that block's own metal3 and metal4 (the MIM capacitors of the delay and the shutdown detector, the rectifier's AC tracks and the detector's one metal3 drop), and the script stops with an error where one would not.
+
+VSS runs along the bottom edge and VDD along the top, each a 2 um strap of metal4 with a 2 um metal3 spine up the left side. A block's rail leaves the block in its own metal1 to a 2 um stack just outside its outline (25 via1 and 16 via2 cuts, and 16 via3 cuts where it goes on to metal4), and 1 um of metal4 joins the stack to the spine through 8 via3 cuts. The shutdown detector's VDD pin is on its right, so its VDD and the rectifier's rise in metal3 through the gap between the two blocks to the top strap. We sized the rectifier's whole path for 1 mA, against the load's 90 uA DC and a few hundred uA while the storage capacitor charges, with the PDK's limits at 90 C: 2.8 mA/um of metal1, 6.8 mA/um of metal3 and metal4, 0.29 mA a via1 cut and 0.48 mA a via2 or via3 cut. The narrowest piece is the rectifier's own VDD rail, 0.515 um of metal1 (1.4 mA), and the script stops if a redrawn rectifier's supply pins come out narrower than 0.36 um. The AC pins take four via3 cuts each (1.9 mA) up to 1 um of metal4, which runs to the right edge.
+
+Every pin is on metal4 at the cell's edge. AC_P, AC_N, RST, EN and TRIM end in 2 um stubs on the right edge, and VDD and VSS are the full-width straps. The LEF is written with `lef write -hide -pinonly`, so its pins are exactly those boxes and every other shape lies under an obstruction. Magic's plain `lef write` made each pin the whole wire from its block to the edge, which would let a router land on RST in the middle of the macro. The macro is 183.6 by 173.9 um (31928 um2), and the rectifier's bias resistor is the largest single part of it.
+
+We met two layout failures. LVS first refused the top schematic as it stood, because CW1 to CW6 are ideal capacitors. The thorac and thorac_crossings configurations still simulate the blocks one by one with spice/thorac_por.spice as the top and need those estimates, so `make layout` writes a copy without them (build/lvs/thorac_por.spice), and the whole-macro configuration compares the layout with that copy and the five block schematics. The first floorplan had the rectifier on the left of the top row and the shutdown detector on the right. SHDN then ran about 140 um along the channel beside RST, and the whole-macro extraction gave 14.5 fF between the two, on a node that is pulled up through 8 MOhm. With the shutdown detector over the detector's left end, SHDN's track is 29 um long and sits at the top of the channel with an empty track under it, and the coupling to RST is 2.9 fF. DRC passed on the first build of both floorplans.
+
+The estimated wire loads in spice/thorac_por.spice were 2 to 3 fF. The table compares them with the wiring of the top cell, which we take as each net's total capacitance in the whole-macro extraction less its totals in the extractions of the two blocks that it joins (`signoff extract signoff/thorac_por.toml` and `signoff extract` of each block's own configuration). Every estimate was low, so each was raised to the extracted wiring, rounded up to 0.5 fF. TRIG_N runs the detector's whole length, from its pin on the detector's right to the logic's left end, and the delay's three nets cross from the right of the logic to its left half.
+
+| Net | Old estimate (fF) | Whole macro (fF) | Blocks (fF) | Top cell wiring (fF) | New estimate (fF) |
+|---|---|---|---|---|---|
+| TRIG_N (CW1) | 2 | 27.34 | 5.28 | 22.05 | 22.5 |
+| VGATE (CW2) | 3 | 36.86 | 32.10 | 4.76 | 5 |
+| START (CW3) | 2 | 22.69 | 5.87 | 16.82 | 17 |
+| CLEAR (CW4) | 2 | 21.59 | 7.09 | 14.50 | 14.5 |
+| DONE (CW5) | 2 | 25.86 | 7.12 | 18.73 | 19 |
+| SHDN (CW6) | 2 | 39.60 | 30.51 | 9.08 | 9.5 |
+
+The whole-macro configuration ends SIGNOFF PASS (`signoff run signoff/thorac_por.toml -j 2`, whole macro extracted). Its planted fault, delay_vss_unstrapped, leaves the delay's VSS stack out. Magic's extraction still joins the delay's VSS to the macro's through the substrate, and signoff's LVS reports a device of the delay that reaches the rest of its net only through the substrate, so lvs fails. The figures of the same run are below. The forced-latch step figures agree with the plain ones within 0.1 ns.
+
+| | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| Turn-on at 1 kHz (V) | 0.609 | 0.732 | 0.471 | 0.638 | 0.719 |
+| Turn-on at 60 Hz (V) | 0.545 | 0.659 | 0.426 | 0.595 | 0.623 |
+| Turn-on shift (mV) | 63.9 | 72.9 | 45.0 | 43.9 | 96.4 |
+| Least overlap on turn-on (ns) | 620 | 711 | 475 | 173 | 1109 |
+| Step enable (us) | 0.575 | 0.645 | 0.626 | 0.631 | 0.587 |
+| Step reset (ns) | 55.0 | 68.3 | 88.4 | 70.8 | 58.7 |
+| Overlap after step (ns) | 3.23 | 3.42 | 5.15 | 5.40 | 2.99 |
+
+At tt the blocks extracted one by one with the raised estimates come close to the whole macro. The turnon and step decks on signoff/thorac.toml (`signoff sim` with `--samples 0` at tt, in a scratch configuration that adds the two decks as benches without rows) give turn-on voltages of 0.607 and 0.545 V, a shift of 62.2 mV, a step enable of 0.574 us and a reset of 55.0 ns. With the old estimates the same runs gave 0.603 and 0.544 V, 58.9 mV, 0.573 us and 54.3 ns. The raised estimates therefore cost the shift's 60 mV stretch goal at tt, while the specification's 150 mV still holds. TRIG_N's 22 fF is the largest part, because the detector's TRIG_N pin is on its right and the logic's is on its left. A floorplan with the logic to the right of the detector would shorten TRIG_N and lengthen VGATE, which does not lie on the turn-on path. The other rows of signoff/thorac.toml and signoff/thorac_crossings.toml have not been rerun with the raised estimates.
+
+The run took 48 minutes on two cores (93 minutes of CPU). Each turnon run of the whole extracted macro took 14 to 17 minutes and each step run 3 to 4 minutes.
+
 ## Crossings
 
 Each block's shortest bench runs at the crossings that the specification's ranges allow, with the extracted detector and delay and the other blocks as schematics (`signoff run signoff/thorac_crossings.toml`, part of `make test`). Every block worked and met its rows there. The figures below are from the last `make test`.
