@@ -282,9 +282,9 @@ At tt the turnon bench with the rectifier extracted gives turn-on voltages of 0.
 
 ## The top cell
 
-The top cell (layout/thorac_por.tcl) reads the five blocks from their GDS files in build/gds and takes each block's outline and pin boxes from its own cell, so a redrawn block moves its wiring with it. The logic and the delay sit on the bottom row, the detector above them across a channel of eight metal4 tracks, and the shutdown detector and the rectifier on top, the shutdown detector over the detector's left end. Each signal leaves its block on a via2 on the pin and rises in metal3 to its track, and the detector's side pins first leave in metal2 to a via just outside the outline. A wire that crosses a block must stay 0.5 um clear of that block's own metal3 and metal4 (the MIM capacitors of the delay and the shutdown detector, the rectifier's AC tracks and the detector's one metal3 drop), and the script stops with an error where one would not.
+The top cell (layout/thorac_por.tcl) reads the five blocks from their GDS files in build/gds and takes each block's outline and pin boxes from its own cell, so a redrawn block moves its wiring with it. The logic and the delay sit on the bottom row, the detector above them across a channel of eight metal4 tracks, and the shutdown detector and the rectifier on top, the shutdown detector over the detector's left end. Each signal leaves its block on a via2 on the pin and rises in metal3 to its track, and the detector's side pins first leave in metal2 to a via just outside the outline. A wire that crosses a block must stay 0.5 um clear of that block's own metal3 and metal4 (the MIM capacitors of the delay and the shutdown detector, the rectifier's AC tracks and the detector's one metal3 drop), and the script stops with an error where a wire would come closer.
 
-VSS runs along the bottom edge and VDD along the top, each a 2 um strap of metal4 with a 2 um metal3 spine up the left side. A block's rail leaves the block in its own metal1 to a 2 um stack just outside its outline (25 via1 and 16 via2 cuts, and 16 via3 cuts where it goes on to metal4), and 1 um of metal4 joins the stack to the spine through 8 via3 cuts. The shutdown detector's VDD pin is on its right, so its VDD and the rectifier's rise in metal3 through the gap between the two blocks to the top strap. We sized the rectifier's whole path for 1 mA, against the load's 90 uA DC and a few hundred uA while the storage capacitor charges, with the PDK's limits at 90 C: 2.8 mA/um of metal1, 6.8 mA/um of metal3 and metal4, 0.29 mA a via1 cut and 0.48 mA a via2 or via3 cut. The narrowest piece is the rectifier's own VDD rail, 0.515 um of metal1 (1.4 mA), and the script stops if a redrawn rectifier's supply pins come out narrower than 0.36 um. The AC pins take four via3 cuts each (1.9 mA) up to 1 um of metal4, which runs to the right edge.
+VSS runs along the bottom edge and VDD along the top, each a 2 um strap of metal4 with a 2 um metal3 spine up the left side. A block's rail leaves the block in its own metal1 to a 2 um stack just outside its outline (25 via1 and 16 via2 cuts, and 16 via3 cuts where it goes on to metal4), and 1 um of metal4 joins the stack to the spine through 8 via3 cuts. The shutdown detector's VDD pin is on its right, so its VDD and the rectifier's rise in metal3 through the gap between the two blocks to the top strap. We sized the rectifier's whole path for 1 mA, against the load's 90 uA DC and a few hundred uA while the storage capacitor charges, with the limits at 90 C that the PDK's technology LEF gives (sky130_fd_sc_hd, DCCURRENTDENSITY of each layer): 2.8 mA/um of metal1, 6.8 mA/um of metal3 and metal4, 0.29 mA a via1 cut and 0.48 mA a via2 or via3 cut. The narrowest piece is the rectifier's own VDD rail, 0.515 um of metal1 (1.4 mA), and the script stops if a redrawn rectifier's supply pins come out narrower than 0.36 um. The AC pins take four via3 cuts each (1.9 mA) up to 1 um of metal4, which runs to the right edge.
 
 Every pin is on metal4 at the cell's edge. AC_P, AC_N, RST, EN and TRIM end in 2 um stubs on the right edge, and VDD and VSS are the full-width straps. The LEF is written with `lef write -hide -pinonly`, so its pins are exactly those boxes and every other shape lies under an obstruction. Magic's plain `lef write` made each pin the whole wire from its block to the edge, which would let a router land on RST in the middle of the macro. The macro is 183.6 by 173.9 um (31928 um2), and the rectifier's bias resistor is the largest single part of it.
 
@@ -313,7 +313,7 @@ The whole-macro configuration ends SIGNOFF PASS (`signoff run signoff/thorac_por
 | Step reset (ns) | 55.0 | 68.3 | 88.4 | 70.8 | 58.7 |
 | Overlap after step (ns) | 3.23 | 3.42 | 5.15 | 5.40 | 2.99 |
 
-At tt the blocks extracted one by one with the raised estimates come close to the whole macro. The turnon and step decks on signoff/thorac.toml (`signoff sim` with `--samples 0` at tt, in a scratch configuration that adds the two decks as benches without rows) give turn-on voltages of 0.607 and 0.545 V, a shift of 62.2 mV, a step enable of 0.574 us and a reset of 55.0 ns. With the old estimates the same runs gave 0.603 and 0.544 V, 58.9 mV, 0.573 us and 54.3 ns. The raised estimates therefore cost the shift's 60 mV stretch goal at tt, while the specification's 150 mV still holds. TRIG_N's 22 fF is the largest part, because the detector's TRIG_N pin is on its right and the logic's is on its left. A floorplan with the logic to the right of the detector would shorten TRIG_N and lengthen VGATE, which does not lie on the turn-on path. The other rows of signoff/thorac.toml and signoff/thorac_crossings.toml have not been rerun with the raised estimates.
+At tt the blocks extracted one by one with the raised estimates come close to the whole macro. The turnon and step decks on signoff/thorac.toml (`signoff sim` with `--samples 0` at tt, in a scratch configuration that adds the two decks as benches without rows) give turn-on voltages of 0.607 and 0.545 V, a shift of 62.2 mV, a step enable of 0.574 us and a reset of 55.0 ns. With the old estimates the same runs gave 0.603 and 0.544 V, 58.9 mV, 0.573 us and 54.3 ns. The raised estimates therefore cost the shift's 60 mV stretch goal at tt, while the specification's 150 mV still holds. TRIG_N's 22 fF is the largest of the raised loads and lies on the turn-on path. It is long because the detector's TRIG_N pin is on its right and the logic's is on its left. A floorplan with the logic to the right of the detector would shorten TRIG_N and lengthen VGATE, which does not lie on the turn-on path. The other rows of signoff/thorac.toml and signoff/thorac_crossings.toml have not been rerun with the raised estimates.
 
 The run took 48 minutes on two cores (93 minutes of CPU). Each turnon run of the whole extracted macro took 14 to 17 minutes and each step run 3 to 4 minutes.
 
