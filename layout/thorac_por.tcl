@@ -14,19 +14,23 @@ set blocks {
     XLOG  thorac_logic
 }
 
-# Channel between the logic row and the detector, metal4 tracks bottom to
-# top; nets on one track must not overlap. SHDN is pulled up through
-# 8 MOhm, so it takes the top track with an empty one under it, clear of
-# the edges of RST and EN.
+# Channel between the logic and the detector, metal4 tracks bottom to top;
+# nets on one track must not overlap. RST takes the lowest track to keep its
+# run beside SHDN short, since SHDN is pulled up through 8 MOhm. The empty
+# track keeps VGATE, the one long net, off EN and RST.
 set tracks {
-    {VGATE CLEAR}
-    {TRIG_N}
-    {START}
-    {DONE}
     {RST}
     {EN}
     {}
-    {SHDN}
+    {VGATE}
+    {TRIG_N SHDN}
+}
+
+# Channel between the delay and the logic
+set delay_tracks {
+    {DONE}
+    {CLEAR}
+    {START}
 }
 
 # The supplies carry the rectifier's load, about 90 uA DC and a few hundred
@@ -121,9 +125,10 @@ proc size {instance} {
     return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
-# Places a block with its outline's lower left corner at x y, and moves its
-# outline and pins to the top cell's coordinates
-proc place {instance x y} {
+# Places a block with its outline's lower left corner at x y, mirrored left
+# to right if asked, and moves its outline and pins to the top cell's
+# coordinates
+proc place {instance x y {mirror 0}} {
     global top outline pin reach cellname
     lassign $outline($instance) x0 y0 x1 y1
     set dx [snap [expr {$x - $x0}]]
@@ -133,13 +138,29 @@ proc place {instance x y} {
     box values $dx $dy $dx $dy
     getcell $cellname($instance) child 0 0
     identify $instance
-    set outline($instance) [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    if {$mirror} {
+        sideways
+    }
+    set left [expr {$x0 + $dx}]
+    set right [expr {$x1 + $dx}]
+    set outline($instance) [list $left [expr {$y0 + $dy}] $right [expr {$y1 + $dy}]]
     foreach table {pin reach} {
         foreach key [array names $table $instance,*] {
             lassign [set ${table}($key)] px0 py0 px1 py1
-            set ${table}($key) [list [expr {$px0 + $dx}] [expr {$py0 + $dy}] [expr {$px1 + $dx}] [expr {$py1 + $dy}]]
+            set px0 [expr {$px0 + $dx}]
+            set px1 [expr {$px1 + $dx}]
+            if {$mirror} {
+                lassign [list [expr {$left + $right - $px1}] [expr {$left + $right - $px0}]] px0 px1
+            }
+            set ${table}($key) [list $px0 [expr {$py0 + $dy}] $px1 [expr {$py1 + $dy}]]
         }
     }
+}
+
+# Distance of a pin's centre from the left of its block's outline
+proc offset {instance net} {
+    global outline pin
+    return [expr {[lindex [centre $pin($instance,$net)] 0] - [lindex $outline($instance) 0]}]
 }
 
 proc edge {instance side} {
@@ -147,8 +168,13 @@ proc edge {instance side} {
     return [lindex $outline($instance) [dict get {left 0 bottom 1 right 2 top 3} $side]]
 }
 
-# Floorplan: logic and delay at the bottom, the channel, the detector, then
-# the shutdown detector and the rectifier. The spines run up the left side.
+# Floorplan. The detector has TRIG_N on its right and VGATE on its left, so
+# one of the two must run its length, and we keep TRIG_N short because it is
+# on the turn-on path. The logic is mirrored under the detector's right end,
+# its TRIG_N pin under the detector's. The delay, also mirrored, sits under
+# the logic's START, CLEAR and DONE pins across a channel of its own. The
+# rectifier takes the top left and the shutdown detector the top right, its
+# SHDN pin over the logic's. The spines run up the left side.
 set vss_spine 1.0
 set vdd_spine [expr {$vss_spine + $spine + 1.0}]
 set xleft [expr {$vdd_spine + $spine + 7.0}]
@@ -157,22 +183,35 @@ set ybottom [expr {$spine + 2.0}]
 lassign [size XLOG] logic_width logic_height
 lassign [size XDLY] delay_width delay_height
 lassign [size XDET] detector_width detector_height
-lassign [size XSHD] shutdown_width shutdown_height
 
-set ychannel [expr {$ybottom + max($logic_height, $delay_height) + 1.5}]
+set ylower [expr {$ybottom + $delay_height + 1.5}]
+set ylogic [expr {$ylower + [llength $delay_tracks] * $pitch + 1.5}]
+set ychannel [expr {$ylogic + $logic_height + 1.5}]
 set ydetector [expr {$ychannel + [llength $tracks] * $pitch + 1.5}]
 set yupper [expr {$ydetector + $detector_height + 4.0}]
 
-# The gap between the shutdown detector and the rectifier holds two VDD
-# risers and the rectifier's VSS stack
-place XLOG $xleft $ybottom
-place XDLY [expr {$xleft + $logic_width + $gap}] $ybottom
-place XDET $xleft $ydetector
-place XSHD $xleft $yupper
-place XRECT [expr {$xleft + $shutdown_width + $gap + 3.0}] $yupper
-load $top -silent
+# The logic's right edge is set by the top row, where the shutdown
+# detector's SHDN pin must come over the logic's. Note that a mirrored
+# block's pins lie as far from its right edge as they lay from its left.
+place XRECT $xleft $yupper
+set xlogic [expr {max([edge XRECT right] + $gap + [offset XSHD SHDN] + [offset XLOG SHDN], $xleft + $detector_width) - $logic_width}]
+place XLOG $xlogic $ylogic 1
+place XDET [expr {[edge XLOG right] - $detector_width}] $ydetector
+place XSHD [expr {[lindex [centre $pin(XLOG,SHDN)] 0] - [offset XSHD SHDN]}] $yupper
 
-set xright [expr {max([edge XRECT right] + 2.0, [edge XDET right] + 4.5, [edge XDLY right] + 1.0) + 1.0}]
+# The delay goes where its pins need the least jog in total, the median of
+# the places that would line up each one with the logic's
+set candidates {}
+foreach net {START CLEAR DONE} {
+    lappend candidates [expr {[lindex [centre $pin(XLOG,$net)] 0] - ($delay_width - [offset XDLY $net])}]
+}
+place XDLY [lindex [lsort -real $candidates] 1] $ybottom 1
+load $top -silent
+if {[edge XDLY right] + 3.0 > [edge XLOG right]} {
+    error "the delay reaches under the logic's VSS drop"
+}
+
+set xright [expr {max([edge XRECT right] + 2.0, [edge XSHD right] + 4.0, [edge XDET right] + 4.5, [edge XLOG right] + 4.0) + 1.0}]
 set ytop [expr {max([edge XRECT top], [edge XSHD top]) + 2.0 + $spine}]
 
 # Wires over the blocks stay 0.5 clear of their own metal3 and metal4
@@ -231,7 +270,7 @@ proc riser {xstack y} {
 # VSS: bottom strap, left spine and branches
 rect metal4 0 0 $xright $spine
 set vss_top 0
-foreach instance {XLOG XDET XSHD XRECT} {
+foreach instance {XDET XSHD XRECT} {
     lassign [tap $instance VSS metal4] xstack y
     feed $vss_spine $xstack $y
     set vss_top [expr {max($vss_top, $y + $branch / 2.0)}]
@@ -243,8 +282,12 @@ rect via3 [expr {$vss_spine + 0.1}] 0.1 [expr {$vss_spine + $spine - 0.1}] [expr
 lassign [tap XDLY VSS metal4] xstack y
 rect metal4 [expr {$xstack - $pad / 2.0}] 0 [expr {$xstack + $pad / 2.0}] $y
 
+# The logic's VSS stack also reaches straight down, beside the delay
+lassign [tap XLOG VSS metal4] xstack y
+rect metal4 [expr {$xstack - $pad / 2.0}] 0 [expr {$xstack + $pad / 2.0}] $y
+
 # VDD: top strap, left spine and branches, and risers from the shutdown
-# detector's pin on its right and from the rectifier's
+# detector's pin on its right and from the rectifier's on its left
 rect metal4 0 [expr {$ytop - $spine}] $xright $ytop
 set vdd_bottom $ytop
 foreach instance {XLOG XDLY XDET} {
@@ -298,12 +341,14 @@ lappend ends [list SHDN {*}[drop XSHD SHDN]]
 lappend ends [list VGATE {*}[lead XDET VGATE 1.0]]
 lappend ends [list TRIG_N {*}[lead XDET TRIG_N 1.0]]
 
-set index 0
-foreach nets $tracks {
-    foreach net $nets {
-        set track($net) [expr {$ychannel + 0.5 + $index * $pitch}]
+foreach {base list} [list $ychannel $tracks $ylower $delay_tracks] {
+    set index 0
+    foreach nets $list {
+        foreach net $nets {
+            set track($net) [expr {$base + 0.5 + $index * $pitch}]
+        }
+        incr index
     }
-    incr index
 }
 
 set half [expr {$wire / 2.0}]
@@ -339,7 +384,7 @@ foreach first $ends {
     }
 }
 
-foreach nets $tracks {
+foreach nets [concat $tracks $delay_tracks] {
     set taken {}
     foreach net $nets {
         lassign $extent($net) x0 x1
