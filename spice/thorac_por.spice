@@ -6,12 +6,13 @@ XDLY VDD START CLEAR DONE VSS thorac_delay
 XSHD VDD SHDN VSS thorac_shutdown
 XLOG VDD TRIG_N DONE SHDN RST EN VGATE START CLEAR VSS thorac_logic
 
-* estimated wire loads between blocks, raised to the wiring capacitance of
-* the top cell's extraction (net total less the blocks' own), rounded up
-CW1 TRIG_N VSS 22.5f
-CW2 VGATE VSS 5f
-CW3 START VSS 17f
-CW4 CLEAR VSS 14.5f
-CW5 DONE VSS 19f
-CW6 SHDN VSS 9.5f
+* estimated wire loads between blocks: the larger of the first estimates
+* (2 fF, VGATE 3 fF) and the top cell's extracted wiring (net total less
+* the blocks' own), rounded up to 0.5 fF
+CW1 TRIG_N VSS 5f
+CW2 VGATE VSS 13.5f
+CW3 START VSS 4.5f
+CW4 CLEAR VSS 4f
+CW5 DONE VSS 4.5f
+CW6 SHDN VSS 7f
 .ends thorac_por
