@@ -111,21 +111,21 @@ The rectifier blocks reverse current. A switch between the cross-coupled bridge 
 | thorac_logic | 2522 um2 | 236 fF | doc/thorac_logic_layout.png |
 | thorac_rectifier | 10214 um2 | 110 fF | doc/thorac_rectifier_layout.png |
 | thorac_shutdown | 4170 um2 | 45 fF | doc/thorac_shutdown_layout.png |
-| thorac_por, the whole macro | 31931 um2 | 752 fF | doc/thorac_por_layout.png |
+| thorac_por, the whole macro | 35391 um2 | 738 fF | doc/thorac_por_layout.png |
 
 Each block is drawn by a Magic script in layout/ from the PDK's device generators (`make layout` writes build/gds/). `signoff run` on each block's own configuration (signoff/thorac_detector.toml, thorac_delay.toml, thorac_logic.toml, thorac_rectifier.toml and thorac_shutdown.toml) gives zero DRC errors in KLayout and Magic and an LVS match, and holds the detector's DC trip, the delay after a supply step, the logic's handover from RST to EN, the rectifier's current at rest and the shutdown detector's hysteresis on the extracted block. The areas and wiring are those runs' figures. The rectifier's bias resistor, one snake of 94 res_xhigh_po strips in one guard ring, takes 8232 um2 of its 10214 um2, and the shutdown detector's three resistors are snakes of 20 strips. The logic has no resistors. The plots are made by `make plots` (doc/plot_layout.py).
 
-The top cell, layout/thorac_por.tcl, places the five blocks from their own GDS files and wires them, and it also writes the macro's LEF abstract, build/gds/thorac_por.lef. The macro is 183.6 by 173.9 um. The res_xhigh_po resistors' implant covers 11217 um2 of it (35 %), 7893 um2 of that in the rectifier's bias, 2922 um2 in the shutdown detector's three resistors, 341 um2 in the detector and 62 um2 in the delay (KLayout, urpm layer of build/gds/thorac_por.gds). Its configuration, signoff/thorac_por.toml, runs DRC and LVS on the whole macro, checks the LEF against the layout, and holds the turn-on and the supply step on the macro extracted as one cell, wiring between the blocks included. Its area and wiring in the table come from `signoff run signoff/thorac_por.toml -j 2`, which ended SIGNOFF PASS and took 4.3 minutes on two cores. Every pin is on metal4 at the edge of the cell, and metal5 is free over the whole macro. The positions below are those of the LEF that `make layout` writes, in um from the cell's lower left corner. They move when a block is redrawn.
+The top cell, layout/thorac_por.tcl, places the five blocks from their own GDS files and wires them, and it also writes the macro's LEF abstract, build/gds/thorac_por.lef. The macro is 182.6 by 193.8 um. The res_xhigh_po resistors' implant covers 11217 um2 of it (32 %), 7893 um2 of that in the rectifier's bias, 2922 um2 in the shutdown detector's three resistors, 341 um2 in the detector and 62 um2 in the delay (KLayout, urpm layer of build/gds/thorac_por.gds). Its configuration, signoff/thorac_por.toml, runs DRC and LVS on the whole macro, checks the LEF against the layout, and holds the turn-on and the supply step on the macro extracted as one cell, wiring between the blocks included. Its area and wiring in the table come from `signoff run signoff/thorac_por.toml -j 2`, which ended SIGNOFF PASS and took 4.9 minutes on two cores. Every pin is on metal4 at the edge of the cell, and metal5 is free over the whole macro. The positions below are those of the LEF that `make layout` writes, in um from the cell's lower left corner. They move when a block is redrawn.
 
 | Pin | Edge | Lower left | Upper right |
 |---|---|---|---|
-| AC_P | right | 181.635, 158.575 | 183.635, 159.575 |
-| AC_N | right | 181.635, 160.175 | 183.635, 161.175 |
-| VDD | top, the whole width | 0, 171.885 | 183.635, 173.885 |
-| VSS | bottom, the whole width | 0, 0 | 183.635, 2.000 |
-| RST | right | 181.635, 41.990 | 183.635, 42.490 |
-| EN | right | 181.635, 42.990 | 183.635, 43.490 |
-| TRIM | right | 181.635, 60.835 | 183.635, 61.335 |
+| AC_P | right | 180.635, 178.470 | 182.635, 179.470 |
+| AC_N | right | 180.635, 180.070 | 182.635, 181.070 |
+| VDD | top, the whole width | 0, 191.780 | 182.635, 193.780 |
+| VSS | bottom, the whole width | 0, 0 | 182.635, 2.000 |
+| RST | right | 180.635, 60.885 | 182.635, 61.385 |
+| EN | right | 180.635, 61.885 | 182.635, 62.385 |
+| TRIM | right | 180.635, 80.730 | 182.635, 81.230 |
 
 ## Use
 
