@@ -205,5 +205,5 @@ Drawing and extracting the top cell added the case below, and the whole-macro co
    * - 26
      - In the first floorplan of the top cell SHDN ran about 140 um along the channel beside RST, with 14.5 fF between them in the whole-macro extraction, on a node that is pulled up through 8 MOhm. A block's supply left off its strap would also still reach the macro's through the substrate taps, which a plain comparison of nets joins.
      - couples RST's edges into the shutdown sense node; an open supply could pass as a match
-     - The shutdown detector sits over the detector's left end, so SHDN's channel track is 29 um long, at the top of the channel with an empty track under it (2.9 fF to RST). Each block's VDD and VSS leave the block in metal1 to stacks on the straps, sized for 1 mA.
+     - The shutdown detector sits straight over the logic's SHDN pin, and SHDN drops between the two in a single metal3 column. RST takes the channel's lowest track, which keeps the two nets side by side only from the logic's pins to that track (2.0 fF to RST). Each block's VDD and VSS leave the block in metal1 to stacks on the straps, sized for 1 mA.
      - lvs of the whole macro, with the planted fault delay_vss_unstrapped, which leaves the delay's VSS off its strap and fails lvs; the whole-macro turn-on and step rows at every corner

@@ -246,12 +246,12 @@ Records too long for CI run on the model (`make records`): the turn-on voltage a
 | thorac_logic | 2522 um2 | ![thorac_logic](thorac_logic_layout.png) |
 | thorac_rectifier | 10214 um2 | ![thorac_rectifier](thorac_rectifier_layout.png) |
 | thorac_shutdown | 4170 um2 | ![thorac_shutdown](thorac_shutdown_layout.png) |
+| thorac_por, the whole macro | 35391 um2 | ![thorac_por](thorac_por_layout.png) |
 
-The five blocks are drawn from the PDK's device generators by Magic scripts (`make layout`), and each passes DRC in KLayout and Magic and matches its schematic in LVS (`signoff run` on signoff/thorac_detector.toml, signoff/thorac_delay.toml, signoff/thorac_logic.toml, signoff/thorac_rectifier.toml and signoff/thorac_shutdown.toml). The top cell is not drawn yet, so the macro has no total area.
+The five blocks are drawn from the PDK's device generators by Magic scripts (`make layout`), and each passes DRC in KLayout and Magic and matches its schematic in LVS (`signoff run` on signoff/thorac_detector.toml, signoff/thorac_delay.toml, signoff/thorac_logic.toml, signoff/thorac_rectifier.toml and signoff/thorac_shutdown.toml). The top cell places and wires the five blocks and passes DRC and LVS as one cell (`signoff run signoff/thorac_por.toml`). The macro is 182.6 by 193.8 um, with every pin on metal4 at its edge.
 
 ## Caveats
 
 - ngspice drops res_xhigh_po's temperature coefficient, so the drift of the enable delay, the shutdown detector's current and the rectifier's comparator with temperature is not simulated. The resistors' corner spread (passives high and low) is simulated.
 - The detector's trip noise is an estimate from a small-signal `.noise` analysis at the DC trip: the output noise at TRIG_N divided by the DC gain from VDD, 0.29 mV at tt, 0.30 mV at ss_cold, 0.27 mV at ff_hot, 0.31 mV at fs_hot and 0.08 mV at sf_cold, rms (`signoff sim signoff/thorac_detector.toml trip_noise --corner CORNER`, extracted detector). ngspice's devices are silent in a transient run, so no bench shows this noise on a ramp.
 - Mismatch moves the turn-on more than noise does. Over 100 samples at ss_cold on a 1 kHz half-cycle the turn-on has a mean of 0.703 V and a sigma of 36 mV, and the highest is 0.800 V (yield bench, `make test`, extracted detector and delay, schematic rest).
-- The areas cover the drawn blocks only.

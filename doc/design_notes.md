@@ -304,40 +304,42 @@ The extracted netlists (`signoff extract signoff/thorac.toml`) hold the counts b
 
 ## The top cell
 
-The top cell (layout/thorac_por.tcl) reads the five blocks from their GDS files in build/gds and takes each block's outline and pin boxes from its own cell, so a redrawn block moves its wiring with it. The logic and the delay sit on the bottom row, the detector above them across a channel of eight metal4 tracks, and the shutdown detector and the rectifier on top, the shutdown detector over the detector's left end. Each signal leaves its block on a via2 on the pin and rises in metal3 to its track, and the detector's side pins first leave in metal2 to a via just outside the outline. A wire that crosses a block must stay 0.5 um clear of that block's own metal3 and metal4 (the MIM capacitors of the delay and the shutdown detector, the rectifier's AC tracks and the detector's one metal3 drop), and the script stops with an error where a wire would come closer.
+The top cell (layout/thorac_por.tcl) reads the five blocks from their GDS files in build/gds and takes each block's outline and pin boxes from its own cell, so a redrawn block moves its wiring with it. The detector has its TRIG_N pin at its right end and its VGATE pin at its left, while the logic has the two 3.4 um apart, so one of the two nets must run the detector's length. We keep TRIG_N short, because it lies on the turn-on path, and let VGATE run, because it only follows EN, to end RST and to turn the detector's rail off, where a few fF cost little. The logic is therefore mirrored and placed under the detector's right end, with its TRIG_N pin under the detector's, across a channel of five metal4 tracks. The delay, also mirrored, sits under the logic across a channel of three tracks, where its START, CLEAR and DONE pins need the least sideways jog in total (the median of the three positions that would line up one pin with the logic's). The rectifier takes the top left and the shutdown detector the top right, with its SHDN pin straight over the logic's. The space left of the detector, the logic and the delay is empty. Each signal leaves its block on a via2 on the pin and runs in metal3 to its track, and the detector's side pins first leave in metal2 to a via just outside the outline. A wire that crosses a block must stay 0.5 um clear of that block's own metal3 and metal4 (the MIM capacitors of the delay and the shutdown detector, the rectifier's AC tracks and the detector's one metal3 drop), and the script stops with an error where a wire would come closer.
 
-VSS runs along the bottom edge and VDD along the top, each a 2 um strap of metal4 with a 2 um metal3 spine up the left side. A block's rail leaves the block in its own metal1 to a 2 um stack just outside its outline (25 via1 and 16 via2 cuts, and 16 via3 cuts where it goes on to metal4), and 1 um of metal4 joins the stack to the spine through 8 via3 cuts. The shutdown detector's VDD pin is on its right, so its VDD and the rectifier's rise in metal3 through the gap between the two blocks to the top strap. We sized the rectifier's whole path for 1 mA, against the load's 90 uA DC and a few hundred uA while the storage capacitor charges, with the limits at 90 C that the PDK's technology LEF gives (sky130_fd_sc_hd, DCCURRENTDENSITY of each layer): 2.8 mA/um of metal1, 6.8 mA/um of metal3 and metal4, 0.29 mA a via1 cut and 0.48 mA a via2 or via3 cut. The narrowest piece is the rectifier's own VDD rail, 0.515 um of metal1 (1.4 mA), and the script stops if a redrawn rectifier's supply pins come out narrower than 0.36 um. The AC pins take four via3 cuts each (1.9 mA) up to 1 um of metal4, which runs to the right edge.
+VSS runs along the bottom edge and VDD along the top, each a 2 um strap of metal4 with a 2 um metal3 spine up the left side. A block's rail leaves the block in its own metal1 to a 2 um stack just outside its outline (25 via1 and 16 via2 cuts, and 16 via3 cuts where it goes on to metal4), and 1 um of metal4 joins the stack to the spine through 8 via3 cuts. The VSS stacks of the logic and the delay lie on their right, since both are mirrored, and reach straight down to the bottom strap. The shutdown detector's VDD rises in metal3 on its right to the top strap, and the rectifier's on its left. We sized the rectifier's whole path for 1 mA, against the load's 90 uA DC and a few hundred uA while the storage capacitor charges, with the limits at 90 C that the PDK's technology LEF gives (sky130_fd_sc_hd, DCCURRENTDENSITY of each layer): 2.8 mA/um of metal1, 6.8 mA/um of metal3 and metal4, 0.29 mA a via1 cut and 0.48 mA a via2 or via3 cut. The narrowest piece is the rectifier's own VDD rail, 0.515 um of metal1 (1.4 mA), and the script stops if a redrawn rectifier's supply pins come out narrower than 0.36 um. The AC pins take four via3 cuts each (1.9 mA) up to 1 um of metal4, which runs to the right edge over the shutdown detector.
 
-Every pin is on metal4 at the cell's edge. AC_P, AC_N, RST, EN and TRIM end in 2 um stubs on the right edge, and VDD and VSS are the full-width straps. The LEF is written with `lef write -hide -pinonly`, so its pins are exactly those boxes and every other shape lies under an obstruction. Magic's plain `lef write` made each pin the whole wire from its block to the edge, which would let a router land on RST in the middle of the macro. The macro is 183.6 by 173.9 um (31931 um2). The res_xhigh_po implant (urpm) covers 11217 um2 of it, 35 %: 7893 um2 in the rectifier's bias, 2922 um2 in the shutdown detector's three resistors, 341 um2 in the detector and 62 um2 in the delay (KLayout on build/gds/thorac_por.gds).
+Every pin is on metal4 at the cell's edge. AC_P, AC_N, RST, EN and TRIM end in 2 um stubs on the right edge, and VDD and VSS are the full-width straps. The LEF is written with `lef write -hide -pinonly`, so its pins are exactly those boxes and every other shape lies under an obstruction. Magic's plain `lef write` made each pin the whole wire from its block to the edge, which would let a router land on RST in the middle of the macro. The macro is 182.6 by 193.8 um (35391 um2). The res_xhigh_po implant (urpm) covers 11217 um2 of it, 32 %: 7893 um2 in the rectifier's bias, 2922 um2 in the shutdown detector's three resistors, 341 um2 in the detector and 62 um2 in the delay (KLayout on build/gds/thorac_por.gds).
 
-We met two layout failures. LVS first refused the top schematic as it stood, because CW1 to CW6 are ideal capacitors. The thorac and thorac_crossings configurations still simulate the blocks one by one with spice/thorac_por.spice as the top and need those estimates, so `make layout` writes a copy without them (build/lvs/thorac_por.spice), and the whole-macro configuration compares the layout with that copy and the five block schematics. The first floorplan had the rectifier on the left of the top row and the shutdown detector on the right. SHDN then ran about 140 um along the channel beside RST, and the whole-macro extraction gave 14.5 fF between the two, on a node that is pulled up through 8 MOhm. With the shutdown detector over the detector's left end, SHDN's track is 29 um long and sits at the top of the channel with an empty track under it, and the coupling to RST is 2.9 fF. DRC passed on the first build of both floorplans.
+We met three layout failures, and the floorplan above is the third. LVS first refused the top schematic as it stood, because CW1 to CW6 are ideal capacitors. The thorac and thorac_crossings configurations still simulate the blocks one by one with spice/thorac_por.spice as the top and need those estimates, so `make layout` writes a copy without them (build/lvs/thorac_por.spice), and the whole-macro configuration compares the layout with that copy and the five block schematics. The first floorplan had the logic and the delay on the bottom row, the rectifier on the left of the top row and the shutdown detector on the right. SHDN then ran about 140 um along the channel beside RST, and the whole-macro extraction gave 14.5 fF between the two, on a node that is pulled up through 8 MOhm. The second moved the shutdown detector over the detector's left end, which cut that coupling to 2.9 fF. But TRIG_N still ran from the detector's right end to the logic's left end, and START, CLEAR and DONE crossed from the delay, right of the logic, to the logic's left half. With every block extracted, the clean-clone CI of 9208d16 then missed chain_delay_tt (5.53 us at tt) and the turn-on and burst overlaps at sf_cold. There TRIG_N rose so slowly behind its 22 fF at power-up that RST gave an early 1 us pulse, which ended 7.9 us before EN rose. In the third floorplan SHDN drops in one metal3 column from the shutdown detector to the logic, and RST takes the channel's lowest track, so the two run side by side only from the logic's pins to that track (2.0 fF between them). DRC passed at the first check of each floorplan.
 
-The estimated wire loads in spice/thorac_por.spice were 2 to 3 fF. The table compares them with the wiring of the top cell, which we take as each net's total capacitance in the whole-macro extraction less its totals in the extractions of the two blocks that it joins (`signoff extract signoff/thorac_por.toml` and `signoff extract` of each block's own configuration). Every estimate was low, so each was raised to the extracted wiring, rounded up to 0.5 fF. TRIG_N runs the detector's whole length, from its pin on the detector's right to the logic's left end, and the delay's three nets cross from the right of the logic to its left half.
+The estimated wire loads in spice/thorac_por.spice stand for the top cell's wiring when the blocks are simulated one by one. We take each net's wiring as its total capacitance in the whole-macro extraction less its totals in the extractions of the two blocks that it joins, summing every capacitor on the net (`signoff extract signoff/thorac_por.toml --to DIR` and `signoff extract signoff/thorac.toml --to DIR2`). Each estimate is the larger of the first estimate and that wiring, rounded up to 0.5 fF. The second floorplan's column comes from the same commands on the GDS of its script (layout/thorac_por.tcl at 9208d16) with the same blocks. The third floorplan takes 55 fF off TRIG_N, START, CLEAR and DONE together and adds 8.5 fF to VGATE, which now runs about 107 um along the channel. RST and EN, which now leave the logic close to the right edge, carry 14.2 and 26.3 fF in the whole-macro extraction, against 33.8 and 33.5 fF before.
 
-| Net | Old estimate (fF) | Whole macro (fF) | Blocks (fF) | Top cell wiring (fF) | New estimate (fF) |
-|---|---|---|---|---|---|
-| TRIG_N (CW1) | 2 | 27.34 | 5.28 | 22.05 | 22.5 |
-| VGATE (CW2) | 3 | 36.86 | 32.10 | 4.76 | 5 |
-| START (CW3) | 2 | 22.69 | 5.87 | 16.82 | 17 |
-| CLEAR (CW4) | 2 | 21.59 | 7.09 | 14.50 | 14.5 |
-| DONE (CW5) | 2 | 25.86 | 7.12 | 18.73 | 19 |
-| SHDN (CW6) | 2 | 39.60 | 30.51 | 9.08 | 9.5 |
+| Net | First estimate (fF) | Second floorplan's wiring (fF) | Whole macro (fF) | Blocks (fF) | Top cell wiring (fF) | Estimate (fF) |
+|---|---|---|---|---|---|---|
+| TRIG_N (CW1) | 2 | 22.05 | 9.94 | 5.28 | 4.66 | 5 |
+| VGATE (CW2) | 3 | 4.76 | 45.32 | 32.10 | 13.22 | 13.5 |
+| START (CW3) | 2 | 16.82 | 10.37 | 5.87 | 4.50 | 4.5 |
+| CLEAR (CW4) | 2 | 14.50 | 10.85 | 7.09 | 3.75 | 4 |
+| DONE (CW5) | 2 | 18.73 | 11.59 | 7.12 | 4.46 | 4.5 |
+| SHDN (CW6) | 2 | 9.08 | 37.01 | 30.46 | 6.56 | 7 |
 
-The whole-macro configuration ends SIGNOFF PASS (`signoff run signoff/thorac_por.toml -j 2`, whole macro extracted). Its planted fault, delay_vss_unstrapped, leaves the delay's VSS stack out. Magic's extraction still joins the delay's VSS to the macro's through the substrate, and signoff's LVS reports a device of the delay that reaches the rest of its net only through the substrate, so lvs fails. The figures of the same run are below. The forced-latch step figures agree with the plain ones within 0.1 ns.
+With these estimates and every block extracted one by one, the chain delay at tt is 5.04 us (`signoff sim signoff/thorac.toml chain --corner tt,ss_cold,ff_hot,fs_hot,sf_cold -j 2`). It was 5.53 us with the second floorplan's estimates and 4.94 us with the first, so chain_delay_tt still misses its 5 us by 40 ns and stays in signoff/pending. Most of the delay is in the extracted logic's own wiring, since the same deck gave 3.90 us with the logic as a schematic. The same run gives 7.04 us at ss_cold, 2.73 us at ff_hot, 2.18 us at fs_hot and 13.80 us at sf_cold, within the other corners' 20 us. At sf_cold the early RST pulse is gone. `signoff sim signoff/thorac.toml turnon bursts --corner sf_cold -j 2` gives a least overlap of 1210 ns on turn-on and on the bursts (reset_overlap_turnon and reset_overlap_bursts, met), against -7921 and -7920 ns with the second floorplan's estimates, and turn-on voltages of 0.712 V at 1 kHz and 0.621 V at 60 Hz.
+
+The whole-macro configuration ends SIGNOFF PASS (`signoff run signoff/thorac_por.toml -j 2`, whole macro extracted) and took 4.9 minutes on two cores, against 48 minutes while the rectifier's and the shutdown detector's resistors were still strips joined in metal. Its planted fault, delay_vss_unstrapped, leaves the delay's VSS stack out. Magic's extraction still joins the delay's VSS to the macro's through the substrate, and signoff's LVS reports a device of the delay that reaches the rest of its net only through the substrate, so lvs fails. The figures of the same run are below. The forced-latch step figures agree with the plain ones within 0.01 ns.
 
 | | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
-| Turn-on at 1 kHz (V) | 0.609 | 0.732 | 0.471 | 0.638 | 0.719 |
-| Turn-on at 60 Hz (V) | 0.545 | 0.659 | 0.426 | 0.595 | 0.623 |
-| Turn-on shift (mV) | 63.9 | 72.9 | 45.0 | 43.9 | 96.4 |
-| Least overlap on turn-on (ns) | 620 | 711 | 475 | 173 | 1109 |
-| Step enable (us) | 0.575 | 0.645 | 0.626 | 0.631 | 0.587 |
-| Step reset (ns) | 55.0 | 68.3 | 88.4 | 70.8 | 58.7 |
-| Overlap after step (ns) | 3.23 | 3.42 | 5.15 | 5.40 | 2.99 |
+| Turn-on at 1 kHz (V) | 0.604 | 0.727 | 0.467 | 0.635 | 0.714 |
+| Turn-on at 60 Hz (V) | 0.544 | 0.658 | 0.425 | 0.594 | 0.621 |
+| Turn-on shift (mV) | 59.8 | 68.7 | 42.0 | 41.2 | 92.6 |
+| Least overlap on turn-on (ns) | 671 | 784 | 495 | 176 | 1206 |
+| Step enable (us) | 0.519 | 0.571 | 0.588 | 0.593 | 0.511 |
+| Step reset (ns) | 55.1 | 67.0 | 90.5 | 72.8 | 57.7 |
+| Overlap after step (ns) | 3.41 | 3.44 | 5.23 | 5.51 | 3.01 |
 
-At tt the blocks extracted one by one with the raised estimates come close to the whole macro. The turnon and step decks on signoff/thorac.toml (`signoff sim` with `--samples 0` at tt, in a scratch configuration that adds the two decks as benches without rows) give turn-on voltages of 0.607 and 0.545 V, a shift of 62.2 mV, a step enable of 0.574 us and a reset of 55.0 ns. With the old estimates the same runs gave 0.603 and 0.544 V, 58.9 mV, 0.573 us and 54.3 ns. The raised estimates therefore cost the shift's 60 mV stretch goal at tt, while the specification's 150 mV still holds. TRIG_N's 22 fF is the largest of the raised loads and lies on the turn-on path. It is long because the detector's TRIG_N pin is on its right and the logic's is on its left. A floorplan with the logic to the right of the detector would shorten TRIG_N and lengthen VGATE, which does not lie on the turn-on path. The other rows of signoff/thorac.toml and signoff/thorac_crossings.toml have not been rerun with the raised estimates.
+With the second floorplan the same configuration gave a turn-on shift of 63.9 mV at tt and a least overlap on turn-on of 620 ns there, and its step enable was 0.575 us at tt. The shift at tt on the whole macro is now under the 60 mV stretch goal.
 
-That run was made while the rectifier's and the shutdown detector's resistors were still drawn as strips joined in metal, and it took 48 minutes on two cores, each turnon run 14 to 17 minutes. With the snake resistors the same command took 4.3 minutes on two cores and again ended SIGNOFF PASS.
+At tt the blocks extracted one by one with these estimates come close to the whole macro. `signoff sim signoff/thorac.toml turnon step --corner tt --samples 0 -j 2` gives turn-on voltages of 0.603 V at 1 kHz and 0.544 V at 60 Hz, a shift of 59.2 mV, a step enable of 0.519 us and a reset of 55.0 ns. The other rows of signoff/thorac.toml and signoff/thorac_crossings.toml have not been rerun with these estimates.
 
 ## Crossings
 
