@@ -23,7 +23,7 @@ set sizes {
     mbn1 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15
     mbp2 sky130_fd_pr__pfet_01v8     0.42 0.15
     mbn2 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15
-    mbp3 sky130_fd_pr__pfet_01v8     0.42 0.15
+    mbp3 sky130_fd_pr__pfet_01v8     1    0.15
     mbn3 sky130_fd_pr__nfet_01v8     0.42 0.15
 }
 set legs 20

@@ -79,11 +79,14 @@ XMH TRIG_A VGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * three inverters to TRIG_N
 * The first two take lvt nfets so that they still switch at 0.4 V at fs. The
 * last takes a standard nfet, whose lower leakage keeps TRIG_N high at 0.2 V at sf.
+* Its pfet is 1 um so that TRIG_N keeps up with the supply at power-up behind
+* the top cell's wiring. At 0.42 um TRIG_N was 0.13 V at a 0.51 V supply at
+* sf_cold, and RST gave an early pulse that ended long before EN.
 XMBP1 TRIG_B TRIG_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBN1 TRIG_B TRIG_A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBP2 TRIG_C TRIG_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBN2 TRIG_C TRIG_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBP3 TRIG_N TRIG_C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBP3 TRIG_N TRIG_C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBN3 TRIG_N TRIG_C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends thorac_detector
