@@ -9,18 +9,18 @@ drc off
 # tied to its row's rail, except that the two diode-connected nfets (l3, b5)
 # reach the VDD rail on a metal1 line of their own.
 set sizes {
-    r1p1 sky130_fd_pr__pfet_01v8     1.68 0.15 VDD     TRIG_N RST_N1
+    r1p1 sky130_fd_pr__pfet_01v8     3.36 0.15 VDD     TRIG_N RST_N1
     r1p2 sky130_fd_pr__pfet_01v8     1.68 0.15 RST_N1  VGATE  RST_I
     r1n1 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 VSS     TRIG_N RST_I
     r1n2 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 RST_I   VGATE  VSS
     b1p  sky130_fd_pr__pfet_01v8     0.42 0.15 VDD     RST_I  RST_B
-    b1n  sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 VSS     RST_I  RST_B
-    b2p1 sky130_fd_pr__pfet_01v8     3    0.15 VDD     SHDN   RST_N2
-    b2p2 sky130_fd_pr__pfet_01v8     3    0.15 RST_N2  RST_B  RST
+    b1n  sky130_fd_pr__nfet_01v8_lvt 1.26 0.15 VSS     RST_I  RST_B
+    b2p1 sky130_fd_pr__pfet_01v8     8    0.15 VDD     SHDN   RST_N2
+    b2p2 sky130_fd_pr__pfet_01v8     8    0.15 RST_N2  RST_B  RST
     b2n2 sky130_fd_pr__nfet_01v8_lvt 2    0.5  VSS     SHDN   RST
     b2n  sky130_fd_pr__nfet_01v8_lvt 1    0.15 RST     RST_B  VSS
-    d2p  sky130_fd_pr__pfet_01v8     0.42 0.15 VDD     RST    CLEAR
-    d2n  sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 VSS     RST    CLEAR
+    d2p  sky130_fd_pr__pfet_01v8     1.68 0.15 VDD     RST    CLEAR
+    d2n  sky130_fd_pr__nfet_01v8_lvt 1.68 0.15 VSS     RST    CLEAR
     d3p  sky130_fd_pr__pfet_01v8     1    0.15 VDD     CLEAR  START
     d3n  sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 VSS     CLEAR  START
     s1p2 sky130_fd_pr__pfet_01v8     0.42 0.15 VDD     RST_I  SET_B
@@ -39,11 +39,11 @@ set sizes {
     l2n2 sky130_fd_pr__nfet_01v8_lvt 0.84 0.15 EN_I    EN_B   VSS
     cpu2 sky130_fd_pr__pfet_01v8     8    1    VDD     EN_B   VDD
     cpu1 sky130_fd_pr__nfet_01v8_lvt 3    1    VSS     EN_I   VSS
-    b3p  sky130_fd_pr__pfet_01v8     0.42 0.15 VDD     EN_I   EN_O_B
-    b3n  sky130_fd_pr__nfet_01v8     0.84 0.15 VSS     EN_I   EN_O_B
+    b3p  sky130_fd_pr__pfet_01v8     1.26 0.15 VDD     EN_I   EN_O_B
+    b3n  sky130_fd_pr__nfet_01v8     2.52 0.15 VSS     EN_I   EN_O_B
     l3   sky130_fd_pr__nfet_01v8_lvt 1    0.5  VDD     EN_I   EN_I
-    b4p1 sky130_fd_pr__pfet_01v8     4    0.15 VDD     SHDN   EN_N1
-    b4p2 sky130_fd_pr__pfet_01v8     4    0.15 EN_N1   EN_O_B EN
+    b4p1 sky130_fd_pr__pfet_01v8     8     0.15 VDD     SHDN   EN_N1
+    b4p2 sky130_fd_pr__pfet_01v8     8     0.15 EN_N1   EN_O_B EN
     b4n2 sky130_fd_pr__nfet_01v8_lvt 16   0.5  VSS     SHDN   EN
     b4n1 sky130_fd_pr__nfet_01v8_lvt 1    0.15 EN      EN_O_B VSS
     b5   sky130_fd_pr__nfet_01v8_lvt 8    0.5  VDD     EN     EN

@@ -11,7 +11,9 @@
 
 * reset: TRIG_N low and VGATE low
 * reset is on the turn-on path: pfets four times the nfet width
-XR1P1 RST_N1 TRIG_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* TRIG_N's pfet is twice that again. TRIG_N falls slowly behind its wiring, and
+* the higher threshold lets RST_I rise earlier on that fall.
+XR1P1 RST_N1 TRIG_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XR1P2 RST_I VGATE RST_N1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XR1N1 RST_I TRIG_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR1N2 RST_I VGATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -72,15 +74,19 @@ XV2N VGATE VG_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0
 * supply did before. Decoding SHDN here as well put START's threshold apart
 * from RST's clamp, and on a slow SHDN fall after a kick DONE set the latch
 * while RST was still held low.
-XD2P CLEAR RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD2N CLEAR RST VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* CLEAR drives the delay block and its wiring, 1.68 um each; at 0.42 um it
+* took 0.48 us to follow RST at 0.56 V on the extracted block
+XD2P CLEAR RST VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XD2N CLEAR RST VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XD3P START CLEAR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD3N START CLEAR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffers
 * second stage drives 100 fF with edges near 1 ns at 1.8 V
+* RST_B's fall is on the turn-on path and its rise is not, so only the nfet
+* is widened, to drive the 8 um RST pull-up
 XB1P RST_B RST_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1N RST_B RST_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N RST_B RST_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * RST is a NOR of RST_B and SHDN, so it is held low while the supply is under
 * V_sd. At fs_hot under 0.3 V a 0.15 um standard pfet at zero gate drive leaks
 * about three times what a 0.15 um lvt nfet passes fully driven, so the gates
@@ -88,18 +94,23 @@ XB1N RST_B RST_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=
 * 0.20 to 0.28 V on every rise and at 0.27 V on every fall. The clamp is an lvt
 * nfet 0.5 um long, the strongest length, on SHDN, which is decided by a
 * resistor against nfets; the second pfet in series cuts the leakage it fights.
-* pfets 3 um each, so that the pair still drives 100 fF as one 1.5 um device
-XB2P1 RST_N2 SHDN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XB2P2 RST RST_B RST_N2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* pfets 8 um each, so that the pair drives 100 fF as one 4 um device. At 3 um
+* RST followed RST_B by 0.47 us at 0.56 V on the extracted block.
+XB2P1 RST_N2 SHDN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB2P2 RST RST_B RST_N2 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XB2N RST RST_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * clamp: 2/0.5 passes 1.8 nA at 0.25 V at fs_hot, where one 3/0.15 pfet leaks 2.6 nA
 XB2N2 RST SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB3P EN_O_B EN_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* three times the old 0.42 and 0.84 um, in the same ratio, to drive the
+* 8 um EN pull-up
+XB3P EN_O_B EN_I VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * standard nfet, so that a half-resolved latch after a dip gives no EN pulse
-XB3N EN_O_B EN_I VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB3N EN_O_B EN_I VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * SHDN also pulls EN low directly, because the latch is slow to clear near 0.3 V
-XB4P1 EN_N1 SHDN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XB4P2 EN EN_O_B EN_N1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pfets 8 um each: at 4 um EN took 0.56 us to follow EN_O_B at 0.56 V on the
+* extracted block
+XB4P1 EN_N1 SHDN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB4P2 EN EN_O_B EN_N1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XB4N1 EN EN_O_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 16/0.5 empties 100 fF in under 1 us with 0.35 V of gate drive at sf_cold
 XB4N2 EN SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
