@@ -102,15 +102,17 @@ XB2N RST RST_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 * clamp: 2/0.5 passes 1.8 nA at 0.25 V at fs_hot, where one 3/0.15 pfet leaks 2.6 nA
 XB2N2 RST SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * three times the old 0.42 and 0.84 um, in the same ratio, to drive the
-* 8 um EN pull-up
+* wider EN pull-up
 XB3P EN_O_B EN_I VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * standard nfet, so that a half-resolved latch after a dip gives no EN pulse
 XB3N EN_O_B EN_I VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * SHDN also pulls EN low directly, because the latch is slow to clear near 0.3 V
-* pfets 8 um each: at 4 um EN took 0.56 us to follow EN_O_B at 0.56 V on the
-* extracted block
-XB4P1 EN_N1 SHDN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB4P2 EN EN_O_B EN_N1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pfets 6 um each: at 4 um EN took 0.56 us to follow EN_O_B at 0.56 V on the
+* extracted block. At 8 um, on the recovery from a fast dip at fs_hot, VGATE
+* ended SET before the latch could hold against the slowly falling SHDN, and
+* EN rose twice with a 3 ns glitch between.
+XB4P1 EN_N1 SHDN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XB4P2 EN EN_O_B EN_N1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XB4N1 EN EN_O_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 16/0.5 empties 100 fF in under 1 us with 0.35 V of gate drive at sf_cold
 XB4N2 EN SHDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -259,6 +259,39 @@ On its own bench (logic_step, DONE rising 500 ns after a supply step) RST falls 
 
 The mismatch rows, the dip, collapse, valley, abort, outrun, chain and idle benches and the model bench have not been rerun with the extracted logic (the idle bench gave 0.262 uA at tt and 0.195 uA at ss_cold before the run was stopped).
 
+**The chain delay missed 5 us at tt with every block extracted.** With all five blocks extracted and the top cell's wire loads (22.5 fF on TRIG_N, The top cell, below), the clean-clone CI of 9208d16 read 5.53 us at tt on the chain bench, where the logic as a schematic gives 3.90 us. The extracted logic's wiring slows every stage. The same CI also missed reset_overlap_turnon and reset_overlap_bursts at sf_cold, because TRIG_N lagged the supply at power-up (0.13 V at a 0.51 V supply) and RST gave an early pulse that ended 7.9 us before EN. We timed each stage with a scratch copy of the chain deck that also saves the logic's inner nodes, at tt with the supply stepped to 0.561 V (all five blocks extracted). The times are from the end of the step to each node's crossing of half the supply.
+
+| Node | Before (us) | After (us) |
+|---|---|---|
+| TRIG_N falls | 2.06 | 2.08 |
+| RST_I rises | 2.49 | 2.48 |
+| RST rises | 3.10 | 2.85 |
+| CLEAR falls | 3.58 | 3.05 |
+| START rises | 3.74 | 3.16 |
+| DONE rises | 4.05 | 3.47 |
+| EN_B falls | 4.24 | 3.66 |
+| EN_I rises | 4.58 | 4.01 |
+| EN_O_B falls | 4.97 | 4.32 |
+| EN rises | 5.53 | 4.66 |
+
+The slowest steps were the two output stages into their 100 fF loads and CLEAR, so we widened those and kept every device's type and length:
+
+| Devices | Before (um) | After (um) | Reason |
+|---|---|---|---|
+| XB2P1, XB2P2 (RST pull-up) | 3 | 8 | RST followed RST_B by 0.47 us |
+| XB1N (RST_B pull-down) | 0.42 | 1.26 | drives the wider RST pull-up. XB1P stays at 0.42 um, because RST_B's rise ends the reset and is not on the turn-on path |
+| XD2P, XD2N (CLEAR) | 0.42 | 1.68 | CLEAR followed RST by 0.48 us into the delay block and 14.5 fF of wiring |
+| XB3P, XB3N (EN_O_B) | 0.42, 0.84 | 1.26, 2.52 | drives the wider EN pull-up. The ratio is kept and XB3N is still the standard nfet that the dips need |
+| XB4P1, XB4P2 (EN pull-up) | 4 | 8 | EN followed EN_O_B by 0.56 us |
+| XR1P1 (reset NOR, TRIG_N input) | 1.68 | 3.36 | raises the gate's threshold, so RST_I starts earlier on TRIG_N's slow fall |
+| XMBP3 (detector, TRIG_N pull-up) | 0.42 | 1 | TRIG_N follows the supply at power-up |
+
+We left the latch alone, because its pull-ups and power-up capacitors are sized for the power-up race and the dips. Three variants gained too little to keep. VGATE's pfet in the reset NOR (XR1P2) at 3.36 um moved EN by under 2 ns. The EN pull-up at 12 um gained another 20 ns but puts more gate on SHDN, whose fall after the step kick sets the step enable at ff, 70 C, 1.98 V with passives high (0.98 us against 1 us). A CLEAR inverter with only its nfet widened gave the same time as both. Both blocks keep their areas, because the logic's rows were already as tall as its 8 um power-up capacitor and 16 um pull-down and the detector's P row as tall as its 1 um rail pfet. `signoff run signoff/thorac_logic.toml -j 2` and `signoff run signoff/thorac_detector.toml -j 2` end SIGNOFF PASS (handover 1.43 to 2.77 ns, trips and trim steps within 0.5 mV of their earlier values, both detector faults caught).
+
+The figures below are from `signoff sim signoff/thorac.toml chain --corner tt,ss_cold,ff_hot,fs_hot,sf_cold -j 1`, `signoff sim signoff/thorac.toml turnon step dip fastdip outrun abort collapse valley idle --corner tt,ss_cold,ff_hot,fs_hot,sf_cold --samples 0 -j 2`, `signoff sim signoff/thorac.toml bursts --corner sf_cold -j 1` and `signoff sim signoff/thorac_crossings.toml step -j 1`, after `make layout`, with all five blocks extracted. Before is the clean-clone CI of 9208d16.
+
+ROWS_TABLE
+
 **The rectifier is mostly its bias resistor.** The 9.4 mm of res_xhigh_po is drawn as one snake of 94 strips in one guard ring, and it takes 8232 um2 of the block's 10214 um2 (104 by 98 um). The devices sit in two rows above it: the switch, the comparator pair and the bridge's pfets on top in two wells (VDD for MB and MC2, RAW for MC1 and the bridge), and the mirror and the bridge's nfets below. MC2 is four fingers of MC1's 4/1 unit and sits beside it in the same orientation, and the mirror's two 4/2 halves sit side by side under them. The bridge and the switch are split into fingers of 4 and 5 um with full contact rows, and each drain finger reaches its metal2 bar through three via1, because the bridge carries the load's 90 uA and a few hundred uA while the storage capacitor charges. Magic extracts 110 fF of wiring, the largest parts being RAW to VSS (23 fF), MIRROR to VSS (12 fF) and AC_P to AC_N (10 fF).
 
 We met three layout failures on the way. LVS first refused the schematic's estimated wire loads as ideal elements, and they are gone now that the block is drawn. The script then saved its cell as a .mag beside the GDS, and the next build loaded that file and drew over it, so cuts that had been taken out of the script stayed in the GDS (Magic's log says "Can't place a cell on an exact copy of itself"). The script now writes only the GDS. The remaining DRC errors were via2 cuts on metal1-to-metal2 hops that have no metal3 above them (m3.1, m3.4, m3.6), and via1 at the ends of the diode stubs without 0.03 um of metal on one side (m2.5, via.5a), so those hops now get via1 alone and the stubs run 0.16 um past the via's centre.
