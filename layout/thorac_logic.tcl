@@ -17,7 +17,7 @@ set sizes {
     b1n  sky130_fd_pr__nfet_01v8_lvt 1.26 0.15 VSS     RST_I  RST_B
     b2p1 sky130_fd_pr__pfet_01v8     8    0.15 VDD     SHDN   RST_N2
     b2p2 sky130_fd_pr__pfet_01v8     8    0.15 RST_N2  RST_B  RST
-    b2n2 sky130_fd_pr__nfet_01v8_lvt 2    0.5   VSS     SHDN   RST
+    b2n2 sky130_fd_pr__nfet_01v8_lvt 2    0.5  VSS     SHDN   RST
     b2n  sky130_fd_pr__nfet_01v8_lvt 1    0.15 RST     RST_B  VSS
     d2p  sky130_fd_pr__pfet_01v8     1.68 0.15 VDD     RST    CLEAR
     d2n  sky130_fd_pr__nfet_01v8_lvt 1.68 0.15 VSS     RST    CLEAR
@@ -35,20 +35,20 @@ set sizes {
     l1n2 sky130_fd_pr__nfet_01v8     0.42 0.15 EN_B    EN_I   VSS
     l2p1 sky130_fd_pr__pfet_01v8     0.84 0.15 VDD     SHDN   EN_I_N1
     l2p2 sky130_fd_pr__pfet_01v8     0.84 0.15 EN_I_N1 EN_B   EN_I
-    l2n1 sky130_fd_pr__nfet_01v8_lvt 4    0.5   VSS     SHDN   EN_I
+    l2n1 sky130_fd_pr__nfet_01v8_lvt 4    0.5  VSS     SHDN   EN_I
     l2n2 sky130_fd_pr__nfet_01v8_lvt 0.84 0.15 EN_I    EN_B   VSS
-    cpu2 sky130_fd_pr__pfet_01v8     8    1       VDD     EN_B   VDD
-    cpu1 sky130_fd_pr__nfet_01v8_lvt 3    1       VSS     EN_I   VSS
+    cpu2 sky130_fd_pr__pfet_01v8     8    1    VDD     EN_B   VDD
+    cpu1 sky130_fd_pr__nfet_01v8_lvt 3    1    VSS     EN_I   VSS
     b3p  sky130_fd_pr__pfet_01v8     1.26 0.15 VDD     EN_I   EN_O_B
     b3n  sky130_fd_pr__nfet_01v8     2.52 0.15 VSS     EN_I   EN_O_B
-    l3   sky130_fd_pr__nfet_01v8_lvt 1    0.5   VDD     EN_I   EN_I
+    l3   sky130_fd_pr__nfet_01v8_lvt 1    0.5  VDD     EN_I   EN_I
     b4p1 sky130_fd_pr__pfet_01v8     6    0.15 VDD     SHDN   EN_N1
     b4p2 sky130_fd_pr__pfet_01v8     6    0.15 EN_N1   EN_O_B EN
-    b4n2 sky130_fd_pr__nfet_01v8_lvt 16   0.5   VSS     SHDN   EN
+    b4n2 sky130_fd_pr__nfet_01v8_lvt 16   0.5  VSS     SHDN   EN
     b4n1 sky130_fd_pr__nfet_01v8_lvt 1    0.15 EN      EN_O_B VSS
-    b5   sky130_fd_pr__nfet_01v8_lvt 8    0.5   VDD     EN     EN
+    b5   sky130_fd_pr__nfet_01v8_lvt 8    0.5  VDD     EN     EN
     v1p  sky130_fd_pr__pfet_01v8     1    0.15 VDD     EN     VG_B
-    v1n  sky130_fd_pr__nfet_01v8     0.42 2       VSS     EN     VG_B
+    v1n  sky130_fd_pr__nfet_01v8     0.42 2    VSS     EN     VG_B
     v2p  sky130_fd_pr__pfet_01v8     1    0.15 VDD     VG_B   VGATE
     v2n  sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 VSS     VG_B   VGATE
 }
