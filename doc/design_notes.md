@@ -272,7 +272,7 @@ The mismatch rows, the dip, collapse, valley, abort, outrun, chain and idle benc
 | EN_B falls | 4.24 | 3.66 |
 | EN_I rises | 4.58 | 4.01 |
 | EN_O_B falls | 4.97 | 4.32 |
-| EN rises | 5.53 | 4.66 |
+| EN rises | 5.53 | 4.74 |
 
 The slowest steps were the two output stages into their 100 fF loads and CLEAR, so we widened those and kept every device's type and length:
 
@@ -282,11 +282,23 @@ The slowest steps were the two output stages into their 100 fF loads and CLEAR, 
 | XB1N (RST_B pull-down) | 0.42 | 1.26 | drives the wider RST pull-up. XB1P stays at 0.42 um, because RST_B's rise ends the reset and is not on the turn-on path |
 | XD2P, XD2N (CLEAR) | 0.42 | 1.68 | CLEAR followed RST by 0.48 us into the delay block and 14.5 fF of wiring |
 | XB3P, XB3N (EN_O_B) | 0.42, 0.84 | 1.26, 2.52 | drives the wider EN pull-up. The ratio is kept and XB3N is still the standard nfet that the dips need |
-| XB4P1, XB4P2 (EN pull-up) | 4 | 8 | EN followed EN_O_B by 0.56 us |
+| XB4P1, XB4P2 (EN pull-up) | 4 | 6 | EN followed EN_O_B by 0.56 us |
 | XR1P1 (reset NOR, TRIG_N input) | 1.68 | 3.36 | raises the gate's threshold, so RST_I starts earlier on TRIG_N's slow fall |
 | XMBP3 (detector, TRIG_N pull-up) | 0.42 | 1 | TRIG_N follows the supply at power-up |
 
-We left the latch alone, because its pull-ups and power-up capacitors are sized for the power-up race and the dips. Three variants gained too little to keep. VGATE's pfet in the reset NOR (XR1P2) at 3.36 um moved EN by under 2 ns. The EN pull-up at 12 um gained another 20 ns but puts more gate on SHDN, whose fall after the step kick sets the step enable at ff, 70 C, 1.98 V with passives high (0.98 us against 1 us). A CLEAR inverter with only its nfet widened gave the same time as both. Both blocks keep their areas, because the logic's rows were already as tall as its 8 um power-up capacitor and 16 um pull-down and the detector's P row as tall as its 1 um rail pfet. `signoff run signoff/thorac_logic.toml -j 2` and `signoff run signoff/thorac_detector.toml -j 2` end SIGNOFF PASS (handover 1.43 to 2.77 ns, trips and trim steps within 0.5 mV of their earlier values, both detector faults caught).
+We left the latch alone, because its pull-ups and power-up capacitors are sized for the power-up race and the dips. Three variants gained too little to keep. VGATE's pfet in the reset NOR (XR1P2) at 3.36 um moved EN by under 2 ns. The EN pull-up at 12 um gained another 20 ns but puts more gate on SHDN, whose fall after the step kick sets the step enable at ff, 70 C, 1.98 V with passives high (0.98 us against 1 us). A CLEAR inverter with only its nfet widened gave the same time as both.
+
+**An 8 um EN pull-up made the latch let go after a fast dip.** With the EN pull-up at 8 um the chain read 4.66 us at tt, and every other row kept its limit, but the fast-dip bench at fs_hot gained a new breach. On the recovery from the 10 and 20 us dips, the latch set while SHDN was still falling from the step kick (0.76 V on a 1.98 V supply). EN rose, and VGATE ended SET about 5 ns later, before EN_I could hold the latch against the clear device on SHDN. EN dropped for 3 ns, fell again with RST and came back after a second reset, and the bench read the 3 ns drop as an enable with no reset (scratch copy of the fast-dip deck with the logic's inner nodes saved, fs_hot). With the EN_O_B inverter back at its old size and the pull-up at 8 um, the same happened on the 5 us dip. The fast-dip bench at the five corners gave:
+
+| EN_O_B inverter | EN pull-up | Chain at tt | Fast dips |
+|---|---|---|---|
+| 0.42, 0.84 um | 4 um | 4.95 us | the CI's breaches at fs_hot and ss_cold |
+| 1.26, 2.52 um | 8 um | 4.66 us | enable with no reset at fs_hot, dips 3 and 4 |
+| 0.42, 0.84 um | 8 um | 4.77 us | enable with no reset at fs_hot, dip 2 |
+| 1.26, 2.52 um | 4 um | 4.85 us | the CI's breaches at fs_hot and ss_cold, without its enable with no reset at ss_cold |
+| 1.26, 2.52 um, kept | 6 um, kept | 4.74 us | the same |
+
+The chain figures are the chain bench at tt and the fast dips come from `signoff sim signoff/thorac.toml fastdip` at fs_hot and ss_cold. The second and the kept rows were run at all five corners, and the other two at fs_hot and ss_cold only. The kept sizes give exactly the CI's breaches at tt, ff_hot, fs_hot and sf_cold, and at ss_cold only the supply's return with EN high. This race is the same one that the fast dips exposed before (Dips of the supply, above), so a faster EN path needs the fast-dip bench at every corner. Both blocks keep their areas, because the logic's rows were already as tall as its 8 um power-up capacitor and 16 um pull-down and the detector's P row as tall as its 1 um rail pfet. `signoff run signoff/thorac_logic.toml -j 2` and `signoff run signoff/thorac_detector.toml -j 2` end SIGNOFF PASS (handover 1.45 to 2.84 ns against 1.41 to 2.76 ns in the CI, trips and trim steps within 0.03 mV of the CI's, both detector faults caught).
 
 The figures below are from `signoff sim signoff/thorac.toml chain --corner tt,ss_cold,ff_hot,fs_hot,sf_cold -j 1`, `signoff sim signoff/thorac.toml turnon step dip fastdip outrun abort collapse valley idle --corner tt,ss_cold,ff_hot,fs_hot,sf_cold --samples 0 -j 2`, `signoff sim signoff/thorac.toml bursts --corner sf_cold -j 1` and `signoff sim signoff/thorac_crossings.toml step -j 1`, after `make layout`, with all five blocks extracted. Before is the clean-clone CI of 9208d16.
 
@@ -356,19 +368,19 @@ The estimated wire loads in spice/thorac_por.spice stand for the top cell's wiri
 | DONE (CW5) | 2 | 18.73 | 11.59 | 7.12 | 4.46 | 4.5 |
 | SHDN (CW6) | 2 | 9.08 | 37.01 | 30.46 | 6.56 | 7 |
 
-With these estimates and every block extracted one by one, the chain delay at tt is 5.04 us (`signoff sim signoff/thorac.toml chain --corner tt,ss_cold,ff_hot,fs_hot,sf_cold -j 2`). It was 5.53 us with the second floorplan's estimates and 4.94 us with the first, so chain_delay_tt still misses its 5 us by 40 ns and stays in signoff/pending. Most of the delay is in the extracted logic's own wiring, since the same deck gave 3.90 us with the logic as a schematic. The same run gives 7.04 us at ss_cold, 2.73 us at ff_hot, 2.18 us at fs_hot and 13.80 us at sf_cold, within the other corners' 20 us. At sf_cold the early RST pulse is gone. `signoff sim signoff/thorac.toml turnon bursts --corner sf_cold -j 2` gives a least overlap of 1210 ns on turn-on and on the bursts (reset_overlap_turnon and reset_overlap_bursts, met), against -7921 and -7920 ns with the second floorplan's estimates, and turn-on voltages of 0.712 V at 1 kHz and 0.621 V at 60 Hz.
+With these estimates and every block extracted one by one, the chain delay at tt is 5.04 us (`signoff sim signoff/thorac.toml chain --corner tt,ss_cold,ff_hot,fs_hot,sf_cold -j 2`). It was 5.53 us with the second floorplan's estimates and 4.94 us with the first, so the floorplan alone left chain_delay_tt 40 ns over its 5 us. With the logic's turn-on stages and the detector's TRIG_N pull-up widened (The drawn blocks, above) the row reads 4.30 us in the clean-clone CI run of commit 82ae32d and has left signoff/pending. Most of the delay is in the extracted logic's own wiring, since the same deck gave 3.90 us with the logic as a schematic. The same run gives 7.04 us at ss_cold, 2.73 us at ff_hot, 2.18 us at fs_hot and 13.80 us at sf_cold, within the other corners' 20 us. At sf_cold the early RST pulse is gone. `signoff sim signoff/thorac.toml turnon bursts --corner sf_cold -j 2` gives a least overlap of 1210 ns on turn-on and on the bursts (reset_overlap_turnon and reset_overlap_bursts, met), against -7921 and -7920 ns with the second floorplan's estimates, and turn-on voltages of 0.712 V at 1 kHz and 0.621 V at 60 Hz.
 
-The whole-macro configuration ends SIGNOFF PASS (`signoff run signoff/thorac_por.toml -j 2`, whole macro extracted) and took 4.9 minutes on two cores, against 48 minutes while the rectifier's and the shutdown detector's resistors were still strips joined in metal. Its planted fault, delay_vss_unstrapped, leaves the delay's VSS stack out. Magic's extraction still joins the delay's VSS to the macro's through the substrate, and signoff's LVS reports a device of the delay that reaches the rest of its net only through the substrate, so lvs fails. The figures of the same run are below. The forced-latch step figures agree with the plain ones within 0.01 ns.
+The whole-macro configuration ends SIGNOFF PASS (`signoff run signoff/thorac_por.toml -j 2`, whole macro extracted) and took 4.9 minutes on two cores, against 48 minutes while the rectifier's and the shutdown detector's resistors were still strips joined in metal. Its planted fault, delay_vss_unstrapped, leaves the delay's VSS stack out. Magic's extraction still joins the delay's VSS to the macro's through the substrate, and signoff's LVS reports a device of the delay that reaches the rest of its net only through the substrate, so lvs fails. The figures below are from the clean-clone CI run of commit 82ae32d, after the logic's and the detector's resizing for the chain delay (same configuration, whole macro extracted). The forced-latch step figures agree with the plain ones within 0.01 ns.
 
 | | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
-| Turn-on at 1 kHz (V) | 0.604 | 0.727 | 0.467 | 0.635 | 0.714 |
-| Turn-on at 60 Hz (V) | 0.544 | 0.658 | 0.425 | 0.594 | 0.621 |
-| Turn-on shift (mV) | 59.8 | 68.7 | 42.0 | 41.2 | 92.6 |
-| Least overlap on turn-on (ns) | 671 | 784 | 495 | 176 | 1206 |
-| Step enable (us) | 0.519 | 0.571 | 0.588 | 0.593 | 0.511 |
-| Step reset (ns) | 55.1 | 67.0 | 90.5 | 72.8 | 57.7 |
-| Overlap after step (ns) | 3.41 | 3.44 | 5.23 | 5.51 | 3.01 |
+| Turn-on at 1 kHz (V) | 0.597 | 0.718 | 0.464 | 0.634 | 0.703 |
+| Turn-on at 60 Hz (V) | 0.543 | 0.656 | 0.425 | 0.594 | 0.618 |
+| Turn-on shift (mV) | 54.5 | 61.6 | 38.8 | 39.7 | 85.1 |
+| Least overlap on turn-on (ns) | 697 | 861 | 504 | 178 | 1417 |
+| Step enable (us) | 0.512 | 0.566 | 0.586 | 0.591 | 0.505 |
+| Step reset (ns) | 68.2 | 65.7 | 124.4 | 94.6 | 57.0 |
+| Overlap after step (ns) | 2.36 | 3.47 | 1.87 | 2.14 | 3.05 |
 
 With the second floorplan the same configuration gave a turn-on shift of 63.9 mV at tt and a least overlap on turn-on of 620 ns there, and its step enable was 0.575 us at tt. The shift at tt on the whole macro is now under the 60 mV stretch goal.
 
@@ -376,17 +388,17 @@ At tt the blocks extracted one by one with these estimates come close to the who
 
 ## Crossings
 
-Each block's shortest bench runs at the crossings that the specification's ranges allow, with the extracted detector and delay and the other blocks as schematics (`signoff run signoff/thorac_crossings.toml`, part of `make test`). Every block worked and met its rows there. The figures below are from the last `make test`.
+Each block's shortest bench runs at the crossings that the specification's ranges allow, with all five blocks extracted (`signoff run signoff/thorac_crossings.toml`, part of `make test`). Every block worked and met its rows there. The figures below are from the clean-clone CI run of commit 82ae32d.
 
 | Crossing | Trip (V) | V_sd (V) | Delay ratio | Rectifier drop (V) | Step enable (us) | Step reset (ns) | Overlap after step (ns) | EN fall on a 25 us collapse (V) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 0 C, 1.62 V | 0.642 | 0.459 | 15.6 | 0.108 | 0.268 | 58.5 | 1.71 | 0.396 |
-| ff, 70 C, 1.62 V | 0.417 | 0.337 | 2.9 | 0.119 | 0.160 | 38.4 | 1.21 | 0.312 |
-| ss, 70 C, 1.98 V | 0.561 | 0.385 | 4.8 | 0.112 | 0.249 | 58.3 | 1.27 | 0.347 |
-| ss, 0 C, 1.62 V, passives low | 0.653 | 0.471 | 22.3 | 0.109 | 0.159 | 37.0 | 1.71 | 0.417 |
-| ff, 70 C, 1.98 V, passives high | 0.402 | 0.322 | 2.6 | 0.108 | 0.249 | 61.1 | 0.92 | 0.293 |
+| ss, 0 C, 1.62 V | 0.642 | 0.447 | 15.6 | 0.118 | 0.566 | 65.5 | 3.43 | 0.351 |
+| ff, 70 C, 1.62 V | 0.417 | 0.345 | 2.9 | 0.137 | 0.475 | 78.1 | 2.41 | 0.298 |
+| ss, 70 C, 1.98 V | 0.561 | 0.390 | 4.8 | 0.128 | 0.796 | 112.8 | 2.52 | 0.321 |
+| ss, 0 C, 1.62 V, passives low | 0.653 | 0.459 | 22.3 | 0.119 | 0.336 | 43.2 | 3.42 | 0.387 |
+| ff, 70 C, 1.98 V, passives high | 0.403 | 0.332 | 2.6 | 0.126 | 0.978 | 201.7 | 1.86 | 0.274 |
 
-The passives move the delay and the step kick together. With the RST clamp the reset after a step is the enable delay at the full supply, so it is shortest where the resistors run low (37.0 ns with passives low at ss, 0 C). The lowest EN fall on a collapse, 0.293 V, is at ff, 70 C with passives high, where V_sd is lowest (0.322 V). The skewed conditions are in Skewed process corners, above.
+The passives move the delay and the step kick together. With the RST clamp the reset after a step is the enable delay at the full supply, so it is shortest where the resistors run low (43.2 ns with passives low at ss, 0 C). The lowest EN fall on a collapse, 0.274 V, is at ff, 70 C with passives high, where V_sd is lowest (0.332 V). The skewed conditions are in Skewed process corners, above.
 
 ## Behavioural model
 
@@ -394,13 +406,13 @@ The model bench characterises the five blocks at the corner on the same netlists
 
 | Corner | Turn-on 60 Hz, model / transistors | Turn-on 1 kHz, model / transistors | model.error_v | Speed-up |
 |---|---|---|---|---|
-| tt | 0.5406 / 0.5396 V | 0.5818 / 0.5803 V | 1.4 mV | 82.2 |
-| ss_cold | 0.6539 / 0.6520 V | 0.6993 / 0.6979 V | 1.9 mV | 77.8 |
-| ff_hot | 0.4231 / 0.4224 V | 0.4519 / 0.4523 V | 0.7 mV | 55.7 |
-| fs_hot | 0.5929 / 0.5926 V | 0.6262 / 0.6242 V | 2.0 mV | 66.3 |
-| sf_cold | 0.6185 / 0.6104 V | 0.6793 / 0.6734 V | 8.1 mV | 71.0 |
+| tt | 0.5418 / 0.5428 V | 0.5903 / 0.5969 V | 6.6 mV | 54.7 |
+| ss_cold | 0.6544 / 0.6559 V | 0.7064 / 0.7170 V | 10.6 mV | 77.6 |
+| ff_hot | 0.4238 / 0.4246 V | 0.4593 / 0.4631 V | 3.8 mV | 85.6 |
+| fs_hot | 0.5932 / 0.5939 V | 0.6314 / 0.6333 V | 1.9 mV | 113.2 |
+| sf_cold | 0.6223 / 0.6179 V | 0.6900 / 0.7024 V | 12.4 mV | 123.5 |
 
-The figures are the model bench's in `make test` (transistors: extracted detector and delay, schematic rest). The speed-up is the transistors' wall time over the model's for the same turnon deck in that run, each on one thread, while other benches shared the machine, so it varies from run to run (45 to 79 in the model fit of `make records`).
+The figures are the model bench's in the clean-clone CI run of commit 82ae32d (transistors: all five blocks extracted). The speed-up is the transistors' wall time over the model's for the same turnon deck in that run, each on one thread, while other benches shared the machine, so it varies from run to run (45 to 79 in the model fit of `make records`).
 
 At 0.5 V and tt the logic is slower than the delay block itself: TRIG_N to RST takes 1.07 us and DONE to EN 1.53 us, against 0.34 us from START to DONE (model bench's characterisation decks at tt, schematic logic and extracted delay). So the logic's delays belong in the model as much as the RC delay does.
 
