@@ -133,7 +133,8 @@ def test_step(capsys):
     status, figures, _ = run(capsys, "step", "--dir", case("step"), "--vdd", "1.8")
 
     assert status == 0
-    assert figures == [("enable_us", "0.4505"), ("reset_ns", "50.00"), ("overlap_ns", "-250.00"),
+    assert figures == [("enable_rises", "1"), ("single_enable", "1"), ("enable_us", "0.4505"), ("reset_ns", "50.00"),
+                       ("overlap_ns", "-250.00"), ("enable_rises_forced", "1"), ("single_enable_forced", "1"),
                        ("enable_us_forced", "0.8505"), ("reset_ns_forced", "30.00"),
                        ("overlap_ns_forced", "-670.00")]
 
@@ -144,7 +145,7 @@ def test_step_supply_from_environment(monkeypatch, capsys):
     status, figures, _ = run(capsys, "step", "--dir", case("step"))
 
     assert status == 0
-    assert figures[0] == ("enable_us", "0.4505")
+    assert figures[2] == ("enable_us", "0.4505")
 
 
 def test_step_without_supply(monkeypatch, capsys):
@@ -165,8 +166,36 @@ def test_step_reset_after_enable(tmp_path, capsys):
     status, figures, err = run(capsys, "step", "--dir", str(tmp_path), "--vdd", "1.8")
 
     assert status == 1
-    assert figures == [("enable_us", "0.4505"), ("reset_ns", "50.00"), ("overlap_ns", "-250.00")]
+    assert figures == [("enable_rises", "1"), ("single_enable", "1"), ("enable_us", "0.4505"), ("reset_ns", "50.00"),
+                       ("overlap_ns", "-250.00"), ("enable_rises_forced", "1"), ("single_enable_forced", "0")]
     assert err == "measure step: reset did not rise before enable\n"
+
+
+def test_step_runt_enable(tmp_path, capsys):
+    # enable rises, falls again with the supply up, and a second reset comes before the enable that stays
+    copy(tmp_path, "step", "step.txt")
+    supply = [(0, 0.0), (1.0 * US, 0.0), (1.1 * US, 1.8), (3.0 * US, 1.8)]
+    waves.write(tmp_path / "step_forced.txt", supply, rst=[(1.2 * US, 1.26 * US), (1.27 * US, 1.31 * US)],
+                en=[(1.25 * US, 1.262 * US), (1.3 * US, None)])
+
+    status, figures, _ = run(capsys, "step", "--dir", str(tmp_path), "--vdd", "1.8")
+
+    assert status == 0
+    assert figures[5:] == [("enable_rises_forced", "2"), ("single_enable_forced", "0"),
+                           ("enable_us_forced", "0.2505"), ("reset_ns_forced", "40.00"),
+                           ("overlap_ns_forced", "10.00")]
+
+
+def test_step_enable_falls_for_good(tmp_path, capsys):
+    copy(tmp_path, "step", "step.txt")
+    supply = [(0, 0.0), (1.0 * US, 0.0), (1.1 * US, 1.8), (3.0 * US, 1.8)]
+    waves.write(tmp_path / "step_forced.txt", supply, rst=[(1.2 * US, 1.26 * US)], en=[(1.25 * US, 1.262 * US)])
+
+    status, figures, err = run(capsys, "step", "--dir", str(tmp_path), "--vdd", "1.8")
+
+    assert status == 1
+    assert figures[5:] == [("enable_rises_forced", "1"), ("single_enable_forced", "0")]
+    assert err == "measure step: step_forced.txt: enable is not high at the end of the run\n"
 
 
 # Reset cut short, then a step

@@ -5,7 +5,8 @@ import pytest
 import waves
 from thorac.measure import (MeasureError, aborted_resets, brownout, brownout_delay, burst_windows, collapse_windows,
                             dip_results, fastdip_faults, idle_current, least_overlap, outrun_figures, overlaps,
-                            read_wrdata, rearms, sequence_faults, step_figures, step_time, turn_on)
+                            lasting_enable, read_wrdata, rearms, sequence_faults, single_enable, step_figures, step_time,
+                            turn_on)
 from waves import MS, US, dip_down, dip_up, fast_starts
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -249,6 +250,54 @@ def test_step_swapped_columns():
 def test_step_errors(rst, en, vdd, message):
     with pytest.raises(MeasureError, match=message):
         step_figures(waves.trace(STEP, rst=rst, en=en), vdd)
+
+
+# Enable that stays after a step
+
+def test_single_enable_known():
+    trace = waves.trace(STEP, rst=[(1.2 * US, 1.25 * US)], en=[(1.5 * US, None)])
+
+    assert single_enable(trace)
+    assert lasting_enable(trace) == pytest.approx(1.5005 * US, abs=1e-12)
+
+
+# a runt enable ends the first reset, and a second reset comes before the enable that stays
+@pytest.mark.parametrize("first, second", [((1.2, 1.26), (1.27, 1.30)), ((1.2, 1.23), (1.24, 1.30))])
+def test_single_enable_runt(first, second):
+    runt = (first[1] - 0.01) * US, (first[1] + 0.002) * US
+    trace = waves.trace(STEP, rst=[(a * US, b * US) for a, b in (first, second)], en=[runt, (1.29 * US, None)])
+
+    assert not single_enable(trace)
+    lasting = lasting_enable(trace)
+    assert lasting == pytest.approx(1.2905 * US, abs=1e-12)
+    enable_us, reset_ns = step_figures(trace, 1.8, after=lasting)
+    assert enable_us == pytest.approx(0.2405, abs=1e-4)
+    assert reset_ns == pytest.approx((second[1] - second[0]) * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("rst, en", [
+    ([(1.2 * US, 1.25 * US)], [(1.24 * US, 1.26 * US)]),
+    ([(1.2 * US, 1.25 * US)], []),
+    ([], [(1.5 * US, None)]),
+    ([(1.6 * US, 1.7 * US)], [(1.5 * US, None)]),
+    ([(1.2 * US, 1.25 * US), (1.4 * US, 1.45 * US)], [(1.24 * US, 1.3 * US), (1.44 * US, None)]),
+])
+def test_single_enable_fails(rst, en):
+    assert not single_enable(waves.trace(STEP, rst=rst, en=en))
+
+
+def test_lasting_enable_needs_enable_high_at_end():
+    trace = waves.trace(STEP, rst=[(1.2 * US, 1.25 * US)], en=[(1.24 * US, 1.26 * US)])
+
+    assert lasting_enable(trace) is None
+
+
+def test_single_enable_swapped_columns():
+    trace = waves.trace(STEP, rst=[(1.2 * US, 1.25 * US)], en=[(1.5 * US, None)])
+    trace.columns["rst"], trace.columns["en"] = trace["en"], trace["rst"]
+
+    assert not single_enable(trace)
+    assert lasting_enable(trace) is None
 
 
 # Reset overlap

@@ -270,6 +270,25 @@ def step_figures(trace, vdd_final, after=None):
     return (first_enable - supply_half) * 1e6, (reset_fall - reset_rise) * 1e9
 
 
+def lasting_enable(trace):
+    """Time of the enable rise that stays: the last one, when enable is high
+    at the end of the trace, else None."""
+    rises = [at for at, direction, _ in edges(trace, "en") if direction > 0]
+    if not rises or level_at(trace, "en", trace.time[-1]) is not True:
+        return None
+    return rises[-1]
+
+
+def single_enable(trace):
+    """True when enable rises exactly once, stays high to the end of the
+    trace, and a reset rise comes before it."""
+    merged = _merged(trace)
+    rises = [at for at, kind, direction, _ in merged if kind == "en" and direction > 0]
+    if len(rises) != 1 or lasting_enable(trace) is None:
+        return False
+    return any(kind == "rst" and direction > 0 and at < rises[0] for at, kind, direction, _ in merged)
+
+
 def step_time(trace, vdd_final):
     """First time the supply rises through half of vdd_final."""
     found = next((t for t, direction in crossings(trace.time, trace["vdd"], vdd_final / 2)
@@ -592,7 +611,13 @@ def main(argv=None):
             for name in ("step.txt", "step_forced.txt"):
                 suffix = "" if name == "step.txt" else "_forced"
                 trace = read_wrdata(path(name), logic)
-                enable_us, reset_ns = step_figures(trace, options.vdd)
+                rises = sum(1 for _, direction, _ in edges(trace, "en") if direction > 0)
+                print(f"enable_rises{suffix} = {rises}")
+                print(f"single_enable{suffix} = {1 if single_enable(trace) else 0}")
+                lasting = lasting_enable(trace)
+                if lasting is None:
+                    raise MeasureError(f"{name}: enable is not high at the end of the run")
+                enable_us, reset_ns = step_figures(trace, options.vdd, after=lasting)
                 print(f"enable_us{suffix} = {enable_us:.4f}")
                 print(f"reset_ns{suffix} = {reset_ns:.2f}")
                 print(f"overlap_ns{suffix} = {least_overlap(trace):.2f}")
