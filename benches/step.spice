@@ -24,8 +24,8 @@ XDUT AC_P AC_N VDD 0 RST EN TRIM thorac_por
 .param force=0
 IFORCE 0 xdut.xlog.en_i PULSE(0 {force} 100n 1n 1n 20n)
 
-* RST and EN settle by 0.4 us at every corner; 1.5 us still measures an
-* enable delay well past the 1 us limit.
+* EN comes within 1 us of the step at every corner. The run goes on to
+* 1.5 us, so an EN that falls again after its first rise is seen.
 .control
 save v(vdd) v(rst) v(en) v(xdut.xlog.en_i)
 tran 0.1n 1.5u 0 0.1n uic

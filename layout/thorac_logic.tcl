@@ -47,10 +47,15 @@ set sizes {
     b4n2 sky130_fd_pr__nfet_01v8_lvt 16   0.5  VSS     SHDN   EN
     b4n1 sky130_fd_pr__nfet_01v8_lvt 1    0.15 EN      EN_O_B VSS
     b5   sky130_fd_pr__nfet_01v8_lvt 8    0.5  VDD     EN     EN
+    h1p  sky130_fd_pr__pfet_01v8     1.26 0.15 VDD     EN_I   EN_H
+    h1n2 sky130_fd_pr__nfet_01v8     0.42 0.15 VSS     EN_I   EN_H_N1
+    h1n1 sky130_fd_pr__nfet_01v8     0.42 0.15 EN_H_N1 EN_I   EN_H
     v1p  sky130_fd_pr__pfet_01v8     1    0.15 VDD     EN     VG_B
     v1n  sky130_fd_pr__nfet_01v8     0.42 2    VSS     EN     VG_B
-    v2p  sky130_fd_pr__pfet_01v8     1    0.15 VDD     VG_B   VGATE
-    v2n  sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 VSS     VG_B   VGATE
+    v2p1 sky130_fd_pr__pfet_01v8     2    0.15 VDD     EN_H   VG_N1
+    v2n1 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 VSS     EN_H   VGATE
+    v2p2 sky130_fd_pr__pfet_01v8     2    0.15 VG_N1   VG_B   VGATE
+    v2n  sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 VGATE   VG_B   VSS
 }
 
 # Columns, left to right, each a P device over an N device sharing a gate
@@ -65,7 +70,8 @@ set columns {
     {r1p1 r1n1} {r1p2 r1n2} {b1p b1n} {b2p1 b2n2} {b2p2 b2n} {d2p d2n}
     {d3p d3n} {s1p2 s1n2} {s1p1 s1n1} {s2p s2n} {l1p1 l1n1} {l1p2 l1n2}
     {l2p1 l2n1} {l2p2 l2n2} {cpu2 cpu1} {b3p b3n} {{} l3} {b4p1 b4n2}
-    {b4p2 b4n1} {{} b5} {v1p v1n} {v2p v2n}
+    {b4p2 b4n1} {{} b5} {h1p h1n2} {{} h1n1} {v1p v1n} {v2p1 v2n1}
+    {v2p2 v2n}
 }
 
 # Channel tracks in metal2, bottom to top; nets on one track must not
@@ -73,7 +79,7 @@ set columns {
 # from one gate line.
 set tracks {
     {TRIG_N RST_B CLEAR SET_B EN_I VG_B}
-    {RST_I SET EN_O_B}
+    {RST_I SET EN_O_B EN_H}
     {VGATE}
     {SHDN}
     {RST START DONE EN_B EN}

@@ -59,13 +59,29 @@ XL3 EN_I EN_I VDD VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XCPU1 VSS EN_I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCPU2 VDD EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VGATE, two inverters after the EN output
+* latch hold check: a copy of EN_B's gate with its pull-down halved
+* EN_H falls only once EN_I stands far enough over EN_B's threshold that the
+* latch holds with SET gone, even against a clear that is still half on.
+* The copy's devices are EN_B's own types, so the margin holds over the N/P
+* skew. One 1.26 um pfet stands for EN_B's two 1.68 um pfets in series.
+XH1P EN_H EN_I VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XH1N1 EN_H EN_I EN_H_N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH1N2 EN_H_N1 EN_I VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* VGATE: EN, and the latch holding
 * VGATE ends RST, so it is taken from EN itself: RST then cannot fall before
 * EN has risen. The first inverter's long standard nfet puts its threshold
 * well over half the supply and delays VGATE by about 1 ns after a fast EN.
+* After a supply step SHDN falls slowly from the kick, and SET can come while
+* the clear still holds EN_I near half the supply. EN follows EN_I at a lower
+* level than the latch needs to hold, so VGATE also waits for EN_H. Until
+* then RST_I stays high and keeps SET on.
 XV1P VG_B EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XV1N VG_B EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XV2P VGATE VG_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NOR of VG_B and EN_H; pfets 2 um each to drive as the single 1 um one did
+XV2P1 VG_N1 EN_H VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XV2P2 VGATE VG_B VG_N1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XV2N1 VGATE EN_H VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XV2N VGATE VG_B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * delay control
