@@ -191,7 +191,7 @@ A fourth review ran the macro that holds the five corners through dips of the su
 The top cell
 ------------
 
-Drawing and extracting the top cell added the case below, and the whole-macro configuration (``signoff run signoff/thorac_por.toml``) covers it.
+Drawing and extracting the top cell added the cases below, and the whole-macro configuration (``signoff run signoff/thorac_por.toml``) covers them.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,8 @@ Drawing and extracting the top cell added the case below, and the whole-macro co
      - couples RST's edges into the shutdown sense node; an open supply could pass as a match
      - The shutdown detector sits straight over the logic's SHDN pin, and SHDN drops between the two in a single metal3 column. RST takes the channel's lowest track, which keeps the two nets side by side only from the logic's pins to that track (2.0 fF to RST). Each block's VDD and VSS leave the block in metal1 to stacks on the straps, sized for 1 mA.
      - lvs of the whole macro, with the planted fault delay_vss_unstrapped, which leaves the delay's VSS off its strap and fails lvs; the whole-macro turn-on and step rows at every corner
+   * - 27
+     - After a supply step, SET came while SHDN still fell. EN rose from a half-set latch, VGATE ended SET, and a second reset followed.
+     - runt enable
+     - VGATE also waits for a copy of EN_B's gate.
+     - the step single_enable rows

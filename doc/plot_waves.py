@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from thorac.measure import MeasureError, edges, overlaps, read_wrdata, step_figures, turn_on  # noqa: E402
+from thorac.measure import MeasureError, edges, lasting_enable, overlaps, read_wrdata, step_figures, turn_on  # noqa: E402
 
 CONFIG = "signoff/thorac.toml"
 SIGNALS = ["vdd", "rst", "en"]
@@ -155,8 +155,11 @@ def plot_step(runs):
         draw(axes, trace, 1e6, 0.0, 1.0e-6)
         axes.set_ylim(-0.1, 2.2)
         axes.set_yticks([0, 1, 2])
-        enable_us, reset_ns = step_figures(trace, trace["vdd"][-1])
-        overlap = overlaps(trace)[0][1]
+        lasting = lasting_enable(trace)
+        if lasting is None:
+            raise MeasureError(f"step at {corner}: enable is not high at the end of the run")
+        enable_us, reset_ns = step_figures(trace, trace["vdd"][-1], after=lasting)
+        overlap = overlaps(trace)[-1][1]
         axes.text(0.985, 0.4, f"{corner} ({words})\nreset pulse {reset_ns:.0f} ns, EN {enable_us * 1e3:.0f} ns "
                   f"after the step,\nRST falls {overlap * 1e9:.1f} ns after EN rises",
                   transform=axes.transAxes, fontsize=8, ha="right", va="center",

@@ -16,97 +16,103 @@ Thorac is a power-on reset and brown-out macro for SKY130. It sits on the rectif
                           +------------------------+------+---------------+---+
                           |                 thorac_logic                       |--> RST
                           |  RST = trip, not VGATE, not SHDN; EN latch set by  |--> EN
-                          |  DONE and RST, cleared by SHDN; VGATE = EN + 2 inv.|
+                          |  DONE and RST, cleared by SHDN; VGATE = EN, latched|
                           +----------------------------------------------------+
 ```
 
-The detector compares half the current of a minimum nfet_01v8, whose gate is on the supply, with a current copied from a res_xhigh_po resistor into lvt nfet diodes. Both sides of that decision are nfets or a resistor, so the trip follows the NMOS threshold across the kit's skewed process sections as well as at tt. When VDD crosses the detector's trip, TRIG_N falls and RST rises. RST starts the enable delay, a res_xhigh_po resistor charging a MIM capacitor. When the capacitor crosses its threshold, DONE sets the EN latch and EN rises. VGATE is taken from the EN output two inverters later, so RST cannot end before EN is high. VGATE switches off the detector's sensing rail, holds the delay capacitor empty and ends RST. After that only the shutdown detector watches the supply. When VDD falls below its threshold V_sd (0.400 V at tt, and from 0.345 V at ff_hot to 0.447 V at ss_cold, margin bench on the schematic shutdown detector), SHDN, the node that a resistor pulls up against two nfets in series, pulls EN and RST low and clears the latch.
+The detector compares half the current of a minimum nfet_01v8, whose gate is on the supply, with a current copied from a res_xhigh_po resistor into lvt nfet diodes. Both sides of that decision are nfets or a resistor, so the trip follows the NMOS threshold across the kit's skewed process sections as well as at tt. When VDD crosses the detector's trip, TRIG_N falls and RST rises. RST starts the enable delay, a res_xhigh_po resistor charging a MIM capacitor. When the capacitor crosses its threshold, DONE sets the EN latch and EN rises. VGATE is taken from the EN output two gates later, and it also waits until a copy of the latch's EN_B gate shows that the latch holds without SET, so RST cannot end before EN is high and the latch is set for good. VGATE switches off the detector's sensing rail, holds the delay capacitor empty and ends RST. After that only the shutdown detector watches the supply. When VDD falls below its threshold V_sd (0.400 V at tt, and from 0.345 V at ff_hot to 0.447 V at ss_cold, margin bench on the schematic shutdown detector), SHDN, the node that a resistor pulls up against two nfets in series, pulls EN and RST low and clears the latch.
 
 ## Results
 
-All five blocks and the top cell are drawn. In signoff/thorac.toml and signoff/thorac_crossings.toml every transistor run simulates the five blocks' extracted layouts (capacitance only), joined by the top schematic, whose wire loads between blocks are the larger of the first estimates and the top cell's extracted wiring. signoff/thorac_por.toml runs the turn-on and the supply step on the whole macro extracted as one cell. The table lists every row of every configuration in signoff/, the specification's and our own, with its worst figure from the last `make test` (which calls `signoff run` on each configuration), and says what each row's bench simulates. `make datasheet` writes it from signoff's spec/table.md and the configurations, here and in the datasheet. Every row that names no corners runs at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ff_hot (1.98 V, 70 C), fs_hot (fs section, 1.98 V, 70 C) and sf_cold (sf section, 1.62 V, 0 C), where the voltage is the harvester's peak. The figures are from the clean-clone CI run of commit 82ae32d, in which every configuration but thorac ended SIGNOFF PASS. thorac failed there only because chain_delay_tt, met at 4.30 us, still stood in signoff/pending, and the row has since left the list, so thorac now ends SIGNOFF OPEN with only the fast-dip row open. signoff/pending lists it with its figures and the three recorded attempts.
+All five blocks and the top cell are drawn. In signoff/thorac.toml and signoff/thorac_crossings.toml every transistor run simulates the five blocks' extracted layouts (capacitance only), joined by the top schematic, whose wire loads between blocks are the larger of the first estimates and the top cell's extracted wiring. signoff/thorac_por.toml runs the turn-on and the supply step on the whole macro extracted as one cell. The table lists every row of every configuration in signoff/, the specification's and our own, with its worst figure from the last `make test` (which calls `signoff run` on each configuration), and says what each row's bench simulates. `make datasheet` writes it from signoff's spec/table.md and the configurations, here and in the datasheet. Every row that names no corners runs at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ff_hot (1.98 V, 70 C), fs_hot (fs section, 1.98 V, 70 C) and sf_cold (sf section, 1.62 V, 0 C), where the voltage is the harvester's peak. The figures are from the clean-clone CI run of commit 97a44e9, in which every configuration but thorac ended SIGNOFF PASS and thorac ended SIGNOFF OPEN with only the fast-dip row open. signoff/pending lists that row with its figures and the three recorded attempts.
 
 <!-- characteristics: generated by `make datasheet` (doc/datasheet_table.py) from signoff's spec/table.md and the configurations; do not edit -->
 | Parameter | Limit | Worst | Unit | Corner | All corners | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
 | Reset then enable on every burst, typical corner (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Reset then enable on every burst, every corner (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Enable turn-on voltage at 60 Hz and 1 kHz, core extracted | at least 0.3, at most 0.8 | 0.717 | V | ss_cold | 0.4246 to 0.717 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Turn-on shift from 60 Hz to 1 kHz | at most 0.15 | 0.054 | V | tt | 0.054 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Turn-on shift from 60 Hz to 1 kHz (stretch) | at most 0.06 | 0.054 | V | tt | 0.054 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met (stretch) |
+| Enable turn-on voltage at 60 Hz and 1 kHz, core extracted | at least 0.3, at most 0.8 | 0.7184 | V | ss_cold | 0.4247 to 0.7184 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Turn-on shift from 60 Hz to 1 kHz | at most 0.15 | 0.0549 | V | tt | 0.0549 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Turn-on shift from 60 Hz to 1 kHz (stretch) | at most 0.06 | 0.0549 | V | tt | 0.0549 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met (stretch) |
 | Share of samples that assert reset, then enable, below 1.05 V on a 1 kHz rising half-cycle | at least 0.98 | 1 |  | ss_cold, mean of 100 samples | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Enable delay after a supply step, core extracted | at most 1 | 0.5658 | us | ss_cold | 0.5658 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Reset pulse width after a supply step, core extracted | at least 20 | 124.51 | ns | ff_hot | 124.51 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Enable delay after a supply step, core extracted | at most 1 | 0.5662 | us | ss_cold | 0.5662 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Reset pulse width after a supply step, core extracted | at least 20 | 128.53 | ns | ff_hot | 128.53 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Supply at which enable falls, lowest of three 1 kHz bursts | at least 0.25 | 0.3346 | V | ff_hot | 0.3346 to 0.4295 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Bursts, of three, on which the macro re-arms and enables again | at least 3 | 3 |  | tt | 3 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Whole-macro current after enable, 1.8 V DC | at most 1 | 0.261 | uA | tt | 0.261 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Whole-macro current after enable, 1.8 V DC (stretch) | at most 0.5 | 0.261 | uA | tt | 0.261 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met (stretch) |
-| Model turn-on against the extracted core, worst of 60 Hz and 1 kHz | at most 0.04 | 0.0124 | V | sf_cold | 0.0019 to 0.0124 | model against extracted rectifier, detector, delay, shutdown detector and logic | `signoff run signoff/thorac.toml` | met |
+| Whole-macro current after enable, 1.8 V DC | at most 1 | 0.2613 | uA | tt | 0.2613 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Whole-macro current after enable, 1.8 V DC (stretch) | at most 0.5 | 0.2613 | uA | tt | 0.2613 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met (stretch) |
+| Model turn-on against the extracted core, worst of 60 Hz and 1 kHz | at most 0.04 | 0.0123 | V | sf_cold | 0.0017 to 0.0123 | model against extracted rectifier, detector, delay, shutdown detector and logic | `signoff run signoff/thorac.toml` | met |
 | Detector stays tripped from 0.9 V to 2 V (1 = yes) | at least 1 | 1 |  | tt temp=0 | 1 | extracted detector | `signoff run signoff/thorac.toml` | met |
-| Enable delay after a supply step, at the crossings | at most 1 | 0.7957 | us | ss_cold temp=70 vdd=1.98 | 0.3423 to 0.7957 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Enable delay after a supply step, at the crossings | at most 1 | 0.7961 | us | ss_cold temp=70 vdd=1.98 | 0.3427 to 0.7961 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Reset before every enable when 1 kHz valleys dip under V_sd (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Enables in 6 ms of valleys; more than one shows that the valleys reach V_sd | at least 2 | 12 |  | tt | 12 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Enable turn-on voltage at 60 Hz and 1 kHz with TRIM high | at least 0.4, at most 0.95 | 0.5194 | V | ff_hot trim=1 | 0.5194 to 0.7607 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Reset pulse width after a supply step with TRIM high | at least 20 | 56.81 | ns | sf_cold trim=1 | 56.81 to 124.5 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 56.82 | ns | sf_cold | 56.82 to 124.51 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Enable turn-on voltage at 60 Hz and 1 kHz with TRIM high | at least 0.4, at most 0.95 | 0.5194 | V | ff_hot trim=1 | 0.5194 to 0.7621 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Reset pulse width after a supply step with TRIM high | at least 20 | 57.28 | ns | sf_cold trim=1 | 57.28 to 128.52 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 57.29 | ns | sf_cold | 57.29 to 128.53 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Enable rises once after a supply step and stays high, with a reset before it (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Enable rises once after a supply step with the enable latch forced set and stays high, with a reset before it (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Enable delay at 0.55 V over the delay at 1.98 V, same corner | at most 30 | 20.785 |  | sf_cold | 2.945 to 20.785 | extracted delay | `signoff run signoff/thorac.toml` | met |
-| Reset pulse width after a step that follows a dip just after a reset began | at least 20 | 48.66 | ns | tt | 48.66 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Current drawn from a 1.8 V supply with the harvester at rest | at most 1 | 0.74803 | uA | ff_hot | 0.17388 to 0.74803 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Reset pulse width after a step that follows a dip just after a reset began | at least 20 | 71.46 | ns | tt | 71.46 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Current drawn from a 1.8 V supply with the harvester at rest | at most 1 | 0.78402 | uA | ff_hot | 0.17389 to 0.78402 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Detector current with the sensing rail on, 1.98 V | at most 50 | 24.005 | uA | ff_hot | 14.851 to 24.005 | extracted detector | `signoff run signoff/thorac.toml` | met |
 | Reset then enable, and enable low at 0.25 V, on three exponential collapses of 25 us (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Supply at which enable falls, lowest of three exponential collapses of 25 us | at least 0.25 | 0.2953 | V | sf_cold | 0.2953 to 0.3561 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Supply at which enable falls, lowest of three exponential collapses of 25 us | at least 0.25 | 0.2952 | V | sf_cold | 0.2952 to 0.356 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Collapses, of three, after which the macro re-arms and enables again | at least 3 | 3 |  | tt | 3 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | One exponential collapse of 25 us, every mismatch sample (1 = yes) | at least 1 | 1 |  | ss_cold cycles=1 sample 1 | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Supply at which enable falls on one exponential collapse of 25 us, every mismatch sample | at least 0.25 | 0.3348 | V | ss_cold cycles=1 sample 3 | 0.3348 to 0.3684 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Time from EN's rise to RST's fall on the first half-cycle, 60 Hz and 1 kHz | at least 0 | 174.27 | ns | fs_hot | 174.27 to 5286.4 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Time from EN's rise to RST's fall after a supply step | at least 0 | 1.84 | ns | ff_hot | 1.84 to 3.43 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Time from EN's rise to RST's fall after a supply step with the enable latch forced set | at least 0 | 1.84 | ns | ff_hot | 1.84 to 3.43 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Time from EN's rise to RST's fall, least of three 1 kHz bursts | at least 0 | 174.31 | ns | fs_hot | 174.31 to 1420.4 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Supply at which enable falls on one exponential collapse of 25 us, every mismatch sample | at least 0.25 | 0.3364 | V | ss_cold cycles=1 sample 19 | 0.3364 to 0.3665 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Time from EN's rise to RST's fall on the first half-cycle, 60 Hz and 1 kHz | at least 0 | 605.78 | ns | fs_hot | 605.78 to 5947.6 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Time from EN's rise to RST's fall after a supply step | at least 0 | 3.12 | ns | sf_cold | 3.12 to 7.37 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Time from EN's rise to RST's fall after a supply step with the enable latch forced set | at least 0 | 3.12 | ns | sf_cold | 3.12 to 7.37 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Time from EN's rise to RST's fall, least of three 1 kHz bursts | at least 0 | 604.67 | ns | fs_hot | 604.67 to 1578 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip in the fitted model, typical | at least 0.48, at most 0.55 | 0.5298 | V | tt | 0.5298 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip in the fitted model, slow and cold | at least 0.57, at most 0.68 | 0.641 | V | ss_cold | 0.641 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip in the fitted model, fast and hot | at least 0.4 | 0.4166 | V | ff_hot | 0.4166 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip in the fitted model, fs section, hot | at least 0.4, at most 0.68 | 0.5893 | V | fs_hot | 0.5893 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip in the fitted model, sf section, cold | at least 0.4, at most 0.68 | 0.5941 | V | sf_cold | 0.5941 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met |
 | Model turn-on against the extracted core with TRIM high, worst of 60 Hz and 1 kHz | at most 0.04 | 0.004 | V | tt | 0.004 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met |
-| Delay from a supply step to 30 mV over the DC trip to EN, typical | at most 5 | 4.2982 | us | tt | 4.2982 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Delay from a supply step to 30 mV over the DC trip to EN | at most 20 | 11.483 | us | sf_cold | 2.0245 to 11.483 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Delay from a supply step to 30 mV over the DC trip to EN, typical | at most 5 | 4.4195 | us | tt | 4.4195 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Delay from a supply step to 30 mV over the DC trip to EN | at most 20 | 12.179 | us | sf_cold | 2.0285 to 12.179 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip on a slow rise minus V_sd on a slow fall | at least 0.05 | 0.07223 | V | ff_hot | 0.07223 to 0.21857 | extracted detector, extracted shutdown detector | `signoff run signoff/thorac.toml` | met |
 | SHDN release on a slow rise minus V_sd on a slow fall | at least 0.02, at most 0.05 | 0.02312 | V | ss_cold | 0.02312 to 0.035275 | extracted detector, extracted shutdown detector | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip on a slow rise minus the SHDN release on a slow rise | at least 0.02 | 0.036955 | V | ff_hot | 0.036955 to 0.19141 | extracted detector, extracted shutdown detector | `signoff run signoff/thorac.toml` | met |
 | Enable still high when a fast collapse passes 0.25 V, so the bench outruns the brown-out path (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Reset then enable on the harvester's next rise after a collapse that outruns the brown-out path (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Time from EN's rise to RST's fall on the rise after a collapse that outruns the brown-out path | at least 0 | 174.71 | ns | fs_hot | 174.71 to 1416.2 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Time from EN's rise to RST's fall on the rise after a collapse that outruns the brown-out path | at least 0 | 603.36 | ns | fs_hot | 603.36 to 1573.6 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Reset before every enable, and enable back after each, on slow dips to five floors around V_sd and its release (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Reset before every enable, and enable low as the supply returns, after four dips to 0.15 V of 2 to 20 us (1 = yes) | at least 1 | 0 |  | tt | 0 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | missed |
 | Detector stays tripped from 0.9 V to 2 V (1 = yes) | at least 1 | 1 |  | ss_cold_low | 1 | extracted detector | `signoff run signoff/thorac_crossings.toml` | met |
 | V_sd on a slow falling supply, at least 0.30 V | at least 0.3 | 0.33196 | V | ff_hot_passives_high | 0.33196 to 0.4588 | extracted shutdown detector | `signoff run signoff/thorac_crossings.toml` | met |
 | Enable delay at 0.55 V over the delay at 1.98 V, same corner | at most 30 | 22.307 |  | ss_cold_passives_low | 2.6073 to 22.307 | extracted delay | `signoff run signoff/thorac_crossings.toml` | met |
 | Rectifier drop at 100 uA from a DC input | at most 0.15 | 0.13691 | V | ff_hot_low | 0.11825 to 0.13691 | extracted rectifier | `signoff run signoff/thorac_crossings.toml` | met |
-| Enable delay after a supply step | at most 1 | 0.9784 | us | ff_hot_passives_high | 0.3359 to 0.9784 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
-| Reset pulse width after a supply step | at least 20 | 43.19 | ns | ss_cold_passives_low | 43.19 to 201.69 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
-| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 43.19 | ns | ss_cold_passives_low | 43.19 to 201.68 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
-| Time from EN's rise to RST's fall after a supply step | at least 0 | 1.86 | ns | ff_hot_passives_high | 1.86 to 3.43 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Enable delay after a supply step | at most 1 | 0.9786 | us | ff_hot_passives_high | 0.3362 to 0.9786 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Reset pulse width after a supply step | at least 20 | 43.62 | ns | ss_cold_passives_low | 43.62 to 206.92 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 43.62 | ns | ss_cold_passives_low | 43.62 to 206.92 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Enable rises once after a supply step and stays high, with a reset before it (1 = yes) | at least 1 | 1 |  | ss_cold_low | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Enable rises once after a supply step with the enable latch forced set and stays high, with a reset before it (1 = yes) | at least 1 | 1 |  | ss_cold_low | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Time from EN's rise to RST's fall after a supply step | at least 0 | 3.53 | ns | ss_cold_passives_low | 3.53 to 8.22 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
 | Reset then enable, and enable low at 0.25 V, on one exponential collapse of 25 us (1 = yes) | at least 1 | 1 |  | ss_cold_low cycles=1 | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
-| Supply at which enable falls on one exponential collapse of 25 us | at least 0.25 | 0.2739 | V | ff_hot_passives_high cycles=1 | 0.2739 to 0.3869 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
-| Enable turn-on voltage at 60 Hz and 1 kHz, whole macro extracted | at least 0.3, at most 0.8 | 0.7177 | V | ss_cold | 0.4247 to 0.7177 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
-| Time from EN's rise to RST's fall on the first half-cycle, 60 Hz and 1 kHz, whole macro extracted | at least 0 | 178.34 | ns | fs_hot | 178.34 to 5321.5 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
-| Enable delay after a supply step, whole macro extracted | at most 1 | 0.5905 | us | fs_hot | 0.5053 to 0.5905 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
-| Reset pulse width after a supply step, whole macro extracted | at least 20 | 56.95 | ns | sf_cold | 56.95 to 124.37 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
-| Reset pulse width after a supply step with the enable latch forced set, whole macro extracted | at least 20 | 56.95 | ns | sf_cold | 56.95 to 124.37 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
-| Time from EN's rise to RST's fall after a supply step, whole macro extracted | at least 0 | 1.87 | ns | ff_hot | 1.87 to 3.47 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
-| Time from EN's rise to RST's fall after a supply step with the enable latch forced set, whole macro extracted | at least 0 | 1.87 | ns | ff_hot | 1.87 to 3.47 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Supply at which enable falls on one exponential collapse of 25 us | at least 0.25 | 0.2739 | V | ff_hot_passives_high cycles=1 | 0.2739 to 0.3868 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Enable turn-on voltage at 60 Hz and 1 kHz, whole macro extracted | at least 0.3, at most 0.8 | 0.7191 | V | ss_cold | 0.4247 to 0.7191 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Time from EN's rise to RST's fall on the first half-cycle, 60 Hz and 1 kHz, whole macro extracted | at least 0 | 604.12 | ns | fs_hot | 604.12 to 5964.9 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Enable delay after a supply step, whole macro extracted | at most 1 | 0.5908 | us | fs_hot | 0.5056 to 0.5908 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Reset pulse width after a supply step, whole macro extracted | at least 20 | 57.43 | ns | sf_cold | 57.43 to 128.4 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Reset pulse width after a supply step with the enable latch forced set, whole macro extracted | at least 20 | 57.43 | ns | sf_cold | 57.43 to 128.4 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Enable rises once after a supply step and stays high, with a reset before it, whole macro extracted (1 = yes) | at least 1 | 1 |  | tt | 1 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Enable rises once after a supply step with the enable latch forced set and stays high, with a reset before it, whole macro extracted (1 = yes) | at least 1 | 1 |  | tt | 1 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Time from EN's rise to RST's fall after a supply step, whole macro extracted | at least 0 | 3.17 | ns | sf_cold | 3.17 to 7.41 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Time from EN's rise to RST's fall after a supply step with the enable latch forced set, whole macro extracted | at least 0 | 3.17 | ns | sf_cold | 3.17 to 7.41 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
 | Current drawn from a 1.8 V supply by the rectifier alone with the harvester at rest | at most 20 | 0.13435 | nA | tt | 0.13435 | extracted rectifier | `signoff run signoff/thorac_rectifier.toml` | met |
 | Supply at which TRIG_N falls through half the supply on a 0.1 mV/us rising ramp | at least 0.4, at most 0.68 | 0.41715 | V | ff_hot | 0.41715 to 0.64218 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
 | DC trip with TRIM high minus the trip with TRIM low, 0.1 mV/us rising ramp | at least 0.06, at most 0.14 | 0.12361 | V | sf_cold | 0.081087 to 0.12361 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
 | Detector noise referred to the supply at the DC trip, rms estimate from .noise | at most 5 | 0.31288 | mV | fs_hot | 0.079213 to 0.31288 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
 | Delay from the supply's midpoint to DONE's, after a 10 ns supply step | at least 20, at most 500 | 34.378 | ns | ff_hot | 34.378 to 57.519 | extracted delay | `signoff run signoff/thorac_delay.toml` | met |
 | SHDN release on a 0.1 mV/us rise minus V_sd on a 0.1 mV/us fall, block alone | at least 0.02, at most 0.05 | 0.02312 | V | ss_cold | 0.02312 to 0.035275 | extracted shutdown detector | `signoff run signoff/thorac_shutdown.toml` | met |
-| Time from EN's rise to RST's fall when DONE rises 500 ns after a supply step, block alone | at least 0, at most 20 | 1.4548 | ns | ff_hot | 1.4548 to 2.8425 | extracted logic | `signoff run signoff/thorac_logic.toml` | met |
+| Time from EN's rise to RST's fall when DONE rises 500 ns after a supply step, block alone | at least 0, at most 20 | 1.4988 | ns | ff_hot | 1.4988 to 2.9462 | extracted logic | `signoff run signoff/thorac_logic.toml` | met |
 <!-- end of characteristics -->
 
-The Verilog-A model (model/thorac_por.va) takes its parameters from block simulations that the model bench runs at each corner, on the same netlists. Its turn-on agrees with the transistors' within 12.4 mV at every corner (row model_agreement: 6.6 mV at tt, 10.6 mV at ss_cold, 3.8 mV at ff_hot, 1.9 mV at fs_hot and 12.4 mV at sf_cold), and it runs the turn-on bench 55 to 124 times faster (the model bench in the clean-clone CI run of commit 82ae32d times both runs of the turnon deck at each corner, all five blocks extracted). The planted fault that turns the detector's mirror to 1:2 moves the model's DC trip at tt from 0.530 V to 0.472 V, under the plan's 0.48 V, and fails the row model_trip_tt (`make test`, faults). The records too long for CI (turn-on against frequency, bursts at both harvester peaks, brown-out delay against the collapse rate) run on the model with `make records`, and doc/records/ holds their tables, plots and checks against the transistors. doc/datasheet.md is the datasheet.
+The Verilog-A model (model/thorac_por.va) takes its parameters from block simulations that the model bench runs at each corner, on the same netlists. Its turn-on agrees with the transistors' within 12.3 mV at every corner (row model_agreement: 6.6 mV at tt, 10.6 mV at ss_cold, 3.8 mV at ff_hot, 1.7 mV at fs_hot and 12.3 mV at sf_cold), and it runs the turn-on bench 72 to 119 times faster (the model bench in the clean-clone CI run of commit 97a44e9 times both runs of the turnon deck at each corner, all five blocks extracted). The planted fault that turns the detector's mirror to 1:2 moves the model's DC trip at tt from 0.530 V to 0.472 V, under the plan's 0.48 V, and fails the row model_trip_tt (`make test`, faults). The records too long for CI (turn-on against frequency, bursts at both harvester peaks, brown-out delay against the collapse rate) run on the model with `make records`, and doc/records/ holds their tables, plots and checks against the transistors. doc/datasheet.md is the datasheet.
 
-The DC trip of the detector alone is 0.531 V at tt, 0.642 V at ss_cold, 0.417 V at ff_hot, 0.590 V at fs_hot and 0.595 V at sf_cold (`signoff run signoff/thorac_detector.toml`, extracted), and it lies 80 mV (ff_hot) to 209 mV (sf_cold) over V_sd (row trip_margin). The chain delay from a step to 30 mV over each corner's own DC trip to EN is 4.30 us at tt and 11.5 us at worst, sf_cold (chain bench in the clean-clone CI run of commit 82ae32d, all five blocks extracted). The enable delay block alone takes 216 ns at 0.55 V and 43 ns at 1.98 V at tt, and 1.0 us and 48 ns at sf_cold, the slowest (delay bench, extracted).
+The DC trip of the detector alone is 0.531 V at tt, 0.642 V at ss_cold, 0.417 V at ff_hot, 0.590 V at fs_hot and 0.595 V at sf_cold (`signoff run signoff/thorac_detector.toml`, extracted), and it lies 80 mV (ff_hot) to 209 mV (sf_cold) over V_sd (row trip_margin). The chain delay from a step to 30 mV over each corner's own DC trip to EN is 4.42 us at tt and 12.2 us at worst, sf_cold (chain bench in the clean-clone CI run of commit 97a44e9, all five blocks extracted). The enable delay block alone takes 216 ns at 0.55 V and 43 ns at 1.98 V at tt, and 1.0 us and 48 ns at sf_cold, the slowest (delay bench, extracted).
 
 On an exponential collapse with a 25 us time constant EN falls 1.9 us (ff_hot) to 3.8 us (sf_cold) after VDD passes V_sd, within the plan's 5 us, and the path keeps up with a 10 us collapse at every corner (`make brownout-record`, doc/records/brownout_transistors.md, extracted detector and delay, schematic rest). A collapse faster than the brown-out path leaves the latch charged over a dead supply, so drain diodes empty EN_I and EN into VDD and SHDN clears them as the supply returns, and the outrun bench holds RST before EN on the next rise at every corner.
 
@@ -118,10 +124,10 @@ The rectifier blocks reverse current. A switch between the cross-coupled bridge 
 |---|---|---|---|
 | thorac_detector | 2303 um2 | 143 fF | doc/thorac_detector_layout.png |
 | thorac_delay | 844 um2 | 55 fF | doc/thorac_delay_layout.png |
-| thorac_logic | 2522 um2 | 236 fF | doc/thorac_logic_layout.png |
+| thorac_logic | 2849 um2 | 271 fF | doc/thorac_logic_layout.png |
 | thorac_rectifier | 10214 um2 | 110 fF | doc/thorac_rectifier_layout.png |
 | thorac_shutdown | 4170 um2 | 45 fF | doc/thorac_shutdown_layout.png |
-| thorac_por, the whole macro | 35391 um2 | 738 fF | doc/thorac_por_layout.png |
+| thorac_por, the whole macro | 35391 um2 | 773 fF | doc/thorac_por_layout.png |
 
 Each block is drawn by a Magic script in layout/ from the PDK's device generators (`make layout` writes build/gds/). `signoff run` on each block's own configuration (signoff/thorac_detector.toml, thorac_delay.toml, thorac_logic.toml, thorac_rectifier.toml and thorac_shutdown.toml) gives zero DRC errors in KLayout and Magic and an LVS match, and holds the detector's DC trip, the delay after a supply step, the logic's handover from RST to EN, the rectifier's current at rest and the shutdown detector's hysteresis on the extracted block. The areas and wiring are those runs' figures. The rectifier's bias resistor, one snake of 94 res_xhigh_po strips in one guard ring, takes 8232 um2 of its 10214 um2, and the shutdown detector's three resistors are snakes of 20 strips. The logic has no resistors. The plots are made by `make plots` (doc/plot_layout.py).
 
@@ -148,7 +154,7 @@ make records    # the model's records too long for CI, in doc/records/
 make datasheet  # the results table here and in doc/datasheet.md, from the last make test
 ```
 
-`make brownout-record` and `make idle-record` write the transistor records of the brown-out delay and the idle current at the five corners to doc/records/ (about 10 and 3 minutes). `make trim-record` applies the datasheet's trim rule to 100 mismatch samples at tt and writes doc/records/trim_record.md and its plot (about 21 minutes on 3 cores). `make dip-record` sweeps slow supply dips in 2 mV steps across each corner's V_sd and its release and writes doc/records/dip_sweep.md (about 7 minutes). `.ci/run` took 27 minutes (1607 s) on 8 cores in a clean clone of commit dd4ca61, with an empty HOME, within the 30-minute budget. thorac ended SIGNOFF OPEN with only the fast-dip row open, after 1302 s for its rows and 281 s for its two planted faults, and every other configuration ended SIGNOFF PASS while it ran. The longest parts are the bursts at 20 ns steps at five corners, the 100 yield samples and the model bench.
+`make brownout-record` and `make idle-record` write the transistor records of the brown-out delay and the idle current at the five corners to doc/records/ (about 10 and 3 minutes). `make trim-record` applies the datasheet's trim rule to 100 mismatch samples at tt and writes doc/records/trim_record.md and its plot (about 21 minutes on 3 cores). `make dip-record` sweeps slow supply dips in 2 mV steps across each corner's V_sd and its release and writes doc/records/dip_sweep.md (about 7 minutes). `.ci/run` took 29 minutes (1742 s) on 8 cores in a clean clone of commit 97a44e9, with an empty HOME, within the 30-minute budget. thorac ended SIGNOFF OPEN with only the fast-dip row open, after 1407 s for its rows and 303 s for its two planted faults, and every other configuration ended SIGNOFF PASS while it ran. The longest parts are the bursts at 20 ns steps at five corners, the 100 yield samples and the model bench.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Magic, OpenVAF (for the model), xschem (for the symbol's test) and the SKY130 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints.
 
@@ -187,7 +193,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | SHDN drives only nfets (EN's pull-down, the latch's clear and RST's clamp) and the series pfets that it cuts, and those nfets are lvt devices 0.5 um long | the brown-out then needs no pfet to overcome nfet leakage near 0.4 V, and the lvt nfet's reverse short-channel effect gives a 0.5 um device several times the current of a 0.15 um one there (device sweeps at 0.4 V, scratch decks on the kit's models) |
 | RST is a NOR of the reset and SHDN | under 0.3 V at fs_hot the gates before RST lose their levels, because a standard pfet at zero drive leaks more than an lvt nfet passes fully driven, and RST rose over half the supply between 0.20 and 0.28 V on every burst (bursts bench at fs_hot before the change, extracted detector and delay, schematic rest) |
 | Diode-connected lvt nfets drain EN_I and EN into VDD | a supply that falls faster than the brown-out path otherwise leaves the latch charged, and it can come back set with no reset |
-| VGATE, which ends RST, is taken from the EN output | RST then falls only after EN has risen, so the two overlap on every turn-on and step (0.91 ns at least, after a 1.98 V step at ff_hot, `make test`, extracted detector and delay) |
+| VGATE, which ends RST, is taken from the EN output and also waits for a copy of the latch's EN_B gate with its pull-down halved | RST then falls only after EN has risen, so the two overlap on every turn-on and step (3.1 ns at least, after a 1.62 V step at sf_cold, `make test`, all five blocks extracted). The copy keeps RST_I, and with it SET, high until the latch holds by itself. Without it a supply step at tt, ff_hot and fs_hot gave a runt EN and a second reset, because SET came while the clear on the slowly falling SHDN still held EN_I near half the supply (step bench before the change, all five blocks extracted) |
 | The enable delay is a resistor and a MIM capacitor behind a switch | subthreshold currents at 0.5 V are thousands of times smaller than after a 1.98 V step, so a transistor-current delay cannot be both short at the trip and 20 ns long after a step |
 | EN is held by a clear-dominant latch that wakes cleared, and SHDN also pulls EN low directly | a 60 Hz half-cycle lasts 8.3 ms, too long for charge on a capacitor; near 0.3 V the latch alone clears too slowly at ss_cold |
 | A lagging copy of VDD (8 MOhm into 50 fF) cuts the shutdown detector's stack for about 0.4 us after a fast supply step, so SHDN stays high | the shutdown resistor is too slow to raise SHDN on a 10 ns step, so nothing else could clear a latch that woke set; the earlier kick, an inverter on a coupled node, had a pfet that lost to nfet leakage near 0.4 V at sf |

@@ -42,7 +42,7 @@ The macro is a three-state machine.
 | RESET | above the trip | high | low, then high | on | low |
 | NORMAL | above V_sd | low | high | off | low |
 
-On a rising supply the detector's output TRIG_N falls as VDD crosses the trip, and RST rises. RST starts the enable delay, a res_xhigh_po resistor charging a MIM capacitor. When the capacitor crosses its threshold, DONE sets the EN latch and EN rises. VGATE is taken from the EN output two inverters later. It switches the detector's sensing branch off, holds the delay capacitor empty and ends RST, so RST always falls after EN has risen. On a harvester half-cycle the turn-on voltage (VDD at the EN rise) is the DC trip plus the rise of the supply while the chain from the detector to EN responds, which is why it is higher at 1 kHz than at 60 Hz.
+On a rising supply the detector's output TRIG_N falls as VDD crosses the trip, and RST rises. RST starts the enable delay, a res_xhigh_po resistor charging a MIM capacitor. When the capacitor crosses its threshold, DONE sets the EN latch and EN rises. VGATE is taken from the EN output two gates later, and it also waits until a copy of the latch's EN_B gate shows that the latch holds without the set. It switches the detector's sensing branch off, holds the delay capacitor empty and ends RST, so RST always falls after EN has risen and after the latch is set for good. On a harvester half-cycle the turn-on voltage (VDD at the EN rise) is the DC trip plus the rise of the supply while the chain from the detector to EN responds, which is why it is higher at 1 kHz than at 60 Hz.
 
 In NORMAL only the shutdown detector watches the supply, and the macro draws its idle current. When VDD falls below the shutdown threshold V_sd, SHDN rises, pulls EN and RST low directly and clears the latch. SHDN is the node that a resistor pulls up against two nfets in series, so below V_sd it follows the supply at every corner, and it drives only nfets that empty EN and RST. The macro is then back in INITIAL with the detector armed, and the next rise of the supply gives a fresh reset before EN. If V_sd happens to lie above the trip, as in some mismatch samples, RST still comes first and EN waits for SHDN to release.
 
@@ -60,21 +60,21 @@ The release lies at least 36.7 mV under the detector's DC trip at every corner, 
 
 A dip to 0.15 V that recovers within a microsecond or two is too fast for SHDN. The latch forgets its set state there, so every EN rise after such a dip follows a fresh RST at every corner. EN itself keeps part of its charge, however, and can still stand over half the supply as the supply comes back through 0.2 V (0.21 to 0.42 V on the fast-dip bench after 2 to 20 us at 0.15 V, tt, ss_cold and sf_cold, schematic rest). EN falls again as the supply recovers, before RST rises, but logic that already works at 0.2 V can see it high for a moment. This is the one row of the macro that is not met.
 
-RST stays high until after EN has risen, so the two overlap on every turn-on. On a harvester half-cycle at tt RST falls 0.54 us after EN rises at 1 kHz and 1.0 us after it at 60 Hz, at least 115 ns after it at every corner (fs_hot), and after a fast supply step 0.9 to 1.7 ns after it (turnon and step benches of `make test`, extracted detector and delay, schematic rest). Logic on VDD must therefore take RST as dominant. Both outputs swing to VDD, which is only about 0.5 to 0.7 V while RST is high (EN rises at 0.422 to 0.698 V over the corners, turnon bench of `make test`, extracted detector and delay, schematic rest).
+RST stays high until after EN has risen, so the two overlap on every turn-on. On a harvester half-cycle at tt RST falls 0.81 us after EN rises at 1 kHz and 1.9 us after it at 60 Hz, at least 0.60 us after it at every corner (fs_hot), and after a fast supply step 3.1 to 7.4 ns after it (turnon and step benches of the clean-clone CI run of commit 97a44e9, all five blocks extracted). Logic on VDD must therefore take RST as dominant. Both outputs swing to VDD, which is only about 0.4 to 0.7 V while RST is high (EN rises at 0.425 to 0.718 V over the corners, turnon bench of the same run).
 
-A fast supply step (10 ns to the full supply) is too fast for the shutdown detector's resistor, so a lagging copy of VDD in the shutdown detector (the step kick, 8 MOhm into 50 fF) cuts its nfet stack and holds SHDN high for about 0.4 us, and EN and RST stay low meanwhile. The latch also wakes cleared by design. When the kick ends RST rises, and EN follows after the enable delay at the full supply, so the reset lasts about 54 to 98 ns over the corners, and EN is high within 0.74 us of the step at ss and 0.91 us at the ff, 70 C, 1.98 V, passives-high crossing (`signoff sim signoff/thorac.toml step` and `signoff sim signoff/thorac_crossings.toml step` during design, extracted detector and delay, schematic rest).
+A fast supply step (10 ns to the full supply) is too fast for the shutdown detector's resistor, so a lagging copy of VDD in the shutdown detector (the step kick, 8 MOhm into 50 fF) cuts its nfet stack and holds SHDN high for about 0.4 us, and EN and RST stay low meanwhile. The latch also wakes cleared by design. As the kick ends, SHDN falls over a few hundred ns, and RST rises once SHDN is under about half the supply. DONE comes after the enable delay at the full supply. At tt, ff_hot and fs_hot SHDN is then still high enough for the latch's clear to hold EN_I near half the supply, and EN rises from there, but RST stays high until SHDN has fallen far enough for the latch to hold without the set. EN rises once and stays high at every corner and crossing. The reset lasts 57 to 128 ns over the five corners and 207 ns at the ff, 70 C, 1.98 V, passives-high crossing, RST falls 3.2 to 7.4 ns after EN rises, and EN is high within 0.57 us of the step at ss_cold and 0.98 us at that crossing (step bench of the clean-clone CI run of commit 97a44e9: signoff/thorac_por.toml, whole macro extracted, for the corners, and signoff/thorac_crossings.toml, all five blocks extracted, for the crossings).
 
 ![Turn-on on the first half-cycle at tt](turnon.png)
 
-*Turn-on on the first rising half-cycle of the standard harvester at tt, 60 Hz and 1 kHz (`make plots`, from `signoff sim signoff/thorac.toml turnon --corner tt`, extracted detector and delay, schematic rest).*
+*Turn-on on the first rising half-cycle of the standard harvester at tt, 60 Hz and 1 kHz (`make plots`, from `signoff sim signoff/thorac.toml turnon --corner tt`, all five blocks extracted).*
 
 ![Three 1 kHz bursts at tt](bursts.png)
 
-*Three bursts of two 1 kHz cycles with 2 ms gaps at tt; EN falls at 0.396 V in each gap and the macro re-arms (`make plots`, from `signoff sim signoff/thorac.toml bursts --corner tt`, extracted detector and delay, schematic rest).*
+*Three bursts of two 1 kHz cycles with 2 ms gaps at tt; EN falls at 0.386 V in each gap and the macro re-arms (`make plots`, from `signoff sim signoff/thorac.toml bursts --corner tt`, all five blocks extracted).*
 
 ![Response to a supply step](step.png)
 
-*Supply step from 0 to the corner's peak in 10 ns (`make plots`, from `signoff sim signoff/thorac.toml step --corner CORNER`, extracted detector and delay, schematic rest).*
+*Supply step from 0 to the corner's peak in 10 ns at tt, ss_cold and ff_hot; EN rises once and RST falls after it (`make plots`, from `signoff sim signoff/thorac.toml step --corner tt,ss_cold,ff_hot`, all five blocks extracted).*
 
 ### Valleys under V_sd
 
@@ -131,77 +131,83 @@ Each figure below is the worst over the corners that its row names, from the las
 |---|---|---|---|---|---|---|---|---|
 | Reset then enable on every burst, typical corner (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Reset then enable on every burst, every corner (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Enable turn-on voltage at 60 Hz and 1 kHz, core extracted | at least 0.3, at most 0.8 | 0.717 | V | ss_cold | 0.4246 to 0.717 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Turn-on shift from 60 Hz to 1 kHz | at most 0.15 | 0.054 | V | tt | 0.054 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Turn-on shift from 60 Hz to 1 kHz (stretch) | at most 0.06 | 0.054 | V | tt | 0.054 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met (stretch) |
+| Enable turn-on voltage at 60 Hz and 1 kHz, core extracted | at least 0.3, at most 0.8 | 0.7184 | V | ss_cold | 0.4247 to 0.7184 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Turn-on shift from 60 Hz to 1 kHz | at most 0.15 | 0.0549 | V | tt | 0.0549 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Turn-on shift from 60 Hz to 1 kHz (stretch) | at most 0.06 | 0.0549 | V | tt | 0.0549 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met (stretch) |
 | Share of samples that assert reset, then enable, below 1.05 V on a 1 kHz rising half-cycle | at least 0.98 | 1 |  | ss_cold, mean of 100 samples | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Enable delay after a supply step, core extracted | at most 1 | 0.5658 | us | ss_cold | 0.5658 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Reset pulse width after a supply step, core extracted | at least 20 | 124.51 | ns | ff_hot | 124.51 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Enable delay after a supply step, core extracted | at most 1 | 0.5662 | us | ss_cold | 0.5662 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Reset pulse width after a supply step, core extracted | at least 20 | 128.53 | ns | ff_hot | 128.53 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Supply at which enable falls, lowest of three 1 kHz bursts | at least 0.25 | 0.3346 | V | ff_hot | 0.3346 to 0.4295 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Bursts, of three, on which the macro re-arms and enables again | at least 3 | 3 |  | tt | 3 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Whole-macro current after enable, 1.8 V DC | at most 1 | 0.261 | uA | tt | 0.261 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Whole-macro current after enable, 1.8 V DC (stretch) | at most 0.5 | 0.261 | uA | tt | 0.261 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met (stretch) |
-| Model turn-on against the extracted core, worst of 60 Hz and 1 kHz | at most 0.04 | 0.0124 | V | sf_cold | 0.0019 to 0.0124 | model against extracted rectifier, detector, delay, shutdown detector and logic | `signoff run signoff/thorac.toml` | met |
+| Whole-macro current after enable, 1.8 V DC | at most 1 | 0.2613 | uA | tt | 0.2613 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Whole-macro current after enable, 1.8 V DC (stretch) | at most 0.5 | 0.2613 | uA | tt | 0.2613 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met (stretch) |
+| Model turn-on against the extracted core, worst of 60 Hz and 1 kHz | at most 0.04 | 0.0123 | V | sf_cold | 0.0017 to 0.0123 | model against extracted rectifier, detector, delay, shutdown detector and logic | `signoff run signoff/thorac.toml` | met |
 | Detector stays tripped from 0.9 V to 2 V (1 = yes) | at least 1 | 1 |  | tt temp=0 | 1 | extracted detector | `signoff run signoff/thorac.toml` | met |
-| Enable delay after a supply step, at the crossings | at most 1 | 0.7957 | us | ss_cold temp=70 vdd=1.98 | 0.3423 to 0.7957 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Enable delay after a supply step, at the crossings | at most 1 | 0.7961 | us | ss_cold temp=70 vdd=1.98 | 0.3427 to 0.7961 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Reset before every enable when 1 kHz valleys dip under V_sd (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Enables in 6 ms of valleys; more than one shows that the valleys reach V_sd | at least 2 | 12 |  | tt | 12 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Enable turn-on voltage at 60 Hz and 1 kHz with TRIM high | at least 0.4, at most 0.95 | 0.5194 | V | ff_hot trim=1 | 0.5194 to 0.7607 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Reset pulse width after a supply step with TRIM high | at least 20 | 56.81 | ns | sf_cold trim=1 | 56.81 to 124.5 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 56.82 | ns | sf_cold | 56.82 to 124.51 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Enable turn-on voltage at 60 Hz and 1 kHz with TRIM high | at least 0.4, at most 0.95 | 0.5194 | V | ff_hot trim=1 | 0.5194 to 0.7621 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Reset pulse width after a supply step with TRIM high | at least 20 | 57.28 | ns | sf_cold trim=1 | 57.28 to 128.52 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 57.29 | ns | sf_cold | 57.29 to 128.53 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Enable rises once after a supply step and stays high, with a reset before it (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Enable rises once after a supply step with the enable latch forced set and stays high, with a reset before it (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Enable delay at 0.55 V over the delay at 1.98 V, same corner | at most 30 | 20.785 |  | sf_cold | 2.945 to 20.785 | extracted delay | `signoff run signoff/thorac.toml` | met |
-| Reset pulse width after a step that follows a dip just after a reset began | at least 20 | 48.66 | ns | tt | 48.66 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Current drawn from a 1.8 V supply with the harvester at rest | at most 1 | 0.74803 | uA | ff_hot | 0.17388 to 0.74803 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Reset pulse width after a step that follows a dip just after a reset began | at least 20 | 71.46 | ns | tt | 71.46 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Current drawn from a 1.8 V supply with the harvester at rest | at most 1 | 0.78402 | uA | ff_hot | 0.17389 to 0.78402 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Detector current with the sensing rail on, 1.98 V | at most 50 | 24.005 | uA | ff_hot | 14.851 to 24.005 | extracted detector | `signoff run signoff/thorac.toml` | met |
 | Reset then enable, and enable low at 0.25 V, on three exponential collapses of 25 us (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Supply at which enable falls, lowest of three exponential collapses of 25 us | at least 0.25 | 0.2953 | V | sf_cold | 0.2953 to 0.3561 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Supply at which enable falls, lowest of three exponential collapses of 25 us | at least 0.25 | 0.2952 | V | sf_cold | 0.2952 to 0.356 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Collapses, of three, after which the macro re-arms and enables again | at least 3 | 3 |  | tt | 3 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | One exponential collapse of 25 us, every mismatch sample (1 = yes) | at least 1 | 1 |  | ss_cold cycles=1 sample 1 | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Supply at which enable falls on one exponential collapse of 25 us, every mismatch sample | at least 0.25 | 0.3348 | V | ss_cold cycles=1 sample 3 | 0.3348 to 0.3684 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Time from EN's rise to RST's fall on the first half-cycle, 60 Hz and 1 kHz | at least 0 | 174.27 | ns | fs_hot | 174.27 to 5286.4 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Time from EN's rise to RST's fall after a supply step | at least 0 | 1.84 | ns | ff_hot | 1.84 to 3.43 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Time from EN's rise to RST's fall after a supply step with the enable latch forced set | at least 0 | 1.84 | ns | ff_hot | 1.84 to 3.43 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Time from EN's rise to RST's fall, least of three 1 kHz bursts | at least 0 | 174.31 | ns | fs_hot | 174.31 to 1420.4 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Supply at which enable falls on one exponential collapse of 25 us, every mismatch sample | at least 0.25 | 0.3364 | V | ss_cold cycles=1 sample 19 | 0.3364 to 0.3665 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Time from EN's rise to RST's fall on the first half-cycle, 60 Hz and 1 kHz | at least 0 | 605.78 | ns | fs_hot | 605.78 to 5947.6 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Time from EN's rise to RST's fall after a supply step | at least 0 | 3.12 | ns | sf_cold | 3.12 to 7.37 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Time from EN's rise to RST's fall after a supply step with the enable latch forced set | at least 0 | 3.12 | ns | sf_cold | 3.12 to 7.37 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Time from EN's rise to RST's fall, least of three 1 kHz bursts | at least 0 | 604.67 | ns | fs_hot | 604.67 to 1578 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip in the fitted model, typical | at least 0.48, at most 0.55 | 0.5298 | V | tt | 0.5298 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip in the fitted model, slow and cold | at least 0.57, at most 0.68 | 0.641 | V | ss_cold | 0.641 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip in the fitted model, fast and hot | at least 0.4 | 0.4166 | V | ff_hot | 0.4166 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip in the fitted model, fs section, hot | at least 0.4, at most 0.68 | 0.5893 | V | fs_hot | 0.5893 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip in the fitted model, sf section, cold | at least 0.4, at most 0.68 | 0.5941 | V | sf_cold | 0.5941 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met |
 | Model turn-on against the extracted core with TRIM high, worst of 60 Hz and 1 kHz | at most 0.04 | 0.004 | V | tt | 0.004 | model, fitted at the corner | `signoff run signoff/thorac.toml` | met |
-| Delay from a supply step to 30 mV over the DC trip to EN, typical | at most 5 | 4.2982 | us | tt | 4.2982 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Delay from a supply step to 30 mV over the DC trip to EN | at most 20 | 11.483 | us | sf_cold | 2.0245 to 11.483 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Delay from a supply step to 30 mV over the DC trip to EN, typical | at most 5 | 4.4195 | us | tt | 4.4195 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Delay from a supply step to 30 mV over the DC trip to EN | at most 20 | 12.179 | us | sf_cold | 2.0285 to 12.179 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip on a slow rise minus V_sd on a slow fall | at least 0.05 | 0.07223 | V | ff_hot | 0.07223 to 0.21857 | extracted detector, extracted shutdown detector | `signoff run signoff/thorac.toml` | met |
 | SHDN release on a slow rise minus V_sd on a slow fall | at least 0.02, at most 0.05 | 0.02312 | V | ss_cold | 0.02312 to 0.035275 | extracted detector, extracted shutdown detector | `signoff run signoff/thorac.toml` | met |
 | Detector DC trip on a slow rise minus the SHDN release on a slow rise | at least 0.02 | 0.036955 | V | ff_hot | 0.036955 to 0.19141 | extracted detector, extracted shutdown detector | `signoff run signoff/thorac.toml` | met |
 | Enable still high when a fast collapse passes 0.25 V, so the bench outruns the brown-out path (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Reset then enable on the harvester's next rise after a collapse that outruns the brown-out path (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
-| Time from EN's rise to RST's fall on the rise after a collapse that outruns the brown-out path | at least 0 | 174.71 | ns | fs_hot | 174.71 to 1416.2 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
+| Time from EN's rise to RST's fall on the rise after a collapse that outruns the brown-out path | at least 0 | 603.36 | ns | fs_hot | 603.36 to 1573.6 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Reset before every enable, and enable back after each, on slow dips to five floors around V_sd and its release (1 = yes) | at least 1 | 1 |  | tt | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | met |
 | Reset before every enable, and enable low as the supply returns, after four dips to 0.15 V of 2 to 20 us (1 = yes) | at least 1 | 0 |  | tt | 0 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac.toml` | missed |
 | Detector stays tripped from 0.9 V to 2 V (1 = yes) | at least 1 | 1 |  | ss_cold_low | 1 | extracted detector | `signoff run signoff/thorac_crossings.toml` | met |
 | V_sd on a slow falling supply, at least 0.30 V | at least 0.3 | 0.33196 | V | ff_hot_passives_high | 0.33196 to 0.4588 | extracted shutdown detector | `signoff run signoff/thorac_crossings.toml` | met |
 | Enable delay at 0.55 V over the delay at 1.98 V, same corner | at most 30 | 22.307 |  | ss_cold_passives_low | 2.6073 to 22.307 | extracted delay | `signoff run signoff/thorac_crossings.toml` | met |
 | Rectifier drop at 100 uA from a DC input | at most 0.15 | 0.13691 | V | ff_hot_low | 0.11825 to 0.13691 | extracted rectifier | `signoff run signoff/thorac_crossings.toml` | met |
-| Enable delay after a supply step | at most 1 | 0.9784 | us | ff_hot_passives_high | 0.3359 to 0.9784 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
-| Reset pulse width after a supply step | at least 20 | 43.19 | ns | ss_cold_passives_low | 43.19 to 201.69 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
-| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 43.19 | ns | ss_cold_passives_low | 43.19 to 201.68 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
-| Time from EN's rise to RST's fall after a supply step | at least 0 | 1.86 | ns | ff_hot_passives_high | 1.86 to 3.43 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Enable delay after a supply step | at most 1 | 0.9786 | us | ff_hot_passives_high | 0.3362 to 0.9786 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Reset pulse width after a supply step | at least 20 | 43.62 | ns | ss_cold_passives_low | 43.62 to 206.92 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Reset pulse width after a supply step with the enable latch forced set | at least 20 | 43.62 | ns | ss_cold_passives_low | 43.62 to 206.92 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Enable rises once after a supply step and stays high, with a reset before it (1 = yes) | at least 1 | 1 |  | ss_cold_low | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Enable rises once after a supply step with the enable latch forced set and stays high, with a reset before it (1 = yes) | at least 1 | 1 |  | ss_cold_low | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Time from EN's rise to RST's fall after a supply step | at least 0 | 3.53 | ns | ss_cold_passives_low | 3.53 to 8.22 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
 | Reset then enable, and enable low at 0.25 V, on one exponential collapse of 25 us (1 = yes) | at least 1 | 1 |  | ss_cold_low cycles=1 | 1 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
-| Supply at which enable falls on one exponential collapse of 25 us | at least 0.25 | 0.2739 | V | ff_hot_passives_high cycles=1 | 0.2739 to 0.3869 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
-| Enable turn-on voltage at 60 Hz and 1 kHz, whole macro extracted | at least 0.3, at most 0.8 | 0.7177 | V | ss_cold | 0.4247 to 0.7177 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
-| Time from EN's rise to RST's fall on the first half-cycle, 60 Hz and 1 kHz, whole macro extracted | at least 0 | 178.34 | ns | fs_hot | 178.34 to 5321.5 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
-| Enable delay after a supply step, whole macro extracted | at most 1 | 0.5905 | us | fs_hot | 0.5053 to 0.5905 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
-| Reset pulse width after a supply step, whole macro extracted | at least 20 | 56.95 | ns | sf_cold | 56.95 to 124.37 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
-| Reset pulse width after a supply step with the enable latch forced set, whole macro extracted | at least 20 | 56.95 | ns | sf_cold | 56.95 to 124.37 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
-| Time from EN's rise to RST's fall after a supply step, whole macro extracted | at least 0 | 1.87 | ns | ff_hot | 1.87 to 3.47 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
-| Time from EN's rise to RST's fall after a supply step with the enable latch forced set, whole macro extracted | at least 0 | 1.87 | ns | ff_hot | 1.87 to 3.47 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Supply at which enable falls on one exponential collapse of 25 us | at least 0.25 | 0.2739 | V | ff_hot_passives_high cycles=1 | 0.2739 to 0.3868 | extracted rectifier, detector, delay, shutdown detector and logic, schematic rest | `signoff run signoff/thorac_crossings.toml` | met |
+| Enable turn-on voltage at 60 Hz and 1 kHz, whole macro extracted | at least 0.3, at most 0.8 | 0.7191 | V | ss_cold | 0.4247 to 0.7191 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Time from EN's rise to RST's fall on the first half-cycle, 60 Hz and 1 kHz, whole macro extracted | at least 0 | 604.12 | ns | fs_hot | 604.12 to 5964.9 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Enable delay after a supply step, whole macro extracted | at most 1 | 0.5908 | us | fs_hot | 0.5056 to 0.5908 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Reset pulse width after a supply step, whole macro extracted | at least 20 | 57.43 | ns | sf_cold | 57.43 to 128.4 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Reset pulse width after a supply step with the enable latch forced set, whole macro extracted | at least 20 | 57.43 | ns | sf_cold | 57.43 to 128.4 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Enable rises once after a supply step and stays high, with a reset before it, whole macro extracted (1 = yes) | at least 1 | 1 |  | tt | 1 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Enable rises once after a supply step with the enable latch forced set and stays high, with a reset before it, whole macro extracted (1 = yes) | at least 1 | 1 |  | tt | 1 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Time from EN's rise to RST's fall after a supply step, whole macro extracted | at least 0 | 3.17 | ns | sf_cold | 3.17 to 7.41 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
+| Time from EN's rise to RST's fall after a supply step with the enable latch forced set, whole macro extracted | at least 0 | 3.17 | ns | sf_cold | 3.17 to 7.41 | whole macro extracted | `signoff run signoff/thorac_por.toml` | met |
 | Current drawn from a 1.8 V supply by the rectifier alone with the harvester at rest | at most 20 | 0.13435 | nA | tt | 0.13435 | extracted rectifier | `signoff run signoff/thorac_rectifier.toml` | met |
 | Supply at which TRIG_N falls through half the supply on a 0.1 mV/us rising ramp | at least 0.4, at most 0.68 | 0.41715 | V | ff_hot | 0.41715 to 0.64218 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
 | DC trip with TRIM high minus the trip with TRIM low, 0.1 mV/us rising ramp | at least 0.06, at most 0.14 | 0.12361 | V | sf_cold | 0.081087 to 0.12361 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
 | Detector noise referred to the supply at the DC trip, rms estimate from .noise | at most 5 | 0.31288 | mV | fs_hot | 0.079213 to 0.31288 | extracted detector | `signoff run signoff/thorac_detector.toml` | met |
 | Delay from the supply's midpoint to DONE's, after a 10 ns supply step | at least 20, at most 500 | 34.378 | ns | ff_hot | 34.378 to 57.519 | extracted delay | `signoff run signoff/thorac_delay.toml` | met |
 | SHDN release on a 0.1 mV/us rise minus V_sd on a 0.1 mV/us fall, block alone | at least 0.02, at most 0.05 | 0.02312 | V | ss_cold | 0.02312 to 0.035275 | extracted shutdown detector | `signoff run signoff/thorac_shutdown.toml` | met |
-| Time from EN's rise to RST's fall when DONE rises 500 ns after a supply step, block alone | at least 0, at most 20 | 1.4548 | ns | ff_hot | 1.4548 to 2.8425 | extracted logic | `signoff run signoff/thorac_logic.toml` | met |
+| Time from EN's rise to RST's fall when DONE rises 500 ns after a supply step, block alone | at least 0, at most 20 | 1.4988 | ns | ff_hot | 1.4988 to 2.9462 | extracted logic | `signoff run signoff/thorac_logic.toml` | met |
 <!-- end of characteristics -->
 
 ### Idle current
@@ -253,7 +259,7 @@ Records too long for CI run on the model (`make records`): the turn-on voltage a
 |---|---|---|
 | thorac_detector | 2303 um2 | ![thorac_detector](thorac_detector_layout.png) |
 | thorac_delay | 844 um2 | ![thorac_delay](thorac_delay_layout.png) |
-| thorac_logic | 2522 um2 | ![thorac_logic](thorac_logic_layout.png) |
+| thorac_logic | 2849 um2 | ![thorac_logic](thorac_logic_layout.png) |
 | thorac_rectifier | 10214 um2 | ![thorac_rectifier](thorac_rectifier_layout.png) |
 | thorac_shutdown | 4170 um2 | ![thorac_shutdown](thorac_shutdown_layout.png) |
 | thorac_por, the whole macro | 35391 um2 | ![thorac_por](thorac_por_layout.png) |

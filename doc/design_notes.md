@@ -234,11 +234,11 @@ The extracted step is within 1 mV of the schematic's at every corner, and with T
 
 Magic extracts about 9.5 fF between the plates of the kit's MIM cell beside the device itself, which may count the plate overlap twice and make the extracted delay about 4 % long. The detector's layout leaves room in its eight-track channel and between the mirror units, so it could be made smaller.
 
-**The logic is drawn in inverter columns.** Its 42 devices stand in 22 columns, each a P device over an N device, and most columns share one gate net, as in the detector's inverter columns. Neighbours in a row that share a source or drain (the NOR and NAND stacks and the parallel pfets of the set gate) are joined in metal1 across the gap between them, so only gate outputs and inputs reach the channel, where 16 nets share five metal2 tracks. Every device keeps the schematic's size in one finger, the 16/0.5 EN pull-down, the 4/0.5 clear and the two power-up capacitors (a 3/1 nfet on EN_I and an 8/1 pfet on EN_B) included. Nothing in the block is matched. The latch is unbalanced on purpose (its EN_B side is the stronger), so its two NOR gates sit side by side with no common centroid, and the capacitors sit in the column between the latch and the EN output stage.
+**The logic is drawn in inverter columns.** Its 47 devices stand in 25 columns, each a P device over an N device, and most columns share one gate net, as in the detector's inverter columns. Neighbours in a row that share a source or drain (the NOR and NAND stacks and the parallel pfets of the set gate) are joined in metal1 across the gap between them, so only gate outputs and inputs reach the channel, where 17 nets share five metal2 tracks. Every device keeps the schematic's size in one finger, the 16/0.5 EN pull-down, the 4/0.5 clear and the two power-up capacitors (a 3/1 nfet on EN_I and an 8/1 pfet on EN_B) included. Nothing in the block is matched. The latch is unbalanced on purpose (its EN_B side is the stronger), so its two NOR gates sit side by side with no common centroid, and the capacitors sit in the column between the latch and the EN output stage.
 
-The block is 78.2 by 32.2 um (2522 um2) and has 236 fF of extracted wiring, against the 24 fF that the schematic's estimated loads gave. EN_I carries 18.9 fF, VGATE 17.9 fF, SHDN 17.8 fF and EN 16.6 fF. It has no resistors. The N row is as tall as the 16 um pull-down, so much of it is empty, and most of the wiring is the metal1 lines that climb it. Folding the pull-down and EN's diode into two fingers each would make the row half as tall. DRC passed on the first build. LVS failed once, because the schematic still held its estimated wire loads (CW1 to CW21), which are ideal capacitors. They were removed, as for the other drawn blocks.
+The block is 88.4 by 32.2 um (2849 um2) and has 271 fF of extracted wiring (`signoff run signoff/thorac_logic.toml`), against the 24 fF that the schematic's estimated loads gave. EN_I carries 25.9 fF, VGATE 20.2 fF, SHDN 17.4 fF and EN 18.5 fF (the capacitors on each net in `signoff extract signoff/thorac_logic.toml thorac_logic`). It has no resistors. The N row is as tall as the 16 um pull-down, so much of it is empty, and most of the wiring is the metal1 lines that climb it. Folding the pull-down and EN's diode into two fingers each would make the row half as tall. DRC passed on the first build. LVS failed once, because the schematic still held its estimated wire loads (CW1 to CW21), which are ideal capacitors. They were removed, as for the other drawn blocks.
 
-On its own bench (logic_step, DONE rising 500 ns after a supply step) RST falls 1.41 ns (ff_hot) to 2.76 ns (ss_cold) after EN rises on the extracted block, against 0.64 to 1.18 ns on the schematic, which now has no wire loads (`signoff run signoff/thorac_logic.toml`, and `signoff sim` of the same bench with `--schematic`). The burst, step and turn-on benches were rerun at the five corners with the logic extracted (`signoff sim signoff/thorac.toml` with `--samples 0 -j 2`, stopped once those three benches had finished) and compared with the same benches run with `--schematic`, in which the detector and the delay are schematics too and the logic has no wire loads. Their crossing and TRIM variants were not finished in either run. Every figure below meets its row, and the drawn logic adds 2 to 10 ns to the reset after a step and raises the turn-on by 25 to 31 mV. The turn-on shift at tt comes to 58.5 mV, close to the 60 mV stretch goal, where the last `make test` with the schematic logic gave 49.8 mV.
+On its own bench (logic_step, DONE rising 500 ns after a supply step) RST falls 1.50 ns (ff_hot) to 2.95 ns (ss_cold) after EN rises on the extracted block in the clean-clone CI run of commit 97a44e9. When the logic was first drawn, without the latch check of Runt enable after a supply step (below), it was 1.41 to 2.76 ns, against 0.64 to 1.18 ns on the schematic, which now has no wire loads (`signoff run signoff/thorac_logic.toml`, and `signoff sim` of the same bench with `--schematic`). The burst, step and turn-on benches were rerun at the five corners with the logic extracted (`signoff sim signoff/thorac.toml` with `--samples 0 -j 2`, stopped once those three benches had finished) and compared with the same benches run with `--schematic`, in which the detector and the delay are schematics too and the logic has no wire loads. Their crossing and TRIM variants were not finished in either run. Every figure below meets its row, and the drawn logic adds 2 to 10 ns to the reset after a step and raises the turn-on by 25 to 31 mV. The turn-on shift at tt comes to 58.5 mV, close to the 60 mV stretch goal, where the last `make test` with the schematic logic gave 49.8 mV.
 
 | | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
@@ -368,37 +368,47 @@ The estimated wire loads in spice/thorac_por.spice stand for the top cell's wiri
 | DONE (CW5) | 2 | 18.73 | 11.59 | 7.12 | 4.46 | 4.5 |
 | SHDN (CW6) | 2 | 9.08 | 37.01 | 30.46 | 6.56 | 7 |
 
-With these estimates and every block extracted one by one, the chain delay at tt is 5.04 us (`signoff sim signoff/thorac.toml chain --corner tt,ss_cold,ff_hot,fs_hot,sf_cold -j 2`). It was 5.53 us with the second floorplan's estimates and 4.94 us with the first, so the floorplan alone left chain_delay_tt 40 ns over its 5 us. With the logic's turn-on stages and the detector's TRIG_N pull-up widened (The drawn blocks, above) the row reads 4.30 us in the clean-clone CI run of commit 82ae32d and has left signoff/pending. Most of the delay is in the extracted logic's own wiring, since the same deck gave 3.90 us with the logic as a schematic. The same run gives 7.04 us at ss_cold, 2.73 us at ff_hot, 2.18 us at fs_hot and 13.80 us at sf_cold, within the other corners' 20 us. At sf_cold the early RST pulse is gone. `signoff sim signoff/thorac.toml turnon bursts --corner sf_cold -j 2` gives a least overlap of 1210 ns on turn-on and on the bursts (reset_overlap_turnon and reset_overlap_bursts, met), against -7921 and -7920 ns with the second floorplan's estimates, and turn-on voltages of 0.712 V at 1 kHz and 0.621 V at 60 Hz.
+With these estimates and every block extracted one by one, the chain delay at tt is 5.04 us (`signoff sim signoff/thorac.toml chain --corner tt,ss_cold,ff_hot,fs_hot,sf_cold -j 2`). It was 5.53 us with the second floorplan's estimates and 4.94 us with the first, so the floorplan alone left chain_delay_tt 40 ns over its 5 us. With the logic's turn-on stages and the detector's TRIG_N pull-up widened (The drawn blocks, above) the row read 4.30 us in the clean-clone CI run of commit 82ae32d and left signoff/pending. With the latch check (Runt enable after a supply step, below) it reads 4.42 us in the clean-clone CI run of commit 97a44e9. Most of the delay is in the extracted logic's own wiring, since the same deck gave 3.90 us with the logic as a schematic. The same run gives 7.04 us at ss_cold, 2.73 us at ff_hot, 2.18 us at fs_hot and 13.80 us at sf_cold, within the other corners' 20 us. At sf_cold the early RST pulse is gone. `signoff sim signoff/thorac.toml turnon bursts --corner sf_cold -j 2` gives a least overlap of 1210 ns on turn-on and on the bursts (reset_overlap_turnon and reset_overlap_bursts, met), against -7921 and -7920 ns with the second floorplan's estimates, and turn-on voltages of 0.712 V at 1 kHz and 0.621 V at 60 Hz.
 
-The whole-macro configuration ends SIGNOFF PASS (`signoff run signoff/thorac_por.toml -j 2`, whole macro extracted) and took 4.9 minutes on two cores, against 48 minutes while the rectifier's and the shutdown detector's resistors were still strips joined in metal. Its planted fault, delay_vss_unstrapped, leaves the delay's VSS stack out. Magic's extraction still joins the delay's VSS to the macro's through the substrate, and signoff's LVS reports a device of the delay that reaches the rest of its net only through the substrate, so lvs fails. The figures below are from the clean-clone CI run of commit 82ae32d, after the logic's and the detector's resizing for the chain delay (same configuration, whole macro extracted). The forced-latch step figures agree with the plain ones within 0.01 ns.
+The whole-macro configuration ends SIGNOFF PASS (`signoff run signoff/thorac_por.toml -j 2`, whole macro extracted) and took 4.9 minutes on two cores, against 48 minutes while the rectifier's and the shutdown detector's resistors were still strips joined in metal. Its planted fault, delay_vss_unstrapped, leaves the delay's VSS stack out. Magic's extraction still joins the delay's VSS to the macro's through the substrate, and signoff's LVS reports a device of the delay that reaches the rest of its net only through the substrate, so lvs fails. The figures below are from the clean-clone CI run of commit 97a44e9, with the latch check of Runt enable after a supply step (below) in place (same configuration, whole macro extracted). The forced-latch step figures agree with the plain ones within 0.1 ns. EN rises once after the step at every corner.
 
 | | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
-| Turn-on at 1 kHz (V) | 0.597 | 0.718 | 0.464 | 0.634 | 0.703 |
-| Turn-on at 60 Hz (V) | 0.543 | 0.656 | 0.425 | 0.594 | 0.618 |
-| Turn-on shift (mV) | 54.5 | 61.6 | 38.8 | 39.7 | 85.1 |
-| Least overlap on turn-on (ns) | 697 | 861 | 504 | 178 | 1417 |
-| Step enable (us) | 0.512 | 0.566 | 0.586 | 0.591 | 0.505 |
-| Step reset (ns) | 68.2 | 65.7 | 124.4 | 94.6 | 57.0 |
-| Overlap after step (ns) | 2.36 | 3.47 | 1.87 | 2.14 | 3.05 |
+| Turn-on at 1 kHz (V) | 0.599 | 0.719 | 0.464 | 0.634 | 0.706 |
+| Turn-on at 60 Hz (V) | 0.543 | 0.656 | 0.425 | 0.594 | 0.619 |
+| Turn-on shift (mV) | 55.3 | 62.8 | 39.2 | 39.7 | 87.3 |
+| Least overlap on turn-on (ns) | 816 | 1029 | 632 | 604 | 1569 |
+| Step enable (us) | 0.513 | 0.566 | 0.586 | 0.591 | 0.506 |
+| Step reset (ns) | 71.3 | 66.1 | 128.4 | 98.9 | 57.4 |
+| Overlap after step (ns) | 5.81 | 3.59 | 6.76 | 7.41 | 3.17 |
 
 With the second floorplan the same configuration gave a turn-on shift of 63.9 mV at tt and a least overlap on turn-on of 620 ns there, and its step enable was 0.575 us at tt. The shift at tt on the whole macro is now under the 60 mV stretch goal.
 
 At tt the blocks extracted one by one with these estimates come close to the whole macro. `signoff sim signoff/thorac.toml turnon step --corner tt --samples 0 -j 2` gives turn-on voltages of 0.603 V at 1 kHz and 0.544 V at 60 Hz, a shift of 59.2 mV, a step enable of 0.519 us and a reset of 55.0 ns. The other rows of signoff/thorac.toml and signoff/thorac_crossings.toml have not been rerun with these estimates.
 
+## Runt enable after a supply step
+
+With every block drawn, a 10 ns supply step gave a reset, an EN that rose and fell again with the supply at its full value, a second reset and only then the EN that stayed. It happened at tt, ff_hot and fs_hot, at five of the eight supply and temperature crossings of ss and ff in signoff/thorac.toml and at three of the five crossings of signoff/thorac_crossings.toml, in the plain and the forced-latch case. At tt the first EN reached 1.5 V before it fell. The step bench read the first EN rise and the reset before it, so the runt passed as the enable. It now counts EN's rises, requires one rise that stays high to the end of the run (rows step_single_enable, crossing_step_single_enable and macro_step_single_enable, with their forced-latch twins), and reads the enable delay and the reset on that rise. Read that way, the step enable at ff, 70 C, 1.98 V with passives high was 1.045 us, over the 1 us limit (`signoff sim` of the step bench on the three configurations at all their corners, before the change).
+
+The cause is the end of the step kick. LAG reaches the kick pfet's threshold slowly, so SHDN falls over a few hundred ns (at tt from 1.45 V at 450 ns to 0.27 V at 800 ns). RST's NOR lets RST rise at about half the supply on SHDN, but the latch's 4/0.5 clear holds EN_I down until SHDN is near 0.5 V. At tt DONE came about 45 ns after RST, with SHDN at 0.68 V, and EN_I stopped at 0.83 to 0.87 V. EN's buffer switches at about 0.78 V of EN_I at 1.8 V and tt, while EN_B stays low without SET only above about 0.90 V (DC sweeps of the two gates, scratch decks on the kit's models). So EN rose, VGATE ended RST_I and with it SET, EN_B went high again and the latch dropped. This is the race that the 8 um EN pull-up met after a fast dip (The drawn blocks, above). We plotted EN_I, EN_B, SET, DONE, SHDN, VGATE and RST_I at tt and ff_hot from copies of the bench's deck (the plots are not committed).
+
+The fix makes SET last until the latch holds by itself. EN_H is a copy of EN_B's gate with its pull-down halved, two standard 0.42/0.15 nfets in series against one 1.26 um pfet, for EN_B's one nfet against two 1.68 um pfets in series. VGATE is a NOR of VG_B and EN_H, so RST_I, and SET with it, stays high until EN_I stands far enough over EN_B's threshold. Both gates are made of the same device types, so the margin holds over the N/P skew. In DC sweeps of EN_I at 0.45 to 1.98 V at the five corners, EN_B is under 0.31 of the supply wherever VGATE passes half of it. At 0.45 V in the fs section VGATE cannot rise, but there EN_B stays at 0.88 of the supply with EN_I at the rail, so the latch cannot hold either. Two candidates failed in the same sweeps. A copy of EN_B's gate without the halving put VGATE's switching point within a few mV of EN_B's, with EN_B still near half the supply there. A higher threshold for EN's own buffer (a series pair of 6.72 um pfets against a 0.84 um nfet) still decoded EN_I under EN_B's threshold at ss_cold and fs_hot, and it would slow EN at the trip.
+
+With the latch check EN rises once after the step at every corner and crossing, and the reset lasts until the latch holds (tables in The top cell and Crossings). Other figures moved as follows in the clean-clone CI run of commit 97a44e9, against that of 82ae32d, all five blocks extracted. The least overlap on the turn-on grew from 174 to 606 ns (fs_hot), the chain delay at tt from 4.30 to 4.42 us, the reset after the abort bench's step from 48.7 to 71.5 ns, and the current from 1.8 V with the harvester at rest at ff_hot from 0.748 to 0.784 uA. The fast-dip bench's EN levels as the supply comes back through 0.2 V moved by 2 mV at most at the five corners (`signoff sim signoff/thorac.toml fastdip` on the netlists before and after, side by side). The logic grew from 22 to 25 columns and from 2522 to 2849 um2. The macro keeps its outline and pins, and the top cell's wiring on the six nets of the estimated wire loads is unchanged (whole-macro extraction before and after).
+
 ## Crossings
 
-Each block's shortest bench runs at the crossings that the specification's ranges allow, with all five blocks extracted (`signoff run signoff/thorac_crossings.toml`, part of `make test`). Every block worked and met its rows there. The figures below are from the clean-clone CI run of commit 82ae32d.
+Each block's shortest bench runs at the crossings that the specification's ranges allow, with all five blocks extracted (`signoff run signoff/thorac_crossings.toml`, part of `make test`). Every block worked and met its rows there. The figures below are from the clean-clone CI run of commit 97a44e9. EN rises once after the step at every crossing.
 
 | Crossing | Trip (V) | V_sd (V) | Delay ratio | Rectifier drop (V) | Step enable (us) | Step reset (ns) | Overlap after step (ns) | EN fall on a 25 us collapse (V) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 0 C, 1.62 V | 0.642 | 0.447 | 15.6 | 0.118 | 0.566 | 65.5 | 3.43 | 0.351 |
-| ff, 70 C, 1.62 V | 0.417 | 0.345 | 2.9 | 0.137 | 0.475 | 78.1 | 2.41 | 0.298 |
-| ss, 70 C, 1.98 V | 0.561 | 0.390 | 4.8 | 0.128 | 0.796 | 112.8 | 2.52 | 0.321 |
-| ss, 0 C, 1.62 V, passives low | 0.653 | 0.459 | 22.3 | 0.119 | 0.336 | 43.2 | 3.42 | 0.387 |
-| ff, 70 C, 1.98 V, passives high | 0.403 | 0.332 | 2.6 | 0.126 | 0.978 | 201.7 | 1.86 | 0.274 |
+| ss, 0 C, 1.62 V | 0.642 | 0.447 | 15.6 | 0.118 | 0.566 | 65.9 | 3.54 | 0.351 |
+| ff, 70 C, 1.62 V | 0.417 | 0.345 | 2.9 | 0.137 | 0.476 | 81.1 | 6.17 | 0.298 |
+| ss, 70 C, 1.98 V | 0.561 | 0.390 | 4.8 | 0.128 | 0.796 | 117.9 | 7.92 | 0.321 |
+| ss, 0 C, 1.62 V, passives low | 0.653 | 0.459 | 22.3 | 0.119 | 0.336 | 43.6 | 3.53 | 0.387 |
+| ff, 70 C, 1.98 V, passives high | 0.403 | 0.332 | 2.6 | 0.126 | 0.979 | 206.9 | 8.22 | 0.274 |
 
-The passives move the delay and the step kick together. With the RST clamp the reset after a step is the enable delay at the full supply, so it is shortest where the resistors run low (43.2 ns with passives low at ss, 0 C). The lowest EN fall on a collapse, 0.274 V, is at ff, 70 C with passives high, where V_sd is lowest (0.332 V). The skewed conditions are in Skewed process corners, above.
+The passives move the delay and the step kick together. With the RST clamp the reset after a step is at least the enable delay at the full supply, so it is shortest where the resistors run low (43.6 ns with passives low at ss, 0 C). Where SHDN is still falling from the kick when DONE comes, RST lasts until the latch holds (Runt enable after a supply step, above), which gives the 206.9 ns at ff, 70 C, 1.98 V with passives high. The lowest EN fall on a collapse, 0.274 V, is at ff, 70 C with passives high, where V_sd is lowest (0.332 V). The skewed conditions are in Skewed process corners, above.
 
 ## Behavioural model
 
@@ -406,13 +416,13 @@ The model bench characterises the five blocks at the corner on the same netlists
 
 | Corner | Turn-on 60 Hz, model / transistors | Turn-on 1 kHz, model / transistors | model.error_v | Speed-up |
 |---|---|---|---|---|
-| tt | 0.5418 / 0.5428 V | 0.5903 / 0.5969 V | 6.6 mV | 54.7 |
-| ss_cold | 0.6544 / 0.6559 V | 0.7064 / 0.7170 V | 10.6 mV | 77.6 |
-| ff_hot | 0.4238 / 0.4246 V | 0.4593 / 0.4631 V | 3.8 mV | 85.6 |
-| fs_hot | 0.5932 / 0.5939 V | 0.6314 / 0.6333 V | 1.9 mV | 113.2 |
-| sf_cold | 0.6223 / 0.6179 V | 0.6900 / 0.7024 V | 12.4 mV | 123.5 |
+| tt | 0.5420 / 0.5430 V | 0.5913 / 0.5979 V | 6.6 mV | 101.1 |
+| ss_cold | 0.6546 / 0.6562 V | 0.7078 / 0.7184 V | 10.6 mV | 118.5 |
+| ff_hot | 0.4239 / 0.4247 V | 0.4597 / 0.4635 V | 3.8 mV | 78.9 |
+| fs_hot | 0.5932 / 0.5939 V | 0.6316 / 0.6333 V | 1.7 mV | 71.9 |
+| sf_cold | 0.6234 / 0.6188 V | 0.6931 / 0.7054 V | 12.3 mV | 99.9 |
 
-The figures are the model bench's in the clean-clone CI run of commit 82ae32d (transistors: all five blocks extracted). The speed-up is the transistors' wall time over the model's for the same turnon deck in that run, each on one thread, while other benches shared the machine, so it varies from run to run (45 to 79 in the model fit of `make records`).
+The figures are the model bench's in the clean-clone CI run of commit 97a44e9 (transistors: all five blocks extracted). The speed-up is the transistors' wall time over the model's for the same turnon deck in that run, each on one thread, while other benches shared the machine, so it varies from run to run (45 to 79 in the model fit of `make records`).
 
 At 0.5 V and tt the logic is slower than the delay block itself: TRIG_N to RST takes 1.07 us and DONE to EN 1.53 us, against 0.34 us from START to DONE (model bench's characterisation decks at tt, schematic logic and extracted delay). So the logic's delays belong in the model as much as the RC delay does.
 
