@@ -116,7 +116,7 @@ The DC trip of the detector alone is 0.531 V at tt, 0.642 V at ss_cold, 0.417 V 
 
 On an exponential collapse with a 25 us time constant EN falls 1.9 us (ff_hot) to 3.8 us (sf_cold) after VDD passes V_sd, within the plan's 5 us, and the path keeps up with a 10 us collapse at every corner (`make brownout-record`, doc/records/brownout_transistors.md, extracted detector and delay, schematic rest). A collapse faster than the brown-out path leaves the latch charged over a dead supply, so drain diodes empty EN_I and EN into VDD and SHDN clears them as the supply returns, and the outrun bench holds RST before EN on the next rise at every corner.
 
-The rectifier blocks reverse current. A switch between the cross-coupled bridge and VDD, driven by a comparator of the two, opens once the harvester's voltage falls below VDD, so the storage capacitor holds between vibrations instead of draining back into the harvester. The comparator takes its bias from the bridge's output, so it draws nothing while the harvester rests, and about 17 nA from the harvester while the harvester's peak is held as DC (model bench's block currents at tt, schematic rectifier). The whole macro draws 0.262 uA after enable at tt, and from 0.195 uA (ss_cold, sf_cold) to 0.635 uA (ff_hot) over the five corners (`make idle-record`, doc/records/idle_current.md, extracted detector and delay, schematic rest).
+The rectifier blocks reverse current. A switch between the cross-coupled bridge and VDD, driven by a comparator of the two, opens once the harvester's voltage falls below VDD, so the storage capacitor holds between vibrations instead of draining back into the harvester. The comparator takes its bias from the bridge's output, so it draws nothing while the harvester rests, and about 17 nA from the harvester while the harvester's peak is held as DC (model bench's block currents at tt, schematic rectifier). The whole macro draws 0.261 uA after enable at tt with every block extracted (row idle_current, clean-clone CI run of commit 97a44e9). The idle record (`make idle-record`, doc/records/idle_current.md) gives 0.195 uA at ss_cold and sf_cold and 0.598 uA at fs_hot, from a run with the rectifier, the shutdown detector and the logic as schematics. Its ff_hot figure is withdrawn, because the drawn macro draws more there, and the project holds no record of the drawn macro at ff_hot.
 
 ## Layout
 

@@ -216,11 +216,11 @@ Each figure below is the worst over the corners that its row names, from the las
 |---|---|
 | tt | 0.262 uA |
 | ss_cold | 0.195 uA |
-| ff_hot | 0.635 uA |
+| ff_hot | withdrawn, the drawn macro draws more |
 | fs_hot | 0.598 uA |
 | sf_cold | 0.195 uA |
 
-The idle bench holds the harvester's peak as DC across AC_P and AC_N through 1 kOhm and averages the current over the last 1 ms of 3 ms after EN (`make idle-record`, doc/records/idle_current.md, extracted detector and delay, schematic rest; `make test` gives the same 0.262 uA at tt). The specification holds it at tt only. At ff_hot and fs_hot most of the rest is junction and subthreshold leakage at 70 C. About 0.22 uA at tt flows through the shutdown detector's 8 MOhm pull-up, and the rectifier draws 25 nA from VDD and its comparator 17 nA from the harvester (the model bench's block currents at tt, schematic rectifier and shutdown detector).
+The corner figures come from a run of the idle record (`make idle-record`, doc/records/idle_current.md) with the detector and the delay extracted and the rectifier, the shutdown detector and the logic as schematics. The drawn macro draws more than that run at ff_hot, so that figure is withdrawn, and the project holds no record of the drawn macro at ff_hot. At tt every block extracted gives 0.261 uA (row idle_current, clean-clone CI run of commit 97a44e9). The idle bench holds the harvester's peak as DC across AC_P and AC_N through 1 kOhm and averages the current over the last 1 ms of 3 ms after EN. The specification holds it at tt only. At ff_hot and fs_hot most of the rest is junction and subthreshold leakage at 70 C. About 0.22 uA at tt flows through the shutdown detector's 8 MOhm pull-up, and the rectifier draws 25 nA from VDD and its comparator 17 nA from the harvester (the model bench's block currents at tt, schematic rectifier and shutdown detector).
 
 ## Behavioural model
 
