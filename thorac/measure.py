@@ -270,10 +270,15 @@ def step_figures(trace, vdd_final, after=None):
     return (first_enable - supply_half) * 1e6, (reset_fall - reset_rise) * 1e9
 
 
+def enable_rises(trace):
+    """Times at which enable rises through half the supply."""
+    return [at for at, direction, _ in edges(trace, "en") if direction > 0]
+
+
 def lasting_enable(trace):
     """Time of the enable rise that stays: the last one, when enable is high
     at the end of the trace, else None."""
-    rises = [at for at, direction, _ in edges(trace, "en") if direction > 0]
+    rises = enable_rises(trace)
     if not rises or level_at(trace, "en", trace.time[-1]) is not True:
         return None
     return rises[-1]
@@ -282,11 +287,10 @@ def lasting_enable(trace):
 def single_enable(trace):
     """True when enable rises exactly once, stays high to the end of the
     trace, and a reset rise comes before it."""
-    merged = _merged(trace)
-    rises = [at for at, kind, direction, _ in merged if kind == "en" and direction > 0]
+    rises = enable_rises(trace)
     if len(rises) != 1 or lasting_enable(trace) is None:
         return False
-    return any(kind == "rst" and direction > 0 and at < rises[0] for at, kind, direction, _ in merged)
+    return any(direction > 0 and at < rises[0] for at, direction, _ in edges(trace, "rst"))
 
 
 def step_time(trace, vdd_final):
@@ -320,7 +324,7 @@ def aborted_resets(trace, vdd_final):
 def idle_current(trace, after=2e-3, until=3e-3):
     """Mean supply current in uA over a window that starts `after` and ends
     `until` seconds after the first enable rise."""
-    rises = [at for at, direction, _ in edges(trace, "en") if direction > 0]
+    rises = enable_rises(trace)
     if not rises:
         raise MeasureError("enable never rose")
     start, stop = rises[0] + after, rises[0] + until
@@ -611,8 +615,7 @@ def main(argv=None):
             for name in ("step.txt", "step_forced.txt"):
                 suffix = "" if name == "step.txt" else "_forced"
                 trace = read_wrdata(path(name), logic)
-                rises = sum(1 for _, direction, _ in edges(trace, "en") if direction > 0)
-                print(f"enable_rises{suffix} = {rises}")
+                print(f"enable_rises{suffix} = {len(enable_rises(trace))}")
                 print(f"single_enable{suffix} = {1 if single_enable(trace) else 0}")
                 lasting = lasting_enable(trace)
                 if lasting is None:
@@ -627,7 +630,7 @@ def main(argv=None):
             trace = read_wrdata(path("abort.txt"), logic)
             # EN may glitch on the step's edge if it was set in the dip, so the
             # last enable rise is the one that the step leaves
-            rises = [at for at, direction, _ in edges(trace, "en") if direction > 0]
+            rises = enable_rises(trace)
             step = step_time(trace, options.vdd)
             if not rises or rises[-1] < step - 10e-9:
                 raise MeasureError("enable did not rise after the step")
@@ -675,7 +678,7 @@ def main(argv=None):
             faults = sequence_faults(trace)
             for fault in faults:
                 print(f"note: {fault}", file=sys.stderr)
-            rises = [at for at, direction, _ in edges(trace, "en") if direction > 0]
+            rises = enable_rises(trace)
             if not rises:
                 raise MeasureError("enable never rose")
             print(f"sequence_ok = {0 if faults else 1}")
