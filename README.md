@@ -154,7 +154,7 @@ make records    # the model's records too long for CI, in doc/records/
 make datasheet  # the results table here and in doc/datasheet.md, from the last make test
 ```
 
-`make brownout-record` and `make idle-record` write the transistor records of the brown-out delay and the idle current at the five corners to doc/records/ (about 10 and 3 minutes). `make trim-record` applies the datasheet's trim rule to 100 mismatch samples at tt and writes doc/records/trim_record.md and its plot (about 21 minutes on 3 cores). `make dip-record` sweeps slow supply dips in 2 mV steps across each corner's V_sd and its release and writes doc/records/dip_sweep.md (about 7 minutes). `.ci/run` took 29 minutes (1742 s) on 8 cores in a clean clone of commit 97a44e9, with an empty HOME, within the 30-minute budget. thorac ended SIGNOFF OPEN with only the fast-dip row open, after 1407 s for its rows and 303 s for its two planted faults, and every other configuration ended SIGNOFF PASS while it ran. The longest parts are the bursts at 20 ns steps at five corners, the 100 yield samples and the model bench.
+`make brownout-record` and `make idle-record` write the transistor records of the brown-out delay and the idle current at the five corners to doc/records/ (about 10 and 3 minutes). `make trim-record` applies the datasheet's trim rule to 100 mismatch samples at tt and writes doc/records/trim_record.md and its plot (about 21 minutes on 3 cores). `make dip-record` sweeps slow supply dips in 2 mV steps across each corner's V_sd and its release and writes doc/records/dip_sweep.md (about 7 minutes). `.ci/run` took 26 minutes (1573 s) on 8 cores in a clean clone of commit 95912ef, with an empty HOME, within the 30-minute budget. thorac ended SIGNOFF OPEN with only the fast-dip row open, after 1288 s for its rows and 261 s for its two planted faults, and every other configuration ended SIGNOFF PASS while it ran. The longest parts are the bursts at 20 ns steps at five corners, the 100 yield samples and the model bench.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Magic, OpenVAF (for the model), xschem (for the symbol's test) and the SKY130 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints.
 
